@@ -1,0 +1,86 @@
+* folded-cascode OTA with switched-capacitor common-mode feedback
+.subckt ota1 inp inm outp outm vcm p1 p1b p2 p2b ib vdd vss
+
+* BIAS
+* The kit's PMOS needs about 1.1 V of VSG at these currents, so the input
+* pair is NMOS and every PMOS runs wide, near weak inversion.
+* 1 uA reference diode
+xpd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1 uA into the sink diode, 0.5 uA into each cascode bias
+xpn nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long, at the density of tail and sinks
+xnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CASCODE BIAS
+* Each diode matches the density of its cascode and sits on 0.2 V of poly
+* (0.5 uA in 400 kOhm), so sinks and sources keep about 0.2 V of VDS.
+xpnc ncasc ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xndc ncasc ncasc nres vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrn nres vss vss sky130_fd_pr__res_high_po w=0.35 l=400
+xnpc pcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xppc pcasc pcasc pres vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrp vdd pres vss sky130_fd_pr__res_high_po w=0.35 l=400
+
+* INPUT PAIR
+* 2 uA tail
+xnt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 150 um2 each for offset and flicker noise
+xin1 fold1 gatep tail vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xin2 fold2 gatem tail vss sky130_fd_pr__nfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* About 3 kOhm in each gate gives the benches a series element at which the
+* loop can be broken by a pair of current injections.
+xrgp inp gatep vss sky130_fd_pr__res_high_po w=0.35 l=2.1
+xrgm inm gatem vss sky130_fd_pr__res_high_po w=0.35 l=2.1
+
+* FOLDED BRANCHES
+* 1.5 uA sources, 1 uA of it for the pair
+xps1 fold1 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xps2 fold2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* cascodes near weak inversion, VDSAT about 0.1 V
+xpc1 outm pcasc fold1 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc2 outp pcasc fold2 vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnc1 outm ncasc sink1 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc2 outp ncasc sink2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 uA long-channel sinks, set by the common-mode loop
+xns1 sink1 cmfbg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns2 sink2 cmfbg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMMON-MODE FEEDBACK
+* The refresh caps hold vcm against the sink diode voltage, so the sinks
+* sit at their nominal current when the outputs are at vcm.
+* 53 fF sense and refresh caps, so the storage node settles within
+* 10 to 20 cycles against the gate capacitance of the sinks
+xcsp outp cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsm outm cmfb sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrp rtopp rbotp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrm rtopm rbotm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrc cmfb cmfbg vss sky130_fd_pr__res_high_po w=0.35 l=2.1
+xs1 rtopp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2 rbotp p1 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3 rtopm p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4 rbotm p1 nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs5 rtopp outp p2 p2b vdd vss tgate
+xs6 rbotp cmfb p2 p2b vdd vss tgate
+xs7 rtopm outm p2 p2b vdd vss tgate
+xs8 rbotm cmfb p2 p2b vdd vss tgate
+
+* wire loads
+cw1 tail vss 3f
+cw2 fold1 vss 3f
+cw3 fold2 vss 3f
+cw4 sink1 vss 2f
+cw5 sink2 vss 2f
+cw6 cmfb vss 3f
+cw7 cmfbg vss 1f
+cw8 gatep vss 2f
+cw9 gatem vss 2f
+cw10 nbias vss 2f
+cw11 ncasc vss 2f
+cw12 pcasc vss 2f
+cw13 nres vss 1f
+cw14 pres vss 1f
+cw15 rtopp vss 1f
+cw16 rtopm vss 1f
+cw17 rbotp vss 1f
+cw18 rbotm vss 1f
+.ends ota1

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before circuit design by reading it against the specification and by numeric runs of its
+difference equations. No transistor circuit was simulated in that review. Each finding below is held against a test or
+a run of the project. A finding whose cover is a part that is not built yet says so, and the part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The DC-error budget did not close. OTA1 at 60 dB with 3 mV offset, 1 mV charge injection and stage-2
+       thresholds at +0.245 and -0.755 gave 0.61% at -0.5 of full scale, because the overall NTF is h/d at DC and
+       any DC in stage 2 reaches Y.
+     - serious
+     - OTA1 offset sigma of 0.4 mV (input devices of 150 um2), stage-2 comparator and OTA2 offset sigma of 3 mV,
+       a budget line for (h/d) mean(x2).
+     - Rows dc_error and dc_error_mismatch; one top_dc run with 3-sigma bench offsets on OTA1 and on the stage-2
+       comparators, recorded in the design notes.
+   * - R2
+     - The planted h fault (h branch crossed the wrong way) gives about 50.9 dB in the model and passes every
+       binding row.
+     - serious
+     - The model-visible fault draws Ch as ten unit cells (h = 0.128, about 39 dB).
+     - Not covered yet. The fault comes with the model, which is not built (``fault_model`` in pending).
+   * - R3
+     - Phase margins measured in phase 2 only. OTA2 holds with a feedback factor of about 0.85 and crosses over 5 to
+       8 times higher than in phase 2.
+     - serious
+     - Margins at phase = 1 and phase = 2 for both loops of both OTAs; OTA2 mirror poles at least 3 times the
+       hold-phase crossover.
+     - Rows ota1_pm_diff, ota1_pm_cm, ota2_pm_diff and ota2_pm_cm, each run at phase 1 and 2.
+   * - R4
+     - Benches that hold a phase had no defined operating point. The SC CMFB storage node has no DC path, and a
+       2 nA mismatch into 200 MOhm moves the common mode by 0.4 V.
+     - serious
+     - Every phase-holding bench clocks at least 40 cycles first and takes its operating point from that clocked
+       state, and prints its output common mode.
+     - Rows ota1_dc_cm, ota1_ac_cm and ota2_ac_cm of the project's own, within 50 mV of 0.9 V.
+   * - R5
+     - The gain sweep stopped at 0.6 V differential while v1 reaches 0.78 V at 0 dBFS with 3-sigma stage-1
+       comparator offsets.
+     - serious
+     - Gain is measured over +/-0.8 V differential, OTA1 designed for 66 dB over it.
+     - Row ota1_gain (bench ota1_dc).
+   * - R6
+     - The longest runs had no time margin. 1088 cycles of top_tone at 1.5 s a cycle exceed the run limit.
+     - serious
+     - top_dc runs each polarity as its own job; top_tone length is set from the measured CPU time.
+     - The CPU time a cycle recorded in the design notes, and CI's own run time.
+   * - R7
+     - Stage-2 comparator offsets of 10 mV cut the ideal SQNR from 58.4 to 55.2 dB.
+     - minor
+     - Fixed by the 3 mV target of R1.
+     - Not covered yet. The model's mismatch samples show the loss once the model exists.
+   * - R8
+     - Stage 2 sits on its overload edge. Stage-1 thresholds at +/-0.56 take q2 to 1.6 at -6 dBFS.
+     - minor
+     - Stage-1 comparator sigma of 5 mV and an OTA2 swing of +/-0.5 V differential.
+     - Not covered yet. The model rows cover it once the model exists.
+   * - R9
+     - Small budget errors. The h branch adds 5 uVrms, and four comparators at 0.5 uA each exceed their power line.
+     - minor
+     - Both corrected in the budgets.
+     - Row noise (bench noise) and row power.
+   * - R10
+     - Ch of 6.4 fF is below the smallest MIM capacitor that the kit's generator draws.
+     - serious
+     - Every first-stage capacitor is made of the 2 x 2 um unit, with Ch = 1 and Ci1 = 156 units.
+     - The netlist of integrator1 (unit instances); LVS of the drawn core once it exists (``integrator1_layout``).

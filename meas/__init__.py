@@ -1,0 +1,1 @@
+"""Measurements on modulator output records: code reading, noise cancellation, spectra and averages."""

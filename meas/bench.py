@@ -1,0 +1,45 @@
+"""Shared reading of a modulator bench's record for the post scripts."""
+
+import argparse
+import os
+import sys
+
+from . import codes, dcf
+
+PERIOD = 1 / 256e3
+
+
+def arguments(description, extra):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--record", help="wrdata file (default: codes.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--period", type=float, default=PERIOD, help="clock period in s")
+    parser.add_argument("--first-edge", type=float, required=True, help="time of the first rising clock edge in s")
+    parser.add_argument("--settle", type=int, required=True, help="cycles dropped before the record")
+    parser.add_argument("--vdd", type=float, help="logic high level (default: $SIGNOFF_VDD)")
+    extra(parser)
+    return parser.parse_args()
+
+
+def combined(options):
+    """Y of every cycle after the settling cycles, and the record's table."""
+    path = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt")
+    vdd = options.vdd or float(os.environ.get("SIGNOFF_VDD") or 0)
+    if vdd <= 0:
+        raise codes.RecordError("no logic level: give --vdd or set SIGNOFF_VDD")
+    table = codes.read_table(path)
+    y1, y2 = codes.stage_codes(table, options.period, vdd, options.first_edge)
+    # Latches may start with both outputs high; only the cycles that reach the output must be valid.
+    codes.check_valid(y1, "1", options.settle + 1)
+    codes.check_valid(y2, "2", options.settle)
+    output = dcf.combine(y1, y2)
+    if len(output) <= options.settle:
+        raise codes.RecordError(f"the record has {len(output)} cycles, no more than the {options.settle} settling cycles")
+    return output[options.settle:], table
+
+
+def run(main):
+    try:
+        main()
+    except (codes.RecordError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
