@@ -42,7 +42,7 @@ ry1p y1ps y1p 1k
 ry1m y1ms y1m 1k
 
 * INTEGRATOR
-xint vinp vinm v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib1 vdd 0 integrator1
+xint vinp vinm v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib1 0 vdd 0 integrator1
 
 * LOADS
 * 80 fF of wiring and comparators, and 0.47 pF of the stage-2 sampling in phase 1

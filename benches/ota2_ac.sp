@@ -42,7 +42,7 @@ ry2p y2ps y2p 1k
 ry2m y2ms y2m 1k
 
 * INTEGRATOR
-xint v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib2 vdd 0 integrator2
+xint v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib2 0 vdd 0 integrator2
 
 * LOADS
 * 0.1 pF a side for the h branch and the stage-2 quantizer network

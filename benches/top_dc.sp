@@ -8,9 +8,12 @@ MASH 1-1 modulator, DC input of plus or minus half scale
 * CLOCK AND RECORD
 * Rising clock edges sit at T/4 + kT, so the half-period output grid reads each code a quarter period after it changes.
 .param period=3.90625u
+.param displace=40
+.param reset=2
 .param settle=32
 .param length=130
 .param dcsign=1
+.param tswitch={period/4+displace*period}
 
 * SUPPLY AND REFERENCE
 vdda vdda 0 {vdd}
@@ -20,8 +23,10 @@ rrp vrp_src vrefp 50
 rrn vrn_src vrefn 50
 
 * INPUT, HALF SCALE DIFFERENTIAL, 1 KOHM SOURCES
-vip srcp 0 {0.9+0.25*dcsign}
-vin srcn 0 {0.9-0.25*dcsign}
+* After power-up the integrators are pushed away from rest by 0.9 of full scale of the other sign, then reset while the
+* input steps to half scale, so the settling cycles start from the reset and not from power-up.
+vip srcp 0 pwl(0 {0.9-0.45*dcsign} {tswitch} {0.9-0.45*dcsign} {tswitch+10n} {0.9+0.25*dcsign})
+vin srcn 0 pwl(0 {0.9+0.45*dcsign} {tswitch} {0.9+0.45*dcsign} {tswitch+10n} {0.9-0.25*dcsign})
 rip srcp vinp 1k
 rin srcn vinn 1k
 cip vinp 0 0.5p
@@ -33,7 +38,11 @@ cin vinn 0 0.5p
 vclk clk_src 0 pwl(0 0 {period/4-1n} 0 {period/4+1n} {vdd} {3*period/4-1n} {vdd} {3*period/4+1n} 0 {period} 0) r=0
 rclk clk_src clk 1k
 
-xdut vinp vinn vrefp vrefn clk y1p y1m y2p y2m vdda 0 mash11
+* RESET, TWO CYCLES FROM THE INPUT STEP
+vrst rst_src 0 pwl(0 0 {tswitch} 0 {tswitch+2n} {vdd} {tswitch+reset*period} {vdd} {tswitch+reset*period+2n} 0)
+rrst rst_src rst 1k
+
+xdut vinp vinn vrefp vrefn clk rst y1p y1m y2p y2m vdda 0 mash11
 
 * LOGIC LOADS OF THE FILTER INPUTS
 cy1p y1p 0 5f
@@ -42,18 +51,18 @@ cy2p y2p 0 5f
 cy2m y2m 0 5f
 
 .save v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn) i(vdda) v(vdda)
-.tran {period/2} {period/4+(settle+length)*period}
+.tran {period/2} {period/4+(displace+reset+settle+length)*period}
 
 .control
 set num_threads=1
 run
 let supply_power = -v(vdda)*i(vdda)*1e6
-meas tran power_uw avg supply_power from=126e-6 to=632e-6
+meas tran power_uw avg supply_power from=290e-6 to=795e-6
 linearize v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn)
 let vin = v(srcp) - v(srcn)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(y1p) v(y1m) v(y2p) v(y2m) vin
-rusage totcputime
+rusage time
 .endc
 .end

@@ -34,7 +34,11 @@ cin vinn 0 0.5p
 vclk clk_src 0 pwl(0 0 {period/4-1n} 0 {period/4+1n} {vdd} {3*period/4-1n} {vdd} {3*period/4+1n} 0 {period} 0) r=0
 rclk clk_src clk 1k
 
-xdut vinp vinn vrefp vrefn clk y1p y1m y2p y2m vdda 0 mash11
+* RESET HELD LOW
+vrst rst_src 0 0
+rrst rst_src rst 1k
+
+xdut vinp vinn vrefp vrefn clk rst y1p y1m y2p y2m vdda 0 mash11
 
 * LOGIC LOADS OF THE FILTER INPUTS
 cy1p y1p 0 5f
@@ -52,6 +56,6 @@ linearize v(y1p) v(y1m) v(y2p) v(y2m)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(y1p) v(y1m) v(y2p) v(y2m)
-rusage totcputime
+rusage time
 .endc
 .end

@@ -1,5 +1,5 @@
 * second integrator, delaying, unity STF, with the E1-extraction DAC and the stage-2 DAC
-.subckt integrator2 v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib vdd vss
+.subckt integrator2 v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib rst vdd vss
 
 * OTA, summing nodes sp (inverting side of v2p) and sm
 xota sm sp v2p v2m vcm p1 p1b p2 p2b ib vdd vss ota2
@@ -59,6 +59,13 @@ xe1m em gp vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xe2p ep gm vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe2m em gmb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe3 ep em gz gzb vdd vss tgate
+
+* RESET
+* rst shorts each integrating capacitor, so a conversion can start from empty integrators
+xri rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrsp sp v2p rst rstb vdd vss tgate
+xrsm sm v2m rst rstb vdd vss tgate
 
 * wire loads
 cw1 sp vss 4f

@@ -1,5 +1,5 @@
 * MASH 1-1 modulator with global resonance
-.subckt mash11 vinp vinn vrefp vrefn clk y1p y1m y2p y2m vdda vss
+.subckt mash11 vinp vinn vrefp vrefn clk rst y1p y1m y2p y2m vdda vss
 
 * SHARED
 xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdda vss clockgen
@@ -7,11 +7,11 @@ xbias ib1 ib2 vdda vss bias
 xvcm vrefp vrefn vcm vss vcm
 
 * STAGE 1
-xint1 vinp vinn v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib1 vdda vss integrator1
+xint1 vinp vinn v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib1 rst vdda vss integrator1
 xq1 v1p v1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb y1p y1m vdda vss quantizer1
 
 * STAGE 2
-xint2 v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib2 vdda vss integrator2
+xint2 v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib2 rst vdda vss integrator2
 xq2 v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb y2p y2m vdda vss quantizer2
 
 * wire loads of the long runs

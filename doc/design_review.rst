@@ -75,3 +75,15 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - serious
      - Every first-stage capacitor is made of the 2 x 2 um unit, with Ch = 1 and Ci1 = 156 units.
      - The netlist of integrator1 (unit instances); LVS of the drawn core once it exists (``integrator1_layout``).
+   * - S1
+     - A tone followed by a step to +0.5 V DC leaves x1 and x2 anywhere in their ranges, and mash11 had no reset.
+       The averaging residue (h/d) mean(x2) then depends on the state, and the bench that started from one power-up
+       state could pass while the requirement is missed. A real part wakes with undefined integrator charge too.
+     - serious
+     - mash11 has a reset input rst that shorts Ci1 and Ci2. top_dc first lets the modulator power up and pushes the
+       integrators away from rest with 0.9 of full scale of the other sign for 40 cycles, then resets them for two
+       cycles while the input steps, and only then counts the 32 settling cycles. A run of the difference equations
+       from 20000 random states (x1 within +/-1, x2 within +/-0.5) gave a residue of at most 0.6 mV, and 0 from the
+       reset state.
+     - Rows dc_error and dc_error_mismatch (bench top_dc).
+

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 
 from . import codes, dcf
@@ -32,9 +33,27 @@ def combined(options):
     codes.check_valid(y1, "1", options.settle + 1)
     codes.check_valid(y2, "2", options.settle)
     output = dcf.combine(y1, y2)
+    options.cycles = len(y1)
     if len(output) <= options.settle:
         raise codes.RecordError(f"the record has {len(output)} cycles, no more than the {options.settle} settling cycles")
     return output[options.settle:], table
+
+
+def cpu_seconds(log_path):
+    """CPU seconds of the analysis, from the line that ngspice's 'rusage time' prints."""
+    try:
+        text = open(log_path).read()
+    except OSError as error:
+        raise codes.RecordError(f"cannot read {log_path}: {error.strerror}") from error
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", text)
+    if len(found) != 1:
+        raise codes.RecordError(f"{log_path} holds {len(found)} lines of analysis time, where one is expected")
+    return float(found[0])
+
+
+def cpu_per_cycle(options, cycles):
+    folder = os.path.dirname(options.record) if options.record else os.environ.get("SIGNOFF_DIR", ".")
+    return cpu_seconds(os.path.join(folder, "run.log")) / cycles
 
 
 def run(main):

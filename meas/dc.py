@@ -20,9 +20,11 @@ def main():
     if len(output) < given.taps:
         raise codes.RecordError(f"the record has {len(output)} cycles after settling, {given.taps} are needed")
     mean = average.triangular_average(output[:given.taps], given.taps) * REFERENCE
-    applied = float(np.mean(table["vin"]))
+    # The bench may step its input before the record starts; the applied level is the one of the averaged cycles.
+    applied = float(np.mean(table["vin"][-2 * given.taps:]))
     print(f"dc_mean_v = {mean:.6f}")
     print(f"error_pct = {100 * abs(mean - applied) / FULL_SCALE:.4f}")
+    print(f"cpu_s_per_cycle = {bench.cpu_per_cycle(given, given.cycles):.3f}")
 
 
 if __name__ == "__main__":

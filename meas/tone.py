@@ -16,6 +16,7 @@ def main():
         raise bench.codes.RecordError(f"the record has {len(output)} cycles after settling, {given.length} are needed")
     record = output[:given.length]
     print(f"sndr_db = {spectrum.sndr_db(record, given.bin, given.length // (2 * given.osr)):.3f}")
+    print(f"cpu_s_per_cycle = {bench.cpu_per_cycle(given, given.cycles):.3f}")
 
 
 if __name__ == "__main__":

@@ -47,7 +47,7 @@ def write_record(path, y1, y2, period, first_edge, vdd, vin=None, garble=None):
         level = lambda code, sign: vdd if code == sign else 0.0
         row = [time, level(code1, 1), level(code1, -1), level(code2, 1), level(code2, -1)]
         if vin is not None:
-            row.append(vin)
+            row.append(vin(time) if callable(vin) else vin)
         rows.append(row)
     names = ["time", "v(y1p)", "v(y1m)", "v(y2p)", "v(y2m)"] + (["vin"] if vin is not None else [])
     with open(path, "w") as handle:

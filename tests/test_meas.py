@@ -173,6 +173,10 @@ def test_record_off_the_half_period_grid_fails(tmp_path):
 
 
 # POST SCRIPTS
+def write_log(folder, seconds=100.0):
+    (folder / "run.log").write_text(f"No. of Data Rows : 10\nTotal analysis time (seconds) = {seconds}\n")
+
+
 def post(module, record, *extra):
     command = [sys.executable, "-m", module, "--record", str(record), "--first-edge", str(FIRST_EDGE), "--vdd", str(VDD), *extra]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -182,11 +186,13 @@ def test_tone_script_prints_the_known_sndr(tmp_path):
     u, y1, y2, e2 = ideal_record(length=64 + 513)
     path = tmp_path / "codes.txt"
     ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD)
+    write_log(tmp_path, 577.0)
     result = post("meas.tone", path, "--settle", "63", "--bin", "5")
     assert result.returncode == 0, result.stderr
     known = spectrum.sndr_db(ideal_mash.expected_output(u, e2)[63:575], 5, 16)
-    printed = float(result.stdout.split("sndr_db =")[1])
+    printed = float(result.stdout.split("sndr_db =")[1].split()[0])
     assert abs(printed - known) < 0.01
+    assert float(result.stdout.split("cpu_s_per_cycle =")[1]) == pytest.approx(1.0, abs=1e-3)
 
 
 def test_dc_script_prints_the_known_error(tmp_path):
@@ -194,10 +200,26 @@ def test_dc_script_prints_the_known_error(tmp_path):
     y1, y2, _ = ideal_mash.simulate(u)
     path = tmp_path / "codes.txt"
     ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD, vin=-0.5)
+    write_log(tmp_path)
     result = post("meas.dc", path, "--settle", "32")
     assert result.returncode == 0, result.stderr
     mean = average.triangular_average(dcf.combine(y1, y2)[32:32 + 128])
-    assert float(result.stdout.split("error_pct =")[1]) == pytest.approx(100 * abs(mean + 0.5), abs=1e-4)
+    assert float(result.stdout.split("error_pct =")[1].split()[0]) == pytest.approx(100 * abs(mean + 0.5), abs=1e-4)
+
+
+def test_dc_script_takes_the_input_of_the_averaged_cycles(tmp_path):
+    u = np.concatenate([np.full(20, 0.45), np.full(32 + 130, -0.5)])
+    y1, y2, _ = ideal_mash.simulate(u)
+    path = tmp_path / "codes.txt"
+    step = FIRST_EDGE + 20 * PERIOD
+    ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD, vin=lambda time: 0.45 if time < step else -0.5)
+    write_log(tmp_path)
+    result = post("meas.dc", path, "--settle", "52")
+    assert result.returncode == 0, result.stderr
+    mean = average.triangular_average(dcf.combine(y1, y2)[52:52 + 128])
+    error = float(result.stdout.split("error_pct =")[1].split()[0])
+    assert error == pytest.approx(100 * abs(mean + 0.5), abs=1e-4)
+    assert error < 1
 
 
 @pytest.mark.parametrize("module", ["meas.tone", "meas.dc"])
@@ -209,3 +231,15 @@ def test_scripts_fail_on_garbled_or_missing_records(tmp_path, module):
         result = post(module, record, "--settle", "32", *(["--bin", "5"] if module == "meas.tone" else []))
         assert result.returncode != 0
         assert "=" not in result.stdout
+
+
+@pytest.mark.parametrize("log", [None, "Total analysis time (seconds) = \n", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n"])
+def test_missing_or_doubled_cpu_time_fails(tmp_path, log):
+    _, y1, y2, _ = ideal_record(length=64 + 513)
+    path = tmp_path / "codes.txt"
+    ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    result = post("meas.tone", path, "--settle", "63", "--bin", "5")
+    assert result.returncode != 0
+    assert "cpu_s_per_cycle" not in result.stdout

@@ -35,6 +35,7 @@ not met, and parts that are not built yet, are listed in `signoff/pending` with 
 | vinp, vinn | input | 1.0 V peak differential full scale, 0.9 V common mode |
 | vrefp, vrefn | input | reference, 1.4 V and 0.4 V |
 | clk | input | 256 kHz, 1.8 V CMOS, high for phase 1 |
+| rst | input | 1.8 V CMOS, high shorts Ci1 and Ci2; held for two cycles before a DC conversion |
 | y1p, y1m | output | stage-1 code: y1p high for +1, y1m high for -1, both low for 0 |
 | y2p, y2m | output | stage-2 code, the same way |
 | vdda | supply | 1.7 to 1.9 V |

@@ -10,6 +10,15 @@ ss_cold (W/L of 6 at 1 uA), so with the inputs at 0.9 V the tail of a PMOS pair 
 supply. Both OTAs use NMOS pairs. OTA1's pair keeps 150 um2 a device, and its flicker noise is now the largest noise
 term (noise bench, tt).
 
+## Referring OTA1 noise to the input
+
+The noise bench holds phase 2, so .noise sees OTA1 in a continuous-time loop with Cs1 and Ch on the summing node
+and Ci1 in feedback. The output noise is divided by that loop's noise gain (1.52 at tt) to give the OTA's own input
+noise, which reaches the modulator input 1:1, because a slow error on the summing node shifts the charge that Cs1
+delivers each cycle exactly as an input offset does. Dividing by the signal gain Cs1/Ci1 (0.49) instead would treat
+the held phase as a continuous-time integrator; the bench prints that figure too, as ota_ct_uvrms, and it is not
+the row's figure. ngspice has no periodic noise analysis, so this is an estimate.
+
 ## Quantizer reset switches had no phase
 
 The first quantizer netlists reset their summing nodes on p1e (stage 1) and p2e (stage 2), but those phases were not
@@ -33,5 +42,36 @@ accepts such samples only before the cycles that reach the output.
 
 In a 20-cycle top_dc run at tt, one stage-1 decision with 154 mV of differential input resolved the wrong way, and
 the modulator took several cycles to recover. ngspice had taken a single 4 ns step across the clock edge and the
-whole regeneration of the latch, and Newton converged to the wrong state of the bistable pair. Runs with other
-histories of the step size did not repeat it.
+whole regeneration of the latch, and Newton converged to the wrong state of the bistable pair.
+
+A check of every decision against the sampled v1 and q2 (64 cycles, tt) found two to four such errors in each run,
+for inputs as large as 0.9 V of v1. Two causes were found and fixed:
+
+- ngspice's PULSE source skipped the breakpoint at the end of the rising edge on 4 of 44 rising edges. The step that
+  followed the start of the edge then ran to 4 to 8 ns and carried the latches through their decision. A repeated
+  PWL source honours every corner (0 of 88 edges missed, largest step within 10 ns of an edge 2.2 ns against 8.4 ns),
+  so the benches that clock the quantizers use one. Tightening reltol to 3e-4 also removed the errors, at twice the
+  CPU time.
+- The StrongARM latches held their decision while the next phase reset their summing nodes, and in ngspice they
+  flipped now and then at that reset. Each quantizer now gates its comparator clock with a NOR of the early phase and
+  the complement of the main phase, so the latches evaluate only in the 5 to 10 ns early lead and are precharged,
+  with the set-reset latch holding the code, before the reset. A precharge while the summing nodes float leaves a
+  kick of tens of mV on them, which the reset then clears.
+
+With both fixes a 44-cycle run at tt showed no stage-1 error and one stage-2 decision 0.07 of q2 inside its
+threshold, which is within the spread that the threshold budget allows.
+
+## Set-reset latches flipped between decisions
+
+The first 578-cycle top_tone run at tt read 21.3 dB of SNDR, although a 100-cycle run of the same bench, checked
+cycle by cycle, followed the difference equations within 1 mV for both integrators. Its spectrum was flat at about
+-40 dB a bin, the level of stage-1 quantization noise that is not cancelled. The codes showed why: in 578 cycles a
+stage-1 or stage-2 code changed four times between its decision and the next one. The DAC then applied another code
+than the one that reached the output, which the cancellation cannot correct. A run of the difference equations with
+one such change in 512 cycles falls from 58.5 to 31 dB, and with three to 25 dB.
+
+A run that saved the latch nodes caught one change: the set-reset latch of a stage-1 comparator went to mid-rail and
+then to the other state within one 3.8 ns step across the rising edge of p2, with both of its inputs low. Its output
+drove about 40 fF of decoder gates that switch on p2, and its other output 1 fF. Tighter tolerances (reltol 5e-4)
+and a 20 ns step limit did not help (5 and 6 changes in 264 cycles against 1). The latch nodes now drive only a
+pair of inverters each, and the buffered outputs drive the decoders.
