@@ -49,6 +49,11 @@ cy2m y2m 0 5f
 .save v(y1p) v(y1m) v(y2p) v(y2m)
 .tran {period/2} {period/4+(settle+length)*period}
 
+* INTEGRATION
+* Plain trapezoidal steps of several ns across a phase edge made the set-reset latches ring through their
+* metastable point and change state between decisions, about once in 100 cycles. A little damping stops it.
+.option xmu=0.4
+
 .control
 set num_threads=1
 run

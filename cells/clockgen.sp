@@ -23,7 +23,7 @@ xpe2 e1 e1n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 xne2 e1 e1n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PHASE 1 MAIN
-* RC pull-up only, so p1 rises with p1e and falls 5 to 10 ns after it. Poly and MIM hold the lead
+* RC pull-up only, so p1 rises with p1e and falls 5 to 10 ns after it. Poly and MIM hold that margin
 * across corners better than a long-channel pull-up
 xpd1 r1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrd1 r1 d1 vss sky130_fd_pr__res_high_po w=0.35 l=105

@@ -75,3 +75,21 @@ then to the other state within one 3.8 ns step across the rising edge of p2, wit
 drove about 40 fF of decoder gates that switch on p2, and its other output 1 fF. Tighter tolerances (reltol 5e-4)
 and a 20 ns step limit did not help (5 and 6 changes in 264 cycles against 1). The latch nodes now drive only a
 pair of inverters each, and the buffered outputs drive the decoders.
+
+Buffering did not stop it either (4 changes in 364 cycles), so the cause is in the integration, not in the loads.
+The trapezoidal rule maps a stiff, stable mode to an amplification near -1 for steps much longer than its time
+constant, so a latch that is kicked during a long step rings, and a large enough kick carries it across its
+metastable point. ngspice's xmu option below 0.5 adds backward-Euler damping to the trapezoidal rule. With xmu = 0.4
+the same 264-cycle tone run showed no change of any code between decisions after the first cycle, against 2
+changes with the plain rule, at 1000 s of CPU against 690 s. The benches that clock the quantizers set it. The
+buffers stay, because a latch that drives 40 fF on one side and 1 fF on the other is poor practice anyway.
+
+## CPU time a clock cycle
+
+The first top-level runs (top_dc, tt, 80 cycles, with 4 to 7 ngspice jobs sharing 8 cores) took 4.1 s of CPU a
+cycle, against 1.5 s in the plan. The matrix has 2767 equations, since every sky130 MOS model adds body-resistor
+nodes, and 66% of the time went to loading the devices. Replacing 86 transmission gates on fixed voltages (vcm,
+vrefp, vrefn, the CMFB bias) by single devices cut the equations to 2401 and the time to 2.8 s a cycle. The damped
+integration then raised it to 3.8 s a cycle (264 cycles, tt). top_tone keeps the 64 + 512 cycles that the
+specification asks for, so it needs about 37 minutes of CPU, above the 25 minutes that the plan set for it; each
+bench prints its own figure as cpu_s_per_cycle.
