@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff tone dc offsets plots pending clean
+.PHONY: test unit signoff tone dc offsets pending clean
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit signoff
@@ -31,10 +31,6 @@ dc:
 # DC error with 3-sigma offsets on OTA1 and the stage-2 comparators
 offsets:
 	signoff sim signoff/mash.toml top_dc_offsets --corner tt --at dcsign=1,-1
-
-# datasheet spectrum from the last tone run (needs requirements-plots.txt)
-plots:
-	python3 scripts/plot_spectrum.py build/signoff/mash.sim.top_tone/spec/top_tone/$(CORNER) doc/spectrum_$(CORNER).png "top_tone, $(CORNER), schematic"
 
 pending:
 	@cat signoff/pending

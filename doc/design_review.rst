@@ -54,7 +54,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - The longest runs had no time margin. 1088 cycles of top_tone at 1.5 s a cycle exceed the run limit.
      - serious
      - top_dc runs each polarity as its own job; top_tone length is set from the measured CPU time.
-     - The CPU time a cycle recorded in the design notes, and CI's own run time.
+     - The top-level benches print cpu_s_per_cycle, and the design notes record it. The measured 3.2 s a cycle
+       (top_tone, tt, sign-off run of commit d9ec48e) misses the plan's 1.5 s, so top_tone, with the 64 + 512
+       cycles of the specification, needs about 31 minutes of CPU, over the 25 minutes that the plan set. This
+       stays open.
    * - R7
      - Stage-2 comparator offsets of 10 mV cut the ideal SQNR from 58.4 to 55.2 dB.
      - minor

@@ -23,7 +23,48 @@ DC to 4.6 kHz while the digital noise-cancellation filter stays free of h.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit d9ec48e, whose
+verdict was SIGNOFF FAIL before the three missed whole-circuit rows were listed as open. Worst is the worst corner
+or sample; every figure is from the schematic.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS tone in band (model) | at least 50 |  | dB |  |  |  | not measured |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 |  | dB |  |  |  | not measured |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 |  | dB |  |  |  | not measured (stretch) |
+| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 |  | % |  |  |  | not measured |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 |  | % |  |  |  | not measured |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 |  | % |  |  |  | not measured |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 |  | dB |  |  |  | not measured |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.275 | uW | tt | 24.275 | 24.275 | met on the schematic |
+| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.453 | dB | ss_cold | 86.453 | 88.236 | met on the schematic |
+| OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.99 | deg | ss_cold phase=1 | 70.99 | 78.502 | met on the schematic |
+| OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 87.046 | deg | ss_cold phase=2 | 87.046 | 101.94 | met on the schematic |
+| OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.772 | deg | ss_cold phase=1 | 71.772 | 111.7 | met on the schematic |
+| OTA2 common-mode loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 78.064 | deg | ss_cold phase=2 | 78.064 | 83.643 | met on the schematic |
+| in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 96.504 | uVrms | ff_hot | 67.359 | 96.504 | met on the schematic |
+| reference current settled within 5% after the supply ramp, from all nodes at 0 V | at most 100 | 10.15 | us | ss_cold | 8.0613 | 10.15 | met on the schematic |
+| reference current at the end of the start-up transient | at least 0.2 | 0.68356 | uA | ss_cold | 0.68356 | 1.3009 | met on the schematic |
+| failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the routed filter | at most 0 |  |  |  |  |  | not measured |
+| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87888 | V | tt | 0.87888 | 0.87988 | met on the schematic |
+| OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.879 | V | tt phase=2 | 0.879 | 0.89114 | met on the schematic |
+| OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92467 | V | ff_hot phase=1 | 0.91347 | 0.92467 | met on the schematic |
+| least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
+
+The whole-circuit rows give no figure yet: in ngspice the comparator codes sometimes change between decisions, and
+some records hold a code with both outputs of a quantizer high. The design notes keep the attempts and what was
+found.
+
+Every figure comes from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models at the
+corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V,
+85 C, low R and C), and with fixed-seed mismatch samples at tt where a row asks for them. The model rows, the
+agreement row and the logic rows have no bench yet, because the real-number model and the noise-cancellation RTL are
+not built; they are listed in `signoff/pending`, as is every row that is missed.
 
 Only `signoff run` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. Rows that are
 not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.

@@ -93,3 +93,46 @@ vrefp, vrefn, the CMFB bias) by single devices cut the equations to 2401 and the
 integration then raised it to 3.8 s a cycle (264 cycles, tt). top_tone keeps the 64 + 512 cycles that the
 specification asks for, so it needs about 37 minutes of CPU, above the 25 minutes that the plan set for it; each
 bench prints its own figure as cpu_s_per_cycle.
+
+## Codes still change between decisions at the corners
+
+The sign-off run of commit d9ec48e (schematic, damped integration, buffered latches) checked every code of top_dc
+against the next sample half a period later. At tt the codes held, apart from the first cycle after power-up. At
+ss_cold and ff_hot a stage-1 or stage-2 code changed between decisions 4 to 17 times in 204 cycles, and in five of
+the fourteen top_dc runs both outputs of one quantizer were high at once in the averaged cycles, which no decision
+can produce. The clock gating is clean: at every corner p1e and p2e rise 0.5 to 0.9 ns before p1b and p2b fall, so
+the comparators see no clock pulse outside their window (clock generator alone, 4 cycles, tt, ss_cold, ff_hot).
+The cause is not found yet. The next checks are a long run of one quantizer with its real phases at ss_cold, which
+is short enough to try reltol = 1e-4 and a 1 ns step limit, and a latch whose state does not rest on a bistable pair
+between decisions.
+
+## Attempts at the whole-circuit rows
+
+| Attempt | Change | tone_sndr (tt) | dc_error |
+|---|---|---|---|
+| 1 | first whole circuit, plain trapezoidal steps, PULSE clock | 21.3 dB (578 cycles) | 0.08 % at +0.5, 1.01 % at -0.5 (tt) |
+| 2 | repeated PWL clock, comparators evaluate in the early lead only, buffered latches | not run | 0.000 % at both signs (tt) |
+| 3 | damped integration (xmu = 0.4), sign-off run of commit d9ec48e | no figure: both outputs of quantizer 1 high at cycles 121 and 380 | 0.024 % at tt +0.5, no figure in the other five corner runs |
+
+Each attempt was run as `signoff sim signoff/mash.toml BENCH --corner C` on the schematic, except attempt 3, which
+is the whole sign-off run.
+
+In attempt 3 the tone record holds no code that changes between decisions after the first cycle, and only the two
+codes with both outputs of quantizer 1 high. Both switches of each DAC close for such a code, so the references are
+shorted through the bottom plates and the DAC applies about level 0. Read as 0 in a copy of the measurement, the
+record gives 53.5 dB (cycles 64 to 575, and 53.5 to 53.9 dB for every 512-cycle window). That is a diagnostic figure
+and not the row's: the code is illegal, and the DAC that shorts the references for it is a fault of its own. The
+next step is a decoder that maps both-high to level 0 on purpose, in the DAC drivers and in the filter alike, and a
+look at why one comparator of a pair decides more than half a step wrong.
+
+The top_tone run took 1835 s of CPU for 578 cycles (3.2 s a cycle), and the whole sign-off run 49 minutes on 8
+cores, of which the spec check took 2920 s.
+
+## DC error with 3-sigma offsets
+
+benches/top_dc_offsets.sp is top_dc with the threshold of the positive input device of OTA1 raised by 1.2 mV and
+that of each stage-2 comparator by 9 mV (3 sigma of the offset targets), run with `make offsets`. Run at tt on the
+netlist of the reset input, before the latch buffers and the damped integration, it read 0.048 % at +0.5 and
+1.29 % at -0.5 of full scale (computed from the records by meas.dc, whose run had no CPU line yet). The -0.5 record
+shows the same stage-2 code errors as the failing top_dc runs, so it does not separate the offsets from that fault.
+The run is to be repeated once the codes hold between decisions.
