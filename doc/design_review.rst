@@ -22,8 +22,9 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - serious
      - OTA1 offset sigma of 0.4 mV (input devices of 150 um2), stage-2 comparator and OTA2 offset sigma of 3 mV,
        a budget line for (h/d) mean(x2).
-     - Rows dc_error and dc_error_mismatch; one top_dc run with 3-sigma bench offsets on OTA1 and on the stage-2
-       comparators, recorded in the design notes.
+     - Rows dc_error and dc_error_mismatch (both missed and listed as open); one top_dc run with 3-sigma bench
+       offsets on OTA1 and on the stage-2 comparators, recorded in the design notes, which read 0.048 % and 1.29 %
+       but does not yet separate the offsets from the code errors that the DC rows show.
    * - R2
      - The planted h fault (h branch crossed the wrong way) gives about 50.9 dB in the model and passes every
        binding row.
