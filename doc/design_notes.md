@@ -102,9 +102,10 @@ ss_cold and ff_hot a stage-1 or stage-2 code changed between decisions 4 to 17 t
 the fourteen top_dc runs both outputs of one quantizer were high at once in the averaged cycles, which no decision
 can produce. The clock gating is clean: at every corner p1e and p2e rise 0.5 to 0.9 ns before p1b and p2b fall, so
 the comparators see no clock pulse outside their window (clock generator alone, 4 cycles, tt, ss_cold, ff_hot).
-The cause is not found yet. The next checks are a long run of one quantizer with its real phases at ss_cold, which
-is short enough to try reltol = 1e-4 and a 1 ns step limit, and a latch whose state does not rest on a bistable pair
-between decisions.
+The cause is not found yet. A 264-cycle tone run at tt with reltol = 1e-4 on top of the damping did not finish
+within the 30 minutes that a bench may take, so tighter tolerances on the whole circuit are out of reach. The next
+checks are a long run of one quantizer with its real phases at ss_cold, which is short enough to try reltol = 1e-4
+and a 1 ns step limit, and a latch whose state does not rest on a bistable pair between decisions.
 
 ## Attempts at the whole-circuit rows
 
