@@ -137,3 +137,15 @@ netlist of the reset input, before the latch buffers and the damped integration,
 1.29 % at -0.5 of full scale (computed from the records by meas.dc, whose run had no CPU line yet). The -0.5 record
 shows the same stage-2 code errors as the failing top_dc runs, so it does not separate the offsets from that fault.
 The run is to be repeated once the codes hold between decisions.
+
+## Where the both-high code of the last tone run comes from
+
+A replay of the tone run to cycle 124 (same deck and step history, latch nodes saved) shows the code with both
+outputs of quantizer 1 high at cycle 121. The lower comparator decided right (v1 at +0.43 V, its latch node la low,
+its set-reset latch set with y1m low). When its clock fell at the end of the early lead, la rose back to vdd over
+about 1 ns, and within that step and the next (steps of about 0.8 ns) its set-reset latch went to the other state,
+with both of its inputs low by then. No circuit path sets it that way, and the latch nodes have time constants of
+tens of ps against steps of about 1 ns, so this is the same numerical fault as the earlier changes between decisions,
+now at the release of the latch's set input. The next attempt should give the latch nodes enough capacitance for the
+integration to follow them (a time constant near the step), or hold the code in a stage that does not release its
+set input while the clocks move.
