@@ -25,7 +25,8 @@ DC to 4.6 kHz while the digital noise-cancellation filter stays free of h.
 
 The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit d9ec48e, whose
 verdict was SIGNOFF FAIL before the three missed whole-circuit rows were listed as open. Worst is the worst corner
-or sample; every figure is from the schematic.
+or sample; every figure is from the schematic. Cells, benches and measurement code have not changed since that
+commit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
