@@ -149,3 +149,7 @@ tens of ps against steps of about 1 ns, so this is the same numerical fault as t
 now at the release of the latch's set input. The next attempt should give the latch nodes enough capacitance for the
 integration to follow them (a time constant near the step), or hold the code in a stage that does not release its
 set input while the clocks move.
+
+A trial in a copy of the project, not in the product, put 30 fF on each set-reset latch node. top_dc still showed
+7 changes of a code between decisions at ss_cold (+0.5, reading 1.25 %) and 6 at ff_hot (-0.5, reading 0.000 %) in
+204 cycles, so capacitance alone does not cure it.
