@@ -152,4 +152,5 @@ set input while the clocks move.
 
 A trial in a copy of the project, not in the product, put 30 fF on each set-reset latch node. top_dc still showed
 7 changes of a code between decisions at ss_cold (+0.5, reading 1.25 %) and 6 at ff_hot (-0.5, reading 0.000 %) in
-204 cycles, so capacitance alone does not cure it.
+204 cycles, so capacitance alone does not cure it. The same copy's top_tone at tt gave a valid record and
+53.4 dB (2.6 s of CPU a cycle), which is a trial figure and not the product's.
