@@ -2,10 +2,10 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff tone dc offsets pending clean
+.PHONY: test unit signoff tone dc offsets crossings pending clean layout
 
 # unit tests of the measurement code, then every sign-off configuration
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	python3 -m pytest -q tests
@@ -21,6 +21,13 @@ signoff:
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
+# drawn blocks, built from their Magic scripts
+# Magic would draw over cells left from an earlier run, so the folder starts empty.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/integrator1.tcl < /dev/null > magic.log 2>&1
+	@test -s build/layout/integrator1.gds || { tail build/layout/magic.log; exit 1; }
+
 # the whole modulator at one corner
 tone:
 	signoff sim signoff/mash.toml top_tone --corner $(CORNER)
@@ -30,7 +37,12 @@ dc:
 
 # DC error with 3-sigma offsets on OTA1 and the stage-2 comparators
 offsets:
-	signoff sim signoff/mash.toml top_dc_offsets --corner tt --at dcsign=1,-1
+	signoff sim signoff/mash.toml top_dc --corner tt --samples 0 --at dcsign=1,-1 --at offsets=1 --schematic
+
+# block benches at the crossings of the specification's ranges that the locked corners leave out
+CROSSING_BENCHES := ota1_dc ota1_ac ota2_ac noise bias_start clockgen_block dacdrv_block quantizer1_block quantizer2_block
+crossings:
+	signoff sim crossings/mash_crossings.toml $(CROSSING_BENCHES) -j 3 --out build/crossings
 
 pending:
 	@cat signoff/pending

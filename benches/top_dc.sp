@@ -4,15 +4,18 @@ MASH 1-1 modulator, DC input of plus or minus half scale
 .include ../cells/quantizer1.sp
 .include ../cells/quantizer2.sp
 .include ../cells/mash11.sp
+.include steps.inc
 
 * CLOCK AND RECORD
-* Rising clock edges sit at T/4 + kT, so the half-period output grid reads each code a quarter period after it changes.
+* Rising clock edges sit at T/4 + kT on the output grid of eighths of a period, so each code is read eight times
+* between its decisions.
 .param period=3.90625u
-.param displace=40
+.param displace=16
 .param reset=2
 .param settle=32
 .param length=130
 .param dcsign=1
+.param offsets=0
 .param tswitch={period/4+displace*period}
 
 * SUPPLY AND REFERENCE
@@ -51,18 +54,32 @@ cy2p y2p 0 5f
 cy2m y2m 0 5f
 
 .save v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn) i(vdda) v(vdda)
-.tran {period/2} {period/4+(displace+reset+settle+length)*period}
-
-* INTEGRATION
-* Plain trapezoidal steps of several ns across a phase edge made the set-reset latches ring through their
-* metastable point and change state between decisions, about once in 100 cycles. A little damping stops it.
-.option xmu=0.4
+.tran {period/8} {period/4+(displace+reset+settle+length)*period} 0 20n
+.csparam average_from={period/4+(displace+reset+settle)*period}
+.csparam average_to={period/4+(displace+reset+settle+length)*period}
+.csparam offsets={offsets}
 
 .control
 set num_threads=1
+
+* BENCH OFFSETS
+* With offsets=1 the positive input device of OTA1 and of each stage-2 comparator gets a threshold 3 sigma of the
+* offset targets higher (1.2 mV and 9 mV), so both stage-2 thresholds move the same way. The devices are named as
+* in the schematic, so such a run needs the schematic of integrator1.
+if offsets > 0
+  let shift = @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto] + 1.2e-3
+  alter @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto] = $&shift
+  let shift = @m.xdut.xq2.xcu.xm1.msky130_fd_pr__nfet_01v8[delvto] + 9e-3
+  alter @m.xdut.xq2.xcu.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&shift
+  let shift = @m.xdut.xq2.xcl.xm1.msky130_fd_pr__nfet_01v8[delvto] + 9e-3
+  alter @m.xdut.xq2.xcl.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&shift
+  let shift = @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto]
+  echo "ota1_delvto_v = $&shift"
+end
+
 run
 let supply_power = -v(vdda)*i(vdda)*1e6
-meas tran power_uw avg supply_power from=290e-6 to=795e-6
+meas tran power_uw avg supply_power from=$&average_from to=$&average_to
 linearize v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn)
 let vin = v(srcp) - v(srcn)
 set wr_singlescale

@@ -4,9 +4,11 @@ MASH 1-1 modulator, coherent -6 dBFS tone in band
 .include ../cells/quantizer1.sp
 .include ../cells/quantizer2.sp
 .include ../cells/mash11.sp
+.include steps.inc
 
 * CLOCK AND RECORD
-* Rising clock edges sit at T/4 + kT, so the half-period output grid reads each code a quarter period after it changes.
+* Rising clock edges sit at T/4 + kT on the output grid of eighths of a period, so each code is read eight times
+* between its decisions.
 .param period=3.90625u
 .param settle=64
 .param length=514
@@ -47,12 +49,7 @@ cy2p y2p 0 5f
 cy2m y2m 0 5f
 
 .save v(y1p) v(y1m) v(y2p) v(y2m)
-.tran {period/2} {period/4+(settle+length)*period}
-
-* INTEGRATION
-* Plain trapezoidal steps of several ns across a phase edge made the set-reset latches ring through their
-* metastable point and change state between decisions, about once in 100 cycles. A little damping stops it.
-.option xmu=0.4
+.tran {period/8} {period/4+(settle+length)*period} 0 20n
 
 .control
 set num_threads=1

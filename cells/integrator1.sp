@@ -76,18 +76,6 @@ xri rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xrn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrsp sp v1p rst rstb vdd vss tgate
 xrsm sm v1m rst rstb vdd vss tgate
-
-* wire loads
-cw1 sp vss 5f
-cw2 sm vss 5f
-cw3 tp vss 8f
-cw4 tm vss 8f
-cw5 bp vss 8f
-cw6 bm vss 8f
-cw7 v1p vss 10f
-cw8 v1m vss 10f
-cw9 hp vss 2f
-cw10 hm vss 2f
 .ends integrator1
 
 * thirteen unit capacitors, each its own mismatch draw

@@ -63,24 +63,4 @@ xs5 rtopp outp p2 p2b vdd vss tgate
 xs6 rbotp cmfb p2 p2b vdd vss tgate
 xs7 rtopm outm p2 p2b vdd vss tgate
 xs8 rbotm cmfb p2 p2b vdd vss tgate
-
-* wire loads
-cw1 tail vss 3f
-cw2 fold1 vss 3f
-cw3 fold2 vss 3f
-cw4 sink1 vss 2f
-cw5 sink2 vss 2f
-cw6 cmfb vss 3f
-cw7 cmfbg vss 1f
-cw8 gatep vss 2f
-cw9 gatem vss 2f
-cw10 nbias vss 2f
-cw11 ncasc vss 2f
-cw12 pcasc vss 2f
-cw13 nres vss 1f
-cw14 pres vss 1f
-cw15 rtopp vss 1f
-cw16 rtopm vss 1f
-cw17 rbotp vss 1f
-cw18 rbotm vss 1f
 .ends ota1

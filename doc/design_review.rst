@@ -90,4 +90,48 @@ a run of the project. A finding whose cover is a part that is not built yet says
        from 20000 random states (x1 within +/-1, x2 within +/-0.5) gave a residue of at most 0.6 mV, and 0 from the
        reset state.
      - Rows dc_error and dc_error_mismatch (bench top_dc).
+   * - C1
+     - Whole-circuit runs held codes that changed between decisions or read both-high (14 of 15 top_dc runs and
+       top_tone in the sign-off run of commit ba5e714). At tt, +0.5, cycle 46 both stage-1 comparators decided
+       right, and in one 0.86 ns step across the fall of the strobe the lower comparator's set-reset latch flipped.
+       At ss_cold one step of about 1.3 ns after steps of about 90 ns inside a phase landed in another state of the
+       whole circuit. Both kinds are numerical: the decisions hold with short steps, and the comparator alone shows
+       no glitch at any corner.
+     - serious
+     - Every bench that clocks the quantizers includes the same integration settings: breakpoints every 1 ns over
+       the 41 ns after each clock edge, a 20 ns step limit, damped trapezoidal integration (xmu = 0.4) and KLU.
+     - Rows top_dc_code_faults, top_dc_code_faults_mismatch and top_tone_code_faults of the project's own, at 0
+       at every corner and sample where the bench runs.
+   * - C2
+     - The record reader looked at each code once, half a period after its decision. Under method=gear, top_dc at
+       ff_hot, -0.5, read 0.37 % although y1 read both-high at its other sample of cycle 89, inside the averaged
+       cycles, while the DAC acted on it.
+     - serious
+     - The benches record the codes on a grid of eighths of a period, and every code is read eight times between
+       its decisions. code_faults counts the cycles after the first whose reads differ or read both-high, and a
+       record with a code fault gives no other figure.
+     - The unit tests of the record reader (a code that changes away from the filter's read, a fault in the first
+       cycle, a decision edge off by half a period), and the code-fault rows of C1.
+   * - C3
+     - A code with both outputs high closed both reference switches of a DAC and tied vrefp to vrefn through the
+       bottom plates (129 uA out of vrefp at tt in the DAC bench, with the old decoder).
+     - serious
+     - The decoders drive a reference switch only for a code whose other input is low, and close the level-0
+       switch for both-low and both-high alike. The filter reads both-high as 0.
+     - Row dac_ref_short of the project's own (bench dacdrv_block, at most 1 uA at every corner).
+   * - C4
+     - comparator_block strobed for half a period and read 200 ns after the edge, so it never saw the early-lead
+       strobe or its release.
+     - serious
+     - Replaced by quantizer1_block and quantizer2_block: the clock generator and one quantizer with their real
+       loads and the whole-circuit integration settings, the input swept slowly over both thresholds, printing
+       code_faults and the two thresholds.
+     - Rows quantizer1_code_faults and quantizer2_code_faults of the project's own, and the threshold rows.
+   * - C5
+     - The strobe release kicks the floating summing nodes of the threshold networks by up to +0.7 V, because each
+       comparator's input pair (about 40 fF of gate) is nearly as large as the five-unit network that it reads.
+     - minor
+     - The thresholds are measured by the quantizer benches at every corner and held against the budgets of the
+       plan (stage-1 offset sigma 5 mV, stage-2 threshold error sigma 0.03 of a step at q2).
+     - Threshold rows of the quantizer benches.
 

@@ -22,16 +22,19 @@ def arguments(description, extra):
 
 
 def combined(options):
-    """Y of every cycle after the settling cycles, and the record's table."""
+    """Y of every cycle after the settling cycles, and the record's table.
+
+    The count of code faults is printed first. A record that holds one gives no other figure.
+    """
     path = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt")
     vdd = options.vdd or float(os.environ.get("SIGNOFF_VDD") or 0)
     if vdd <= 0:
         raise codes.RecordError("no logic level: give --vdd or set SIGNOFF_VDD")
     table = codes.read_table(path)
-    y1, y2 = codes.stage_codes(table, options.period, vdd, options.first_edge)
-    # Latches may start with both outputs high; only the cycles that reach the output must be valid.
-    codes.check_valid(y1, "1", options.settle + 1)
-    codes.check_valid(y2, "2", options.settle)
+    y1, y2, faults = codes.stage_codes(table, options.period, vdd, options.first_edge)
+    print(f"code_faults = {faults}")
+    if faults:
+        raise codes.RecordError(f"{faults} codes change between decisions or read both-high, so the record gives no figure")
     output = dcf.combine(y1, y2)
     options.cycles = len(y1)
     if len(output) <= options.settle:

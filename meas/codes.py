@@ -50,34 +50,55 @@ def level(positive, negative, vdd):
     return np.where(high_p & high_n, INVALID, high_p.astype(int) - high_n.astype(int))
 
 
-def check_valid(codes, name, first=0):
-    """Refuse a record in which both outputs of a quantizer are high at a sample that is used."""
-    bad = np.flatnonzero(np.asarray(codes)[first:] == INVALID)
-    if len(bad):
-        raise RecordError(f"both outputs of quantizer {name} are high at cycle {first + bad[0]}")
+READS = 8  # reads of each code between two decisions, on a grid of eighths of a clock period
+
+
+def cycle_reads(table, positive, negative, period, vdd, decision):
+    """Levels of one quantizer's output pair at every read between its decisions, as an array (cycles, READS).
+
+    Row k holds the reads at decision + k period + j period / READS for j = 1 .. READS, from an eighth of a period after
+    the k-th decision edge up to the next one. The table must hold samples on a grid of eighths of a period, with
+    decision on the grid.
+    """
+    time = _column(table, "time")
+    step = period / READS
+    if len(time) < 2 * READS or not np.allclose(np.diff(time), step, rtol=1e-3, atol=step * 1e-3):
+        raise RecordError(f"the record is not on a grid of 1/{READS} of a clock period")
+    first = int(np.argmin(np.abs(time - decision)))
+    if abs(time[first] - decision) > step * 1e-2:
+        raise RecordError(f"the decision edge at {decision:g} s is not on the record's grid")
+    cycles = (len(time) - 1 - first) // READS
+    if cycles < 1:
+        raise RecordError("the record holds no whole cycle after the first decision")
+    levels = level(_column(table, positive), _column(table, negative), vdd)
+    return levels[first + 1:first + 1 + cycles * READS].reshape(cycles, READS)
+
+
+def count_faults(reads, first=1):
+    """Cycles from first on whose reads do not all hold one valid code."""
+    reads = np.asarray(reads)[first:]
+    changed = np.any(reads != reads[:, :1], axis=1)
+    both_high = np.any(reads == INVALID, axis=1)
+    return int(np.count_nonzero(changed | both_high))
 
 
 def stage_codes(table, period, vdd, first_edge):
-    """Codes y1[k] and y2[k] of each cycle.
+    """Codes y1[k] and y2[k] of each cycle, and the count of code faults after the first cycle.
 
-    The table holds samples on a grid of half clock periods. Rising clock edges are at first_edge + k T. y1 is taken a
-    quarter period after each rising edge and y2 a quarter period after the following falling edge, so both are read
-    half a period away from the moment they change, and y2[k] is the stage-2 decision that used y1[k].
+    Rising clock edges are at first_edge + k T. Stage 1 decides at each rising edge and stage 2 at the following falling
+    edge, so y2[k] is the stage-2 decision that used y1[k]. Each code is taken a quarter period after its decision, and
+    every other read up to its next decision must agree with it.
     """
-    time = _column(table, "time")
-    step = period / 2
-    if len(time) < 4 or not np.allclose(np.diff(time), step, rtol=1e-3, atol=step * 1e-3):
-        raise RecordError("the record is not on a grid of half clock periods")
-    phase = ((time - first_edge - period / 4) / period) % 1.0
-    on_y1 = np.isclose(phase, 0.0, atol=1e-3) | np.isclose(phase, 1.0, atol=1e-3)
-    on_y2 = np.isclose(phase, 0.5, atol=1e-3)
-    if not np.all(on_y1 | on_y2):
-        raise RecordError("the sampling grid does not sit a quarter period after the clock edges")
-    # Samples before the first y1 slot fall ahead of any decision, where a latch may still hold its power-up state.
-    start = int(np.argmax(on_y1))
-    y1 = level(_column(table, "y1p")[start::2], _column(table, "y1m")[start::2], vdd)
-    y2 = level(_column(table, "y2p")[start + 1::2], _column(table, "y2m")[start + 1::2], vdd)
-    count = min(len(y1), len(y2))
-    if count == 0:
-        raise RecordError("the record holds no whole cycle")
-    return y1[:count], y2[:count]
+    reads1 = cycle_reads(table, "y1p", "y1m", period, vdd, first_edge)
+    reads2 = cycle_reads(table, "y2p", "y2m", period, vdd, first_edge + period / 2)
+    count = min(len(reads1), len(reads2))
+    reads1, reads2 = reads1[:count], reads2[:count]
+    quarter = READS // 4 - 1
+    faults = count_faults(reads1) + count_faults(reads2)
+    return as_filter_reads(reads1[:, quarter]), as_filter_reads(reads2[:, quarter]), faults
+
+
+def as_filter_reads(codes):
+    """A code with both outputs high is level 0 to the filter, as it is to the DAC decoders."""
+    codes = np.asarray(codes)
+    return np.where(codes == INVALID, 0, codes)

@@ -34,26 +34,33 @@ def expected_output(u, e2, h=H, d=D):
     return (np.asarray(u) + (e2 - 2 * e2_1 + (1 + h) * e2_2) / d)[1:]
 
 
-def write_record(path, y1, y2, period, first_edge, vdd, vin=None, garble=None):
-    """A wrdata table on the half-period grid, as the benches write it: y1 of cycle k a quarter period after rising
-    edge k, y2 of cycle k a quarter period after the falling edge that follows."""
-    rows = []
+def write_record(path, y1, y2, period, first_edge, vdd, vin=None, garble=None, both_high=()):
+    """A wrdata table on the grid of eighths of a period from time 0, as the benches write it.
+
+    Stage 1 decides at rising edge k (first_edge + k period) and stage 2 at the falling edge that follows; each code
+    holds from just after its decision up to and including its next decision edge. Before its first decision each
+    latch has both outputs high, as at power-up. both_high lists (stage, sample) pairs read with both outputs high.
+    """
     count = len(y1)
-    for j in range(2 * count + 1):
-        time = first_edge - period / 4 + j * period / 2
-        k1 = (j - 1) // 2 if j % 2 else j // 2 - 1
-        code1 = y1[(j - 1) // 2] if j % 2 else (y1[j // 2 - 1] if j else 0)
-        code2 = y2[j // 2 - 1] if j % 2 == 0 and j else (y2[k1 - 1] if k1 >= 1 else 0)
-        level = lambda code, sign: vdd if code == sign else 0.0
-        row = [time, level(code1, 1), level(code1, -1), level(code2, 1), level(code2, -1)]
-        if vin is not None:
-            row.append(vin(time) if callable(vin) else vin)
-        rows.append(row)
+    step = period / 8
+    samples = int(round((first_edge + (count + 0.5) * period) / step))
     names = ["time", "v(y1p)", "v(y1m)", "v(y2p)", "v(y2m)"] + (["vin"] if vin is not None else [])
+
+    def outputs(codes, decision, time, stage, sample):
+        k = int(np.ceil((time - decision) / period - 1e-9)) - 1
+        if k < 0 or (stage, sample) in both_high:
+            return [vdd, vdd]
+        code = codes[min(k, len(codes) - 1)]
+        return [vdd if code == 1 else 0.0, vdd if code == -1 else 0.0]
+
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
-        for number, row in enumerate(rows):
+        for sample in range(samples + 1):
+            time = sample * step
+            row = [time, *outputs(y1, first_edge, time, 1, sample), *outputs(y2, first_edge + period / 2, time, 2, sample)]
+            if vin is not None:
+                row.append(vin(time) if callable(vin) else vin)
             text = " ".join(f"{value:.10e}" for value in row)
-            if garble is not None and number == garble:
+            if garble is not None and sample == garble:
                 text = text.replace("e", "x", 1)
             handle.write(text + "\n")

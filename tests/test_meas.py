@@ -130,18 +130,41 @@ def test_record_round_trip(tmp_path):
     _, y1, y2, _ = ideal_record(length=600)
     path = tmp_path / "codes.txt"
     ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD)
-    read1, read2 = codes.stage_codes(codes.read_table(path), PERIOD, VDD, FIRST_EDGE)
+    read1, read2, faults = codes.stage_codes(codes.read_table(path), PERIOD, VDD, FIRST_EDGE)
     assert np.array_equal(read1, y1) and np.array_equal(read2, y2)
+    assert faults == 0
 
 
-def test_edge_half_a_period_late_keeps_each_pair(tmp_path):
+def test_edge_half_a_period_off_is_seen_as_code_faults(tmp_path):
     _, y1, y2, _ = ideal_record(length=600)
     path = tmp_path / "codes.txt"
     ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD)
-    read1, read2 = codes.stage_codes(codes.read_table(path), PERIOD, VDD, FIRST_EDGE + PERIOD / 2)
-    assert not np.array_equal(read1, y1[:len(read1)])
-    assert np.array_equal(read1[1:], y1[:len(read1) - 1])
-    assert np.array_equal(read2[1:], y2[:len(read2) - 1])
+    _, _, faults = codes.stage_codes(codes.read_table(path), PERIOD, VDD, FIRST_EDGE + PERIOD / 2)
+    assert faults > 100
+
+
+def test_code_that_changes_away_from_the_filter_read_is_a_fault(tmp_path):
+    _, y1, y2, _ = ideal_record(length=200)
+    path = tmp_path / "codes.txt"
+    # the last read of y1 in cycle 50, just before decision 51, and a y2 read in cycle 120
+    ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD, both_high=[(1, 2 + 8 * 51), (2, 6 + 8 * 120 + 3)])
+    read1, read2, faults = codes.stage_codes(codes.read_table(path), PERIOD, VDD, FIRST_EDGE)
+    assert faults == 2
+    assert np.array_equal(read1, y1) and np.array_equal(read2, y2)
+
+
+def test_fault_in_the_first_cycle_is_not_counted(tmp_path):
+    _, y1, y2, _ = ideal_record(length=64)
+    path = tmp_path / "codes.txt"
+    ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD, both_high=[(1, 2 + 4), (1, 2 + 8 + 4)])
+    _, _, faults = codes.stage_codes(codes.read_table(path), PERIOD, VDD, FIRST_EDGE)
+    assert faults == 1
+
+
+def test_filter_reads_both_high_as_zero():
+    levels = codes.level(np.array([1.8, 0.0, 1.8]), np.array([1.8, 1.8, 0.0]), VDD)
+    assert list(levels) == [codes.INVALID, -1, 1]
+    assert list(codes.as_filter_reads(levels)) == [0, -1, 1]
 
 
 def test_missing_empty_and_garbled_records_fail(tmp_path):
@@ -158,18 +181,13 @@ def test_missing_empty_and_garbled_records_fail(tmp_path):
         codes.read_table(garbled)
 
 
-def test_both_outputs_high_fail_where_used():
-    levels = codes.level(np.array([1.8, 0.0, 1.8]), np.array([1.8, 1.8, 0.0]), VDD)
-    assert list(levels[1:]) == [-1, 1]
-    codes.check_valid(levels, "1", first=1)
-    with pytest.raises(codes.RecordError):
-        codes.check_valid(levels, "1", first=0)
-
-
-def test_record_off_the_half_period_grid_fails(tmp_path):
+def test_record_off_the_eighths_grid_fails(tmp_path):
     table = {"time": np.arange(10) * PERIOD / 3, **{name: np.zeros(10) for name in codes.COLUMNS}}
     with pytest.raises(codes.RecordError):
         codes.stage_codes(table, PERIOD, VDD, FIRST_EDGE)
+    table = {"time": np.arange(100) * PERIOD / 8, **{name: np.zeros(100) for name in codes.COLUMNS}}
+    with pytest.raises(codes.RecordError):
+        codes.stage_codes(table, PERIOD, VDD, FIRST_EDGE + PERIOD / 16)
 
 
 # POST SCRIPTS
@@ -223,6 +241,17 @@ def test_dc_script_takes_the_input_of_the_averaged_cycles(tmp_path):
 
 
 @pytest.mark.parametrize("module", ["meas.tone", "meas.dc"])
+def test_scripts_give_no_figure_from_a_record_with_a_code_fault(tmp_path, module):
+    _, y1, y2, _ = ideal_record(length=64 + 513)
+    path = tmp_path / "codes.txt"
+    ideal_mash.write_record(path, y1, y2, PERIOD, FIRST_EDGE, VDD, vin=0.5, both_high=[(2, 6 + 8 * 300 + 7)])
+    write_log(tmp_path)
+    result = post(module, path, "--settle", "32", *(["--bin", "5"] if module == "meas.tone" else []))
+    assert result.returncode != 0
+    assert result.stdout.split() == ["code_faults", "=", "1"]
+
+
+@pytest.mark.parametrize("module", ["meas.tone", "meas.dc"])
 def test_scripts_fail_on_garbled_or_missing_records(tmp_path, module):
     _, y1, y2, _ = ideal_record(length=64 + 513)
     path = tmp_path / "codes.txt"
@@ -230,7 +259,7 @@ def test_scripts_fail_on_garbled_or_missing_records(tmp_path, module):
     for record in (path, tmp_path / "absent.txt"):
         result = post(module, record, "--settle", "32", *(["--bin", "5"] if module == "meas.tone" else []))
         assert result.returncode != 0
-        assert "=" not in result.stdout
+        assert "=" not in result.stdout.replace("code_faults = 0", "")
 
 
 @pytest.mark.parametrize("log", [None, "Total analysis time (seconds) = \n", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n"])

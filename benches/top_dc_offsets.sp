@@ -1,83 +1,0 @@
-MASH 1-1 modulator, DC input of half scale with 3-sigma offsets on OTA1 and the stage-2 comparators
-.include ../cells/integrator1.sp
-.include ../cells/integrator2.sp
-.include ../cells/quantizer1.sp
-.include ../cells/quantizer2.sp
-.include ../cells/mash11.sp
-
-* CLOCK AND RECORD
-* Rising clock edges sit at T/4 + kT, so the half-period output grid reads each code a quarter period after it changes.
-.param period=3.90625u
-.param displace=40
-.param reset=2
-.param settle=32
-.param length=130
-.param dcsign=1
-.param tswitch={period/4+displace*period}
-
-* SUPPLY AND REFERENCE
-vdda vdda 0 {vdd}
-vrp vrp_src 0 1.4
-vrn vrn_src 0 0.4
-rrp vrp_src vrefp 50
-rrn vrn_src vrefn 50
-
-* INPUT, HALF SCALE DIFFERENTIAL, 1 KOHM SOURCES
-* After power-up the integrators are pushed away from rest by 0.9 of full scale of the other sign, then reset while the
-* input steps to half scale, so the settling cycles start from the reset and not from power-up.
-vip srcp 0 pwl(0 {0.9-0.45*dcsign} {tswitch} {0.9-0.45*dcsign} {tswitch+10n} {0.9+0.25*dcsign})
-vin srcn 0 pwl(0 {0.9+0.45*dcsign} {tswitch} {0.9+0.45*dcsign} {tswitch+10n} {0.9-0.25*dcsign})
-rip srcp vinp 1k
-rin srcn vinn 1k
-cip vinp 0 0.5p
-cin vinn 0 0.5p
-
-* CLOCK, 2 NS EDGES THROUGH 1 KOHM
-* A repeated PWL, because ngspice's PULSE source skipped the breakpoint at the end of some rising edges, and the
-* step that followed carried the latches across their whole decision.
-vclk clk_src 0 pwl(0 0 {period/4-1n} 0 {period/4+1n} {vdd} {3*period/4-1n} {vdd} {3*period/4+1n} 0 {period} 0) r=0
-rclk clk_src clk 1k
-
-* RESET, TWO CYCLES FROM THE INPUT STEP
-vrst rst_src 0 pwl(0 0 {tswitch} 0 {tswitch+2n} {vdd} {tswitch+reset*period} {vdd} {tswitch+reset*period+2n} 0)
-rrst rst_src rst 1k
-
-xdut vinp vinn vrefp vrefn clk rst y1p y1m y2p y2m vdda 0 mash11
-
-* LOGIC LOADS OF THE FILTER INPUTS
-cy1p y1p 0 5f
-cy1m y1m 0 5f
-cy2p y2p 0 5f
-cy2m y2m 0 5f
-
-.save v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn) i(vdda) v(vdda)
-.tran {period/2} {period/4+(displace+reset+settle+length)*period}
-
-* INTEGRATION
-* Plain trapezoidal steps of several ns across a phase edge made the set-reset latches ring through their
-* metastable point and change state between decisions, about once in 100 cycles. A little damping stops it.
-.option xmu=0.4
-
-.control
-set num_threads=1
-* BENCH OFFSETS
-* The positive input device of OTA1 and of each stage-2 comparator gets a threshold 3 sigma of the offset
-* targets higher (1.2 mV and 9 mV), so both stage-2 thresholds move the same way.
-let shift1 = @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto] + 1.2e-3
-alter @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto] = $&shift1
-let shift2 = @m.xdut.xq2.xcu.xm1.msky130_fd_pr__nfet_01v8[delvto] + 9e-3
-alter @m.xdut.xq2.xcu.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&shift2
-let shift3 = @m.xdut.xq2.xcl.xm1.msky130_fd_pr__nfet_01v8[delvto] + 9e-3
-alter @m.xdut.xq2.xcl.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&shift3
-echo "ota_shift_v = $&shift1"
-run
-let supply_power = -v(vdda)*i(vdda)*1e6
-meas tran power_uw avg supply_power from=290e-6 to=795e-6
-linearize v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn)
-let vin = v(srcp) - v(srcn)
-set wr_singlescale
-set wr_vecnames
-wrdata codes.txt v(y1p) v(y1m) v(y2p) v(y2m) vin
-rusage time
-.endc
-.end

@@ -1,0 +1,157 @@
+"""Code faults, thresholds and summing-node kick of a quantizer bench: python3 -m meas.quantizer --stage 1."""
+
+import argparse
+import os
+
+import numpy as np
+
+from . import bench, codes
+
+PERIOD = 1 / 256e3
+
+
+class Stage:
+    def __init__(self, outputs, decision, column, nominal, suffix, error_name, error_scale):
+        self.outputs = outputs
+        self.decision = decision  # first decision edge, s
+        self.column = column  # swept input in the record
+        self.nominal = nominal
+        self.suffix = suffix
+        self.error_name = error_name
+        self.error_scale = error_scale
+
+
+# Stage 1 decides at the rising clock edges (T/4 + kT) on v1 in volts, stage 2 at the falling edges on q2 in steps.
+STAGES = {
+    1: Stage(("y1p", "y1m"), PERIOD / 4, "v1", 0.25, "_v", "threshold_error_mv", 1e3),
+    2: Stage(("y2p", "y2m"), 3 * PERIOD / 4, "q2", 0.5, "", "threshold_error", 1.0),
+}
+
+KICK_LEAD = 2e-9  # s, before the strobe's mid-level crossing
+KICK_WINDOW = 8e-9  # s, after it, inside the gap before the reset phase
+
+
+def column(table, name):
+    for key, values in table.items():
+        if key == name or key.endswith(f"({name})") or key.endswith(f".{name})"):
+            return values
+    raise codes.RecordError(f"the record has no column {name} (it has {', '.join(table)})")
+
+
+def decision_inputs(table, name, period, decision, cycles):
+    """Swept input at each decision edge, decision + k period for k = 0 .. cycles - 1."""
+    time = column(table, "time")
+    values = column(table, name)
+    first = int(np.argmin(np.abs(time - decision)))
+    picks = first + codes.READS * np.arange(cycles)
+    if picks[-1] >= len(values):
+        raise codes.RecordError(f"the record ends before decision {cycles - 1}")
+    return values[picks]
+
+
+def crossings(levels, inputs, boundary):
+    """Input estimates of each step of the code across boundary, split by direction.
+
+    A code is above the boundary when it is at least boundary (1 for the upper threshold, 0 for the lower). Each
+    estimate is the middle of the inputs at the two decisions around the step.
+    """
+    above = np.asarray(levels) >= boundary
+    rising, falling = [], []
+    for k in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        change = inputs[k] - inputs[k - 1]
+        up = bool(above[k])
+        if change == 0 or (change > 0) != up:
+            raise codes.RecordError(f"at cycle {k} the code steps {'up' if up else 'down'} against its input")
+        (rising if up else falling).append(0.5 * (inputs[k] + inputs[k - 1]))
+    return rising, falling
+
+
+def threshold(levels, inputs, boundary, name):
+    """Mean of the crossings of one threshold, and the crossings, from a sweep with one crossing each way."""
+    rising, falling = crossings(levels, inputs, boundary)
+    if len(rising) > 1 or len(falling) > 1:
+        raise codes.RecordError(f"the {name} threshold is crossed {len(rising)} times rising and {len(falling)} falling")
+    if not rising and not falling:
+        raise codes.RecordError(f"the {name} threshold is never crossed")
+    found = rising + falling
+    middle = float(np.mean(found))
+    passes_up = np.any((inputs[:-1] < middle) & (inputs[1:] >= middle))
+    passes_down = np.any((inputs[:-1] > middle) & (inputs[1:] <= middle))
+    if (passes_up and not rising) or (passes_down and not falling):
+        raise codes.RecordError(f"the input passes the {name} threshold at {middle:g} where the code does not step")
+    return middle, found
+
+
+def worst(errors):
+    """The error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def kick(table, strobe, nodes, vdd):
+    """Largest jump, with its sign, of the summing nodes over the first KICK_WINDOW after each strobe release."""
+    time = column(table, "time")
+    clock = column(table, strobe)
+    high = clock > vdd / 2
+    releases = np.flatnonzero(high[:-1] & ~high[1:])
+    if len(releases) == 0:
+        raise codes.RecordError("the strobe never falls in the record")
+    jumps = []
+    for name in nodes:
+        values = column(table, name)
+        for index in releases:
+            edge = time[index] + (time[index + 1] - time[index]) * (clock[index] - vdd / 2) / (clock[index] - clock[index + 1])
+            if edge - KICK_LEAD < time[0] or edge + KICK_WINDOW > time[-1]:
+                continue
+            before = np.interp(edge - KICK_LEAD, time, values)
+            inside = (time > edge) & (time <= edge + KICK_WINDOW)
+            if not np.any(inside):
+                raise codes.RecordError(f"no sample of {name} within {KICK_WINDOW * 1e9:g} ns of the strobe release at {edge:g} s")
+            jumps.append(worst(values[inside] - before))
+    if not jumps:
+        raise codes.RecordError("no strobe release lies wholly inside the record")
+    return worst(jumps)
+
+
+def measure(table, stage, period, vdd):
+    """Figures of one record as (name, value) pairs. Code faults come first, and a record with any gives no other."""
+    reads = codes.cycle_reads(table, *stage.outputs, period, vdd, stage.decision)
+    faults = codes.count_faults(reads)
+    yield "code_faults", faults
+    if faults:
+        raise codes.RecordError(f"{faults} codes change between decisions or read both-high, so no threshold is read")
+
+    # Row 0 holds the power-up decision and is left out.
+    levels = reads[1:, 0]
+    inputs = decision_inputs(table, stage.column, period, stage.decision, len(reads))[1:]
+    upper, upper_found = threshold(levels, inputs, 1, "upper")
+    lower, lower_found = threshold(levels, inputs, 0, "lower")
+    errors = [value - stage.nominal for value in upper_found] + [value + stage.nominal for value in lower_found]
+    yield f"threshold_up{stage.suffix}", upper
+    yield f"threshold_down{stage.suffix}", lower
+    yield stage.error_name, worst(errors) * stage.error_scale
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stage", type=int, choices=sorted(STAGES), required=True)
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--period", type=float, default=PERIOD, help="clock period in s")
+    parser.add_argument("--vdd", type=float, help="logic high level (default: $SIGNOFF_VDD)")
+    given = parser.parse_args()
+    folder = given.folder or os.environ.get("SIGNOFF_DIR", ".")
+    vdd = given.vdd or float(os.environ.get("SIGNOFF_VDD") or 0)
+    if vdd <= 0:
+        raise codes.RecordError("no logic level: give --vdd or set SIGNOFF_VDD")
+    stage = STAGES[given.stage]
+
+    table = codes.read_table(os.path.join(folder, "codes.txt"))
+    nodes = codes.read_table(os.path.join(folder, "nodes.txt"))
+    print(f"kick_mv = {kick(nodes, 'clk', ('su_p', 'su_m', 'sl_p', 'sl_m'), vdd) * 1e3:.1f}")
+    print(f"cpu_s = {bench.cpu_seconds(os.path.join(folder, 'run.log')):.1f}")
+    for name, value in measure(table, stage, given.period, vdd):
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    bench.run(main)

@@ -114,9 +114,10 @@ and a 1 ns step limit, and a latch whose state does not rest on a bistable pair 
 | 1 | first whole circuit, plain trapezoidal steps, PULSE clock | 21.3 dB (578 cycles) | 0.08 % at +0.5, 1.01 % at -0.5 (tt) |
 | 2 | repeated PWL clock, comparators evaluate in the early lead only, buffered latches | not run | 0.000 % at both signs (tt) |
 | 3 | damped integration (xmu = 0.4), sign-off run of commit d9ec48e | no figure: both outputs of quantizer 1 high at cycles 121 and 380 | 0.024 % at tt +0.5, no figure in the other five corner runs |
+| 4 | breakpoints over the phase edges, 20 ns step limit, KLU, codes read eight times a cycle | 57.189 dB, no code fault (578 cycles) | 0.000 % at tt, 0.072 % at ss_cold, 0.000 % at ff_hot, both signs, no code fault |
 
 Each attempt was run as `signoff sim signoff/mash.toml BENCH --corner C` on the schematic, except attempt 3, which
-is the whole sign-off run.
+is the whole sign-off run. Attempt 4 is described under Integration settings of the whole-circuit benches.
 
 In attempt 3 the tone record holds no code that changes between decisions after the first cycle, and only the two
 codes with both outputs of quantizer 1 high. Both switches of each DAC close for such a code, so the references are
@@ -131,12 +132,23 @@ cores, of which the spec check took 2920 s.
 
 ## DC error with 3-sigma offsets
 
-benches/top_dc_offsets.sp is top_dc with the threshold of the positive input device of OTA1 raised by 1.2 mV and
-that of each stage-2 comparator by 9 mV (3 sigma of the offset targets), run with `make offsets`. Run at tt on the
-netlist of the reset input, before the latch buffers and the damped integration, it read 0.048 % at +0.5 and
-1.29 % at -0.5 of full scale (computed from the records by meas.dc, whose run had no CPU line yet). The -0.5 record
-shows the same stage-2 code errors as the failing top_dc runs, so it does not separate the offsets from that fault.
-The run is to be repeated once the codes hold between decisions.
+top_dc has a parameter offsets. With offsets=1 the threshold of the positive input device of OTA1 is raised by
+1.2 mV and that of each stage-2 comparator by 9 mV (3 sigma of the offset targets), so both stage-2 thresholds
+move the same way. The devices are reached by their schematic names, so `make offsets` runs the schematic of
+integrator1. A first run, on the netlist of the reset input before the latch buffers and the damped integration,
+read 0.048 % at +0.5 and 1.29 % at -0.5 of full scale, but its -0.5 record held the same code errors as the failing
+top_dc runs, so it did not separate the offsets from that fault.
+
+Repeated with the integration settings of the whole-circuit benches (`make offsets`, tt, schematic, records with no code fault):
+
+| dcsign | offsets | code_faults | error_pct | dc_mean_v |
+|---|---|---|---|---|
+| +1 | 0 | 0 | 0.0000 | 0.50000 |
+| +1 | 1 | 0 | 0.0240 | 0.49976 |
+| -1 | 0 | 0 | 0.0000 | -0.50000 |
+| -1 | 1 | 0 | 0.1322 | -0.50132 |
+
+The offsets cost at most 0.13 % of full scale against the 0.5 % of the DC rows.
 
 ## Where the both-high code of the last tone run comes from
 
@@ -154,3 +166,105 @@ A trial in a copy of the project, not in the product, put 30 fF on each set-rese
 7 changes of a code between decisions at ss_cold (+0.5, reading 1.25 %) and 6 at ff_hot (-0.5, reading 0.000 %) in
 204 cycles, so capacitance alone does not cure it. The same copy's top_tone at tt gave a valid record and
 53.4 dB (2.6 s of CPU a cycle), which is a trial figure and not the product's.
+
+## Integration settings of the whole-circuit benches
+
+The code faults of the earlier runs are numerical, of two kinds. At the phase edges ngspice took steps of about
+1 ns across the release of a comparator strobe, and a set-reset latch that had decided right flipped within one
+step. Inside a phase at ss_cold one step of about 1.3 ns after steps of about 90 ns landed in another state of the
+whole circuit. The settings below were counted on 204-cycle top_dc runs at tt (+0.5), ff_hot (-0.5) and ss_cold
+(both signs), made on copies of the decks of commit ba5e714 during the review of that commit and not repeated
+here, as cycles with a code fault after the first:
+
+| Setting (with xmu = 0.4) | tt +0.5 | ff_hot -0.5 | ss_cold +0.5 | ss_cold -0.5 | CPU against the plain run |
+|---|---|---|---|---|---|
+| plain | 3 | 16 | 20 | 13 | 1 |
+| method=gear, bypass=0, chgtol, rshunt or itl4 | faults in every run | | | | |
+| trtol=1 | 0 | 2 | 2 | 0 | about 4 |
+| breakpoints every 1 ns over 41 ns from each clock edge | 0 | 0 | 10 | 14 | about 2.5 |
+| 50 ns step limit | | | 1 | | about 1 |
+| breakpoints over the strobe releases only, 20 ns step limit, KLU | 0 | 1 | 2 | 1 | about 1.7 |
+| breakpoints over 41 ns, 20 ns step limit, KLU | 0 | 0 | 0 | 0 | about 2.5 |
+
+The last setting is now in benches/steps.inc, which every deck that clocks the quantizers includes: a PWL source
+on its own 1 kOhm resistor whose corners every 1 ns over the 41 ns after each clock edge are breakpoints, a 20 ns
+step limit on .tran, damped trapezoidal integration (xmu = 0.4) and KLU. ngspice starts the step after each
+breakpoint at a tenth of the gap to the next one, so the steps stay short over the phase edges only.
+
+The record is now written on a grid of eighths of a period, and each code is read eight times between its
+decisions (meas/codes.py). code_faults counts the cycles after the first in which a code changes between
+decisions or reads both-high, and a record with a code fault gives no other figure.
+
+First runs with these settings (`signoff sim signoff/mash.toml top_dc --corner ss_cold,ff_hot --samples 0 --at
+dcsign=1,-1`, schematic, 180 cycles, four runs beside one top_tone run and the block runs of other work on 8
+cores):
+
+| Corner | dcsign | code_faults | error_pct | power_uw | CPU s a cycle |
+|---|---|---|---|---|---|
+| ss_cold | +1 | 0 | 0.0721 | 16.853 | 5.61 |
+| ss_cold | -1 | 0 | 0.0721 | 16.857 | 5.33 |
+| ff_hot | +1 | 0 | 0.0000 | 36.680 | 5.40 |
+| ff_hot | -1 | 0 | 0.0000 | 36.796 | 5.41 |
+
+At tt the same bench read 0.000 % at both signs with no code fault, at 6.2 and 6.7 s a cycle beside three other
+top_dc runs (the offsets runs of the previous section). top_tone at tt (`signoff sim signoff/mash.toml top_tone
+--corner tt`, schematic, 578 cycles) read 57.189 dB with no code fault, at 5.73 s of CPU a cycle, 55 minutes in
+all, beside four top_dc runs. Against the 3.2 s a cycle of the plain runs in the sign-off run of commit d9ec48e
+the settings cost about 1.8 times, less than the 2.5 times of the copies, because KLU and the shorter record of
+top_dc make up part of it.
+
+top_dc now pushes the integrators away for 16 cycles instead of 40 before its reset, which is enough to leave
+them far from rest, so a run is 180 cycles.
+
+## Quantizer thresholds lie outside their budgets
+
+benches/quantizer1_block.sp and benches/quantizer2_block.sp run one quantizer with the clock generator, the wire and
+logic loads of mash11, the DAC decoders that its code drives, and 20 kOhm sources with 1 pF (OTA1) or 0.5 pF (OTA2)
+standing for the integrator outputs. They use the integration settings of the whole-circuit benches (steps.inc and a
+20 ns step limit). The input rises from the bottom of its swing to the top and falls back, by 25 mV of v1 (stage 1)
+or 50 mV of v2 (stage 2) a cycle, and by 2 mV a cycle within 20 mV of each nominal threshold. Stage 2 holds v1 and
+y1 at 0 and sweeps v2, so q2 = 2 v2 and only the y1 = 0 branch of its network is used. meas.quantizer checks each code
+at the eight reads of its cycle and takes a threshold as the middle of the inputs at the two decisions around a step
+of the code, in each sweep direction. The error figure is the crossing furthest from nominal.
+
+| Corner | Stage | Code faults | Upper threshold | Lower threshold | Worst error | Kick at release | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0 | +0.300 V | -0.305 V | -56 mV | +766 mV | 244 s |
+| ss_cold | 1 | 0 | +0.350 V | -0.355 V | -106 mV | +737 mV | 234 s |
+| ff_hot | 1 | 0 | +0.261 V | -0.260 V | +12.3 mV | +774 mV | 251 s |
+| tt | 2 | 0 | +0.601 | -0.574 | +0.115 | +490 mV | 223 s |
+| ss_cold | 2 | 0 | +0.70 | -0.66 | +0.215 | +418 mV | 238 s |
+| ff_hot | 2 | 0 | +0.516 | -0.517 | +0.018 | +534 mV | 229 s |
+
+Each run was `signoff sim signoff/mash.toml quantizerN_block --corner C` (176 cycles for stage 1, 155 for stage 2).
+No code changed between decisions or read both-high. Both thresholds of each quantizer move away from zero by about
+the same amount, and more at ss_cold, so only stage 2 at ff_hot meets its budget (5 mV of v1 and 0.03 of q2). A
+threshold outside the slow part of the sweep is read to half a fast step (12.5 mV of v1, 0.05 of q2), which does not
+change the verdict. The kick at the strobe release (the largest jump of a summing node within 8 ns of it) is as large
+as the first review found, but the next reset clears it, and the two sweep directions agree.
+
+The error comes from the start of the strobe. A replay at tt with v1 fixed at 0.27 V has the summing nodes of the
+upper comparator 12 mV apart, the right way, before the strobe. When it rises, the tail falls from 0.57 V to 0, the
+input pair draws its channel charge from the floating summing nodes, and both drop by about 0.15 V within 1 ns.
+Within that nanosecond the difference turns to -26 mV and the comparator decides the wrong way. A common-mode kick
+becomes a difference because the two sides of a network are not alike at a threshold: the bottom plates of the v1
+units sit 0.25 V apart, behind transmission gates whose resistance depends on that level. Trials in a copy of the
+cells, with 5 to 10 mV steps of v1, moved the upper threshold of stage 1 as follows.
+
+| Change | tt | ss_cold |
+|---|---|---|
+| none | 0.30 V | 0.36 V |
+| input pair w=2 l=2.5 (same area, same offset) | 0.27 V | 0.33 V |
+| input pair w=1.5 l=1 | 0.27 V | 0.30 V |
+| transmission gates w=4 | 0.27 V | |
+| input pair w=2 l=2.5 and transmission gates w=4 | 0.26 V | 0.30 V |
+| unit capacitors of 2.9 x 2.9 um (about twice the network) | 0.32 V | |
+| bottom plates switched on p2e, so they float at the strobe | 0.33 V | 0.34 V |
+| reference switches as transmission gates | 0.30 V | |
+| comparator inputs and outputs swapped | 0.30 V | |
+
+None of these meets the budget, so the cells are unchanged. The input pair (w=5 l=1) cannot simply shrink, because
+its offset referred to v1 is already about 4.4 mV by the kit's matching figure. The comparator needs an input stage
+that takes no common-mode charge from the summing nodes at the strobe, such as a small preamplifier, or a way to
+make the two sides of each network alike at the threshold. The thresholds have no mismatch rows yet: at about 4
+minutes of CPU a run, 16 samples cost about an hour for each stage.
