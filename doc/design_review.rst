@@ -22,9 +22,9 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - serious
      - OTA1 offset sigma of 0.4 mV (input devices of 150 um2), stage-2 comparator and OTA2 offset sigma of 3 mV,
        a budget line for (h/d) mean(x2).
-     - Rows dc_error and dc_error_mismatch (both missed and listed as open); one top_dc run with 3-sigma bench
-       offsets on OTA1 and on the stage-2 comparators, recorded in the design notes, which read 0.048 % and 1.29 %
-       but does not yet separate the offsets from the code errors that the DC rows show.
+     - Rows dc_error and dc_error_mismatch, and one top_dc run with 3-sigma bench offsets on OTA1 and on the
+       stage-2 comparators (``make offsets``, tt, schematic), recorded in the design notes: 0.024 % at +0.5 and
+       0.132 % at -0.5 of full scale, with no code fault.
    * - R2
      - The planted h fault (h branch crossed the wrong way) gives about 50.9 dB in the model and passes every
        binding row.
@@ -55,10 +55,11 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - The longest runs had no time margin. 1088 cycles of top_tone at 1.5 s a cycle exceed the run limit.
      - serious
      - top_dc runs each polarity as its own job; top_tone length is set from the measured CPU time.
-     - The top-level benches print cpu_s_per_cycle, and the design notes record it. The measured 3.2 s a cycle
-       (top_tone, tt, sign-off run of commit d9ec48e) misses the plan's 1.5 s, so top_tone, with the 64 + 512
-       cycles of the specification, needs about 31 minutes of CPU, over the 25 minutes that the plan set. This
-       stays open.
+     - The top-level benches print cpu_s_per_cycle, and the design notes record it. With the integration settings
+       of C1, top_tone at tt took 5.7 s a cycle (55 minutes) and top_dc 5.3 to 6.7 s a cycle beside other runs on
+       8 cores, against the plan's 1.5 s. top_tone keeps the 64 + 512 cycles of the specification, so it stays
+       over the 25 minutes that the plan set for it. This stays open, and CI's wall time is recorded in the
+       design notes.
    * - R7
      - Stage-2 comparator offsets of 10 mV cut the ideal SQNR from 58.4 to 55.2 dB.
      - minor
@@ -78,7 +79,8 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - Ch of 6.4 fF is below the smallest MIM capacitor that the kit's generator draws.
      - serious
      - Every first-stage capacitor is made of the 2 x 2 um unit, with Ch = 1 and Ci1 = 156 units.
-     - The netlist of integrator1 (unit instances); LVS of the drawn core once it exists (``integrator1_layout``).
+     - The netlist of integrator1 (unit instances), and LVS of the drawn core in ``signoff/integrator1.toml``, whose
+       planted fault leaves one unit of Ci1 out and is caught by LVS.
    * - S1
      - A tone followed by a step to +0.5 V DC leaves x1 and x2 anywhere in their ranges, and mash11 had no reset.
        The averaging residue (h/d) mean(x2) then depends on the state, and the bench that started from one power-up
@@ -128,10 +130,40 @@ a run of the project. A finding whose cover is a part that is not built yet says
        code_faults and the two thresholds.
      - Rows quantizer1_code_faults and quantizer2_code_faults of the project's own, and the threshold rows.
    * - C5
-     - The strobe release kicks the floating summing nodes of the threshold networks by up to +0.7 V, because each
-       comparator's input pair (about 40 fF of gate) is nearly as large as the five-unit network that it reads.
+     - The strobe start pulls the floating summing nodes of the threshold networks down by about 0.15 V in common
+       mode within 1 ns, and the two sides of a network do not follow alike, so the comparator decides on a
+       difference that is not its input. Both thresholds of each quantizer move away from zero: stage 1 at
+       +0.300/-0.305 V of v1 at tt and +0.350/-0.355 V at ss_cold against +/-0.25 V, stage 2 at +0.60/-0.57 of q2
+       at tt and +0.70/-0.66 at ss_cold against +/-0.5 (quantizer1_block and quantizer2_block). The review of the
+       architecture changes found the same from its own deck (thresholds between +/-0.29 and +/-0.31 V at tt and
+       beyond +/-0.35 V at ss_cold). The kick at the strobe release that the first review named is cleared by the
+       next reset and does not move the thresholds.
+     - serious
+     - Still open. Nine resizing trials of the input pair, the transmission gates and the network moved the
+       stage-1 threshold at tt to 0.26 V at best and none met the budget. The comparator needs an input stage that
+       takes no common-mode charge from the summing nodes at the strobe. The whole circuit still meets its rows
+       with these thresholds (top_tone 57.2 dB at tt), because stage 1's error is cancelled and stage 2 keeps room.
+     - Rows quantizer1_threshold_error and quantizer2_threshold_error of the project's own, missed and listed in
+       ``signoff/pending``.
+   * - C6
+     - The reset does not empty Ci1 at ss_cold. With rst held and released in phase 2 after a start-up ramp, v1
+       is 63 mV at 6.88 periods and 92 mV at the release, because the reset transmission gates (w = 1, l = 0.15)
+       hardly conduct near mid-rail at 1.7 V, -40 C on the slow corner. At tt and ff_hot v1 is 0.000 V.
      - minor
-     - The thresholds are measured by the quantizer benches at every corner and held against the budgets of the
-       plan (stage-1 offset sigma 5 mV, stage-2 threshold error sigma 0.03 of a step at q2).
-     - Threshold rows of the quantizer benches.
+     - Still open: low-threshold NMOS in the reset switches, or a release of rst in phase 1. top_dc releases rst at
+       a rising clock edge, and the DC rows are met at ss_cold (0.072 %).
+     - The start-up deck of the review of the architecture changes; no row of the project yet.
 
+The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
+integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and
+ff_hot. C5 and C6 came from it. These cases showed no fault:
+
+- Start-up from all nodes at 0 V with a 10 us supply ramp and rst held, then released: bias, CMFB gates and vcm reach
+  their operating points at every corner, and no code changes away from a decision edge after the ramp.
+- A reset asserted during a conversion, in either phase, and released in either phase, at tt: v1 and v2 reach
+  0.000 V within half a cycle and the codes after the release are valid. Reference currents peak for about 10 ns
+  after each clock edge only.
+- The strobe at every corner: 6.8 to 7.1 ns wide at tt, 9.5 to 9.8 ns at ss_cold and 5.1 to 5.3 ns at ff_hot, one
+  strobe a cycle for each stage, and the comparator regenerates within 1.7 to 2.5 ns.
+- The CPU time of the longest run: 5.2 to 5.6 s a cycle with the integration settings, so top_tone needs about 50
+  minutes and fits the run limit that signoff allows it.

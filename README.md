@@ -88,22 +88,28 @@ not met, and parts that are not built yet, are listed in `signoff/pending` with 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota1, ota2, integrator1, integrator2, comparator, quantizer1, quantizer2, dacdrv, tgate, bias, clockgen, vcm, mash11 |
-| benches/ | ngspice decks, one for each bench of the specification and each block bench |
-| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| layout/ | the Magic Tcl script that draws integrator1, and the script of its picture |
+| benches/ | ngspice decks, one for each bench of the specification and each block bench, and the integration settings of the clocked benches (steps.inc) |
+| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds |
+| signoff/ | the sign-off configurations (mash, integrator1), the locked limits and the list of open items |
+| crossings/ | a configuration of the block benches at the crossings of the supply, temperature and process ranges, run outside CI |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, design review, crossings, layout of integrator1 |
 
 ## Running
 
-The project needs the tools of this machine: ngspice 45, the sky130A PDK under `$PDK_ROOT`, python3 with numpy,
-and `signoff`, the sign-off command, which runs every bench at the corners of the locked limits and judges each
-figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs the tools of this machine: ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, python3 with
+numpy, and `signoff`, the sign-off command, which runs every bench at the corners of the locked limits and judges
+each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
-The whole modulator at tt, printing its SNDR and its DC error:
+The whole modulator at tt, printing its SNDR and its DC error (the benches simulate the extracted integrator1, so
+the layout is drawn first):
 
-    make tone dc
+    make layout tone dc
 
-All tests (the unit tests, then `signoff run` on each configuration in signoff/, then the open items):
+All tests (the unit tests, the layout, then `signoff run` on each configuration in signoff/, then the open items):
 
     make test
+
+Other targets: `make offsets` runs top_dc at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and
+`make crossings` runs the block benches at the crossings recorded in doc/crossings.md.

@@ -268,3 +268,25 @@ its offset referred to v1 is already about 4.4 mV by the kit's matching figure. 
 that takes no common-mode charge from the summing nodes at the strobe, such as a small preamplifier, or a way to
 make the two sides of each network alike at the threshold. The thresholds have no mismatch rows yet: at about 4
 minutes of CPU a run, 16 samples cost about an hour for each stage.
+
+## Whole circuit with integrator1 extracted
+
+integrator1 is drawn (doc/integrator1_layout.md), and every bench that instantiates it simulates its extraction.
+Its outputs carry about 380 fF of wiring each, against the 10 fF of the old estimate. The whole-circuit rows were
+run on it before the sign-off run (`signoff sim signoff/mash.toml top_dc --corner ss_cold,ff_hot --samples 0 --at
+dcsign=1,-1` and `signoff sim signoff/mash.toml top_dc --corner tt --samples 4 --at dcsign=1,-1`, five to ten
+ngspice runs on 8 cores):
+
+| Run | code_faults | error_pct | power_uw | CPU s a cycle |
+|---|---|---|---|---|
+| tt, +0.5 | 0 | 0.0120 | 24.584 | 8.79 |
+| tt, -0.5 | 0 | 0.0000 | 24.590 | 8.86 |
+| ss_cold, +0.5 | 0 | 0.0721 | 17.101 | 8.86 |
+| ss_cold, -0.5 | 0 | 0.2524 | 17.100 | 8.63 |
+| ff_hot, +0.5 | 0 | 0.0361 | 36.998 | 8.17 |
+| ff_hot, -0.5 | 0 | 0.0000 | 37.106 | 8.29 |
+| tt, four mismatch samples, +0.5 | 0 | 0.0601 to 0.2524 | 21.46 to 25.00 | 5.49 to 8.75 |
+| tt, four mismatch samples, -0.5 | 0 | 0.0240 to 0.2284 | 21.47 to 25.00 | 5.17 to 5.94 |
+
+The worst DC error rose from 0.072 % on the schematic to 0.25 % at ss_cold, -0.5, still half the limit. The CPU
+figures are higher than those of the schematic runs because ten runs shared the 8 cores at the time.
