@@ -13,26 +13,38 @@ vvcm vcm 0 0.9
 * 1 uA out of the OTA's reference diode, as the bias block sinks it
 iib ib 0 1u
 
-* INPUTS
-vinp vinp 0 {0.9+vind/2}
-vinm vinm 0 {0.9-vind/2}
+* INPUTS, 1 KOHM SOURCES
+vinp vinp_src 0 {0.9+vind/2}
+vinm vinm_src 0 {0.9-vind/2}
+rinp vinp_src vinp 1k
+rinm vinm_src vinm 1k
 vv2p v2p 0 0.9
 vv2m v2m 0 0.9
 vy1p y1p 0 0
 vy1m y1m 0 0
 
 * CLOCKS
-* Ideal non-overlapping phases with gaps of 0.1 tclk. The early phases open 20 ns ahead of the main ones.
-vp1 p1 0 pulse(0 {vdd} {0.05*tclk} 2n 2n {0.4*tclk} {tclk})
-vp1b p1b 0 pulse({vdd} 0 {0.05*tclk} 2n 2n {0.4*tclk} {tclk})
-vp1e p1e 0 pulse(0 {vdd} {0.05*tclk} 2n 2n {0.4*tclk-20n} {tclk})
-vp1eb p1eb 0 pulse({vdd} 0 {0.05*tclk} 2n 2n {0.4*tclk-20n} {tclk})
-vp2 p2 0 pulse(0 {vdd} {0.55*tclk} 2n 2n {0.4*tclk} {tclk})
-vp2b p2b 0 pulse({vdd} 0 {0.55*tclk} 2n 2n {0.4*tclk} {tclk})
-vp2e p2e 0 pulse(0 {vdd} {0.55*tclk} 2n 2n {0.4*tclk-20n} {tclk})
-vp2eb p2eb 0 pulse({vdd} 0 {0.55*tclk} 2n 2n {0.4*tclk-20n} {tclk})
+* Non-overlapping phases with gaps of 0.1 tclk, 2 ns edges through 1 kOhm. The early phases open 20 ns ahead of
+* the main ones.
+vp1 p1_src 0 pulse(0 {vdd} {0.05*tclk} 2n 2n {0.4*tclk} {tclk})
+vp1b p1b_src 0 pulse({vdd} 0 {0.05*tclk} 2n 2n {0.4*tclk} {tclk})
+vp1e p1e_src 0 pulse(0 {vdd} {0.05*tclk} 2n 2n {0.4*tclk-20n} {tclk})
+vp1eb p1eb_src 0 pulse({vdd} 0 {0.05*tclk} 2n 2n {0.4*tclk-20n} {tclk})
+vp2 p2_src 0 pulse(0 {vdd} {0.55*tclk} 2n 2n {0.4*tclk} {tclk})
+vp2b p2b_src 0 pulse({vdd} 0 {0.55*tclk} 2n 2n {0.4*tclk} {tclk})
+vp2e p2e_src 0 pulse(0 {vdd} {0.55*tclk} 2n 2n {0.4*tclk-20n} {tclk})
+vp2eb p2eb_src 0 pulse({vdd} 0 {0.55*tclk} 2n 2n {0.4*tclk-20n} {tclk})
+rp1 p1_src p1 1k
+rp1b p1b_src p1b 1k
+rp1e p1e_src p1e 1k
+rp1eb p1eb_src p1eb 1k
+rp2 p2_src p2 1k
+rp2b p2b_src p2b 1k
+rp2e p2e_src p2e 1k
+rp2eb p2eb_src p2eb 1k
 * reset long enough for the common-mode loop to settle
-vrst rst 0 pwl(0 {vdd} {nreset*tclk} {vdd} {nreset*tclk+2n} 0)
+vrst rst_src 0 pwl(0 {vdd} {nreset*tclk} {vdd} {nreset*tclk+2n} 0)
+rrst rst_src rst 1k
 
 xint vinp vinm v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib rst vdd 0 integrator1
 

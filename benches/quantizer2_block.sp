@@ -3,7 +3,7 @@ quantizer 2 block: code faults and thresholds over a slow sweep of q2
 
 * CLOCK AND SWEEP
 * Falling clock edges sit at 3T/4 + kT, where stage 2 decides. v1 and y1 are held at 0, so q2 = 2 v2 in units of the
-* 1.0 V reference and the thresholds lie at v2 = +/-0.25 V. v2 holds at -full for the lead cycles, rises to +full and
+* 1.0 V reference and the thresholds lie at v2 = +/-0.25 V. v2 holds at -full for the first cycles, rises to +full and
 * falls back. It moves by fast volts a cycle, and by slow volts a cycle within window of each nominal threshold.
 .param period=3.90625u
 .param full=0.9

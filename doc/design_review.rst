@@ -150,9 +150,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
        is 63 mV at 6.88 periods and 92 mV at the release, because the reset transmission gates (w = 1, l = 0.15)
        hardly conduct near mid-rail at 1.7 V, -40 C on the slow corner. At tt and ff_hot v1 is 0.000 V.
      - minor
-     - Still open: low-threshold NMOS in the reset switches, or a release of rst in phase 1. top_dc releases rst at
-       a rising clock edge, and the DC rows are met at ss_cold (0.072 %).
-     - The start-up deck of the review of the architecture changes; no row of the project yet.
+     - Still open: low-threshold NMOS in the reset switches, which left 5.6 mV at the release in a trial on a copy
+       (design notes, The reset leaves charge on Ci1 at ss_cold), or a release of rst in phase 1. top_dc releases
+       rst at a rising clock edge, and the DC rows are met at ss_cold.
+     - The start-up deck of the review of the architecture changes, rerun in the trial; no row of the project yet.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and

@@ -23,10 +23,12 @@ DC to 4.6 kHz while the digital noise-cancellation filter stays free of h.
 
 ## Results
 
-The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit d9ec48e, whose
-verdict was SIGNOFF FAIL before the three missed whole-circuit rows were listed as open. Worst is the worst corner
-or sample; every figure is from the schematic. Cells, benches and measurement code have not changed since that
-commit.
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 0ecc1f3 on a clean
+clone (`bash .ci/run`, verdict SIGNOFF OPEN with every open item listed, 70 minutes on 8 cores). Worst is the worst
+corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every
+other block is simulated from its schematic with estimated wire loads (the DAC decoder, which integrator1 draws,
+has none in its schematic). signoff's status column says "on the schematic" for every row of this configuration. Since that run only the documentation, signoff/pending's wording, comments of the quantizer benches and
+the source resistors of integrator1's own bench have changed (signoff/integrator1.toml passes with them).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -35,16 +37,16 @@ commit.
 | SNDR, -6 dBFS tone, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |
 | SNDR gain over the same model with h = 0 (model) | at least 2.5 |  | dB |  |  |  | not measured (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 |  | % |  |  |  | not measured |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 |  | % |  |  |  | not measured |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 |  | % |  |  |  | not measured |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 |  | dB |  |  |  | not measured |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.275 | uW | tt | 24.275 | 24.275 | met on the schematic |
-| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.453 | dB | ss_cold | 86.453 | 88.236 | met on the schematic |
-| OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.99 | deg | ss_cold phase=1 | 70.99 | 78.502 | met on the schematic |
-| OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 87.046 | deg | ss_cold phase=2 | 87.046 | 101.94 | met on the schematic |
-| OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.772 | deg | ss_cold phase=1 | 71.772 | 111.7 | met on the schematic |
-| OTA2 common-mode loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 78.064 | deg | ss_cold phase=2 | 78.064 | 83.643 | met on the schematic |
-| in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 96.504 | uVrms | ff_hot | 67.359 | 96.504 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2524 | % | ss_cold dcsign=-1 | 0 | 0.2524 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0.024 | 0.2524 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 56.822 | dB | tt | 56.822 | 56.822 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.584 | uW | tt | 24.584 | 24.584 | met on the schematic |
+| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.53 | dB | ss_cold | 86.53 | 88.257 | met on the schematic |
+| OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
+| OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 91.883 | deg | ss_cold phase=2 | 91.883 | 96.641 | met on the schematic |
+| OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.771 | deg | ss_cold phase=1 | 71.771 | 111.81 | met on the schematic |
+| OTA2 common-mode loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 78.074 | deg | ss_cold phase=2 | 78.074 | 83.652 | met on the schematic |
+| in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 82.308 | uVrms | ff_hot | 60.87 | 82.308 | met on the schematic |
 | reference current settled within 5% after the supply ramp, from all nodes at 0 V | at most 100 | 10.15 | us | ss_cold | 8.0613 | 10.15 | met on the schematic |
 | reference current at the end of the start-up transient | at least 0.2 | 0.68356 | uA | ss_cold | 0.68356 | 1.3009 | met on the schematic |
 | failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -52,23 +54,34 @@ commit.
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | routing and DRC violations of the routed filter | at most 0 |  |  |  |  |  | not measured |
-| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87888 | V | tt | 0.87888 | 0.87988 | met on the schematic |
-| OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.879 | V | tt phase=2 | 0.879 | 0.89114 | met on the schematic |
-| OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92467 | V | ff_hot phase=1 | 0.91347 | 0.92467 | met on the schematic |
+| stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | 12.3 | missed on the schematic |
+| worst error of a stage-2 threshold against +/-0.5 of q2, either sweep direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | 0.215 |  | ss_cold | 0.0178 | 0.215 | missed on the schematic |
+| codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
+| codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
+| codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt | 0.87435 | 0.87536 | met on the schematic |
+| OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt phase=2 | 0.87435 | 0.8801 | met on the schematic |
+| OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92494 | V | ff_hot phase=1 | 0.91388 | 0.92494 | met on the schematic |
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
+| current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-The whole-circuit rows give no figure yet: in ngspice the comparator codes sometimes change between decisions, and
-some records hold a code with both outputs of a quantizer high. The design notes keep the attempts and what was
-found.
+Every whole-circuit record of the run holds no code that changes between decisions or reads both-high, at every
+corner and mismatch sample. The rows with no figure belong to the real-number model and the noise-cancellation
+logic, which are not built yet. The two quantizer threshold rows are the project's own and are missed: the
+thresholds of both quantizers sit outside their budgets at tt and ss_cold, although the whole circuit meets its
+rows with them (design notes, Quantizer thresholds lie outside their budgets). Every row that is not met, and
+every part not built yet, is listed in `signoff/pending`.
 
-Every figure comes from the schematic (no block is drawn yet), simulated in ngspice 45 with the kit's models at the
-corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V,
-85 C, low R and C), and with fixed-seed mismatch samples at tt where a row asks for them. The model rows, the
-agreement row and the logic rows have no bench yet, because the real-number model and the noise-cancellation RTL are
-not built; they are listed in `signoff/pending`, as is every row that is missed.
+integrator1 on its own (signoff/integrator1.toml) passes DRC in KLayout and Magic, LVS (567 devices) and
+extraction in the same run, with a core of 222.6 x 207.1 um. Its settled step is 0.5004 to 0.5046 of its input
+against Cs1/Ci1 = 0.5 over the corners (`signoff run signoff/integrator1.toml` after the source resistors were
+added to its bench, SIGNOFF PASS), see doc/integrator1_layout.md.
 
-Only `signoff run` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. Rows that are
-not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
+The corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot
+(ff, 1.9 V, 85 C, low R and C), with fixed-seed mismatch samples at tt where a row asks for them. The block benches
+were also run at six crossings of those ranges outside CI (doc/crossings.md).
 
 ## Ports of mash11
 

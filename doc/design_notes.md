@@ -105,7 +105,8 @@ the comparators see no clock pulse outside their window (clock generator alone, 
 The cause is not found yet. A 264-cycle tone run at tt with reltol = 1e-4 on top of the damping did not finish
 within the 30 minutes that a bench may take, so tighter tolerances on the whole circuit are out of reach. The next
 checks are a long run of one quantizer with its real phases at ss_cold, which is short enough to try reltol = 1e-4
-and a 1 ns step limit, and a latch whose state does not rest on a bistable pair between decisions.
+and a 1 ns step limit, and a latch whose state does not rest on a bistable pair between decisions. The cause was
+found later to be numerical, and its fix is under Integration settings of the whole-circuit benches.
 
 ## Attempts at the whole-circuit rows
 
@@ -263,7 +264,22 @@ cells, with 5 to 10 mV steps of v1, moved the upper threshold of stage 1 as foll
 | reference switches as transmission gates | 0.30 V | |
 | comparator inputs and outputs swapped | 0.30 V | |
 
-None of these meets the budget, so the cells are unchanged. The input pair (w=5 l=1) cannot simply shrink, because
+None of these meets the budget, so the cells are unchanged.
+
+Three more trials on copies of the cells point at the switches that drive the bottom plates of the network at the
+strobe (`signoff sim signoff/mash.toml quantizer1_block --corner C --schematic` in each copy, quantizer 1 only):
+
+| Change | tt | ss_cold |
+|---|---|---|
+| v1 transmission gates and reference switches replaced by 10 Ohm (a diagnostic that also removes the threshold step) | +0.010/-0.015 V | |
+| v1 transmission gates and reference switches w = 8 | +0.258/-0.258 V | +0.300/-0.305 V |
+| v1 transmission gates and reference switches w = 20 | +0.254/-0.255 V | +0.278/-0.281 V |
+
+With w = 20 the thresholds at tt meet the 5 mV budget (-4.9 mV), so the error does come from the impedance through
+which the bottom plates answer the common-mode kick. At ss_cold even w = 20 leaves 32 mV, because both devices of a
+transmission gate conduct poorly near mid-rail at 1.7 V and -40 C. The next attempt is a switch that conducts well
+there (low-threshold NMOS beside the PMOS, sized for the kick) together with a smaller input pair, checked at every
+corner before the whole circuit is run again. The input pair (w=5 l=1) cannot simply shrink, because
 its offset referred to v1 is already about 4.4 mV by the kit's matching figure. The comparator needs an input stage
 that takes no common-mode charge from the summing nodes at the strobe, such as a small preamplifier, or a way to
 make the two sides of each network alike at the threshold. The thresholds have no mismatch rows yet: at about 4
@@ -290,3 +306,41 @@ ngspice runs on 8 cores):
 
 The worst DC error rose from 0.072 % on the schematic to 0.25 % at ss_cold, -0.5, still half the limit. The CPU
 figures are higher than those of the schematic runs because ten runs shared the 8 cores at the time.
+
+## The reset leaves charge on Ci1 at ss_cold
+
+The review of the architecture changes found that with rst held through a start-up ramp and released in phase 2,
+v1 is not empty at ss_cold. Its start-up deck (supply, references and input ramped from 0 V over 10 us, +0.5 V
+input, rst released at 7.06 periods) was rerun on copies of the project at ss_cold on the schematic of integrator1
+(`signoff sim signoff/mash.toml rv_start --corner ss_cold --schematic` in each copy), reading v1 late in phase 2
+with rst held and just before the release:
+
+| Reset switches | v1 at 6.89 periods | v1 just before the release |
+|---|---|---|
+| transmission gates, w = 1 l = 0.15 (the cells) | 67.6 mV | 84.6 mV |
+| low-threshold NMOS w = 1 l = 0.35 beside the PMOS | -27.8 mV | 5.6 mV |
+| low-threshold NMOS w = 4 l = 0.35 beside the PMOS | -38.0 mV | 4.6 mV |
+
+Near mid-rail at 1.7 V and -40 C neither device of the transmission gate conducts much, so the charge that Cs1
+brings in phase 2 stays on Ci1. A low-threshold NMOS empties Ci1 to about 5 mV by the end of the phase, and a wider
+one does not do better, so the rest is the settling of OTA1 itself. The cells keep the transmission gates for now,
+because the change redraws integrator1 and every whole-circuit run would have to be repeated on it. top_dc releases
+rst at a rising clock edge, and its DC rows are met at ss_cold.
+
+## CPU time and CI wall time after the repairs
+
+The sign-off run of commit 0ecc1f3 on a clean clone (`bash .ci/run`, 8 cores, integrator1 extracted) took
+4182 s, 70 minutes, against the 120 minutes that CI allows and the 30 minutes that we aim at. signoff ran the
+fifteen top_dc runs first, eight at a time, so top_tone started about 17 minutes in and set the end of the run.
+
+| Bench | Cycles | CPU s a cycle in that run | CPU minutes |
+|---|---|---|---|
+| top_tone, tt | 578 | 5.35 | 52 |
+| top_dc, corners, both signs, and the power run | 180 | 5.33 to 5.89 | 16 to 18 |
+| top_dc, tt mismatch samples | 180 | 4.80 to 6.12 | 14 to 18 |
+| quantizer1_block, quantizer2_block | 155 to 176 | 1.40 to 1.55 | 3.6 to 4.5 |
+
+The figures of each run include the load of the others, which shared the 8 cores. With the integration settings the
+whole circuit costs about 5.5 s a cycle against the plan's 1.5 s, so top_tone alone is near twice the 25 minutes
+that the plan set for it. It keeps the 64 + 512 cycles of the specification, and its time limit in signoff is
+100 minutes.

@@ -35,7 +35,9 @@ The input pair is a crossed quad: xin1 and xin2 are each drawn as two halves of 
 
 ## Results
 
-All figures are from the extracted netlist at tt unless a corner is named.
+All figures are from `signoff sim signoff/mash.toml BENCH --corner C` and `signoff run signoff/integrator1.toml` on the
+layout of commit 4a45f60, at tt unless a corner is named. The sign-off run of commit 0ecc1f3 gave the same
+extracted figures for ota1_dc and ota1_ac.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
@@ -43,10 +45,11 @@ All figures are from the extracted netlist at tt unless a corner is named.
 | OTA1 output common mode (ota1_dc) | 0.879 V | 0.874 V |
 | Differential crossover and margin (ota1_ac, phase 2) | 1.93 MHz, 75.9 deg | 1.06 MHz, 78.3 deg |
 | Common-mode crossover and margin (ota1_ac, phase 2) | 1.22 MHz, 88.1 deg | 0.43 MHz, 93.1 deg |
-| Settled step over input (integrator1_step) | 0.4998 | 0.5036, 0.5005 at ss_cold, 0.5046 at ff_hot |
+| Settled step over input (integrator1_step) | 0.4999 | 0.5037, 0.5004 at ss_cold, 0.5046 at ff_hot |
 | Core | | 222.6 x 207.1 um, 46,112 um2 |
 | Wiring capacitance | | 2.86 pF |
 
-The crossovers fall because the outputs carry about 380 fF of wiring each, against the 10 fF that the schematic estimated. The step reads up to 0.9 % above Cs1/Ci1 after extraction, against 0.05 % below it on the schematic.
+The crossovers fall because the outputs carry about 380 fF of wiring each, against the 10 fF that the schematic estimated. The step reads up to 0.9 % above Cs1/Ci1 after extraction, against 0.02 % below it on the schematic. The step
+figures are from integrator1_step with its 1 kOhm source resistors, run after commit 0ecc1f3.
 
 DRC is clean in both decks, and LVS matches 567 devices and 23 ports. A run of signoff/integrator1.toml takes about 30 s.
