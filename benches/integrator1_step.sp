@@ -7,9 +7,12 @@ First integrator alone, output step for a differential input at the zero DAC lev
 
 * SUPPLY, REFERENCES AND BIAS
 vsup vdd 0 {vdd}
-vrefp vrefp 0 1.4
-vrefn vrefn 0 0.4
-vvcm vcm 0 0.9
+vrefp vrefp_src 0 1.4
+vrefn vrefn_src 0 0.4
+vvcm vcm_src 0 0.9
+rrefp vrefp_src vrefp 50
+rrefn vrefn_src vrefn 50
+rvcm vcm_src vcm 50
 * 1 uA out of the OTA's reference diode, as the bias block sinks it
 iib ib 0 1u
 
@@ -18,10 +21,14 @@ vinp vinp_src 0 {0.9+vind/2}
 vinm vinm_src 0 {0.9-vind/2}
 rinp vinp_src vinp 1k
 rinm vinm_src vinm 1k
-vv2p v2p 0 0.9
-vv2m v2m 0 0.9
-vy1p y1p 0 0
-vy1m y1m 0 0
+vv2p v2p_src 0 0.9
+vv2m v2m_src 0 0.9
+vy1p y1p_src 0 0
+vy1m y1m_src 0 0
+rv2p v2p_src v2p 1k
+rv2m v2m_src v2m 1k
+ry1p y1p_src y1p 1k
+ry1m y1m_src y1m 1k
 
 * CLOCKS
 * Non-overlapping phases with gaps of 0.1 tclk, 2 ns edges through 1 kOhm. The early phases open 20 ns ahead of

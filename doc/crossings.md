@@ -17,7 +17,7 @@ limits of signoff/mash.toml.
 
 ## Results
 
-Worst figure of each row at each crossing, from `make crossings` on commit 0ecc1f3 (integrator1 extracted in the
+Worst figure of each row at each crossing, from `make crossings` on the cells, benches and layout of commit 0ecc1f3 (integrator1 extracted in the
 OTA1 and noise benches, every other block on its schematic). The DAC row was read again with
 `signoff sim crossings/mash_crossings.toml dacdrv_block`, because the first run had no as_printed entry for its
 sub-nA figure and left the row unread.

@@ -50,6 +50,7 @@ extracted figures for ota1_dc and ota1_ac.
 | Wiring capacitance | | 2.86 pF |
 
 The crossovers fall because the outputs carry about 380 fF of wiring each, against the 10 fF that the schematic estimated. The step reads up to 0.9 % above Cs1/Ci1 after extraction, against 0.02 % below it on the schematic. The step
-figures are from integrator1_step with its 1 kOhm source resistors, run after commit 0ecc1f3.
+figures are from integrator1_step with its source resistors (1 kOhm on signals and clocks, 50 Ohm on the references
+and vcm), run after commit 0ecc1f3.
 
 DRC is clean in both decks, and LVS matches 567 devices and 23 ports. A run of signoff/integrator1.toml takes about 30 s.
