@@ -211,8 +211,8 @@ At tt the same bench read 0.000 % at both signs with no code fault, at 6.2 and 6
 top_dc runs (the offsets runs of the previous section). top_tone at tt (`signoff sim signoff/mash.toml top_tone
 --corner tt`, schematic, 578 cycles) read 57.189 dB with no code fault, at 5.73 s of CPU a cycle, 55 minutes in
 all, beside four top_dc runs. Against the 3.2 s a cycle of the plain runs in the sign-off run of commit d9ec48e
-the settings cost about 1.8 times, less than the 2.5 times of the copies, because KLU and the shorter record of
-top_dc make up part of it.
+the settings cost about 1.8 times, against about 2.5 times in the copies; the two were measured under different
+loads, so we take the larger figure when sizing CI.
 
 top_dc now pushes the integrators away for 16 cycles instead of 40 before its reset, which is enough to leave
 them far from rest, so a run is 180 cycles.
@@ -266,6 +266,12 @@ cells, with 5 to 10 mV steps of v1, moved the upper threshold of stage 1 as foll
 
 None of these meets the budget, so the cells are unchanged.
 
+The input pair (w=5 l=1) cannot simply shrink, because
+its offset referred to v1 is already about 4.4 mV by the kit's matching figure. The comparator needs an input stage
+that takes no common-mode charge from the summing nodes at the strobe, such as a small preamplifier, or a way to
+make the two sides of each network alike at the threshold. The thresholds have no mismatch rows yet: at about 4
+minutes of CPU a run, 16 samples cost about an hour for each stage.
+
 Three more trials on copies of the cells point at the switches that drive the bottom plates of the network at the
 strobe (`signoff sim signoff/mash.toml quantizer1_block --corner C --schematic` in each copy, quantizer 1 only):
 
@@ -276,14 +282,10 @@ strobe (`signoff sim signoff/mash.toml quantizer1_block --corner C --schematic` 
 | v1 transmission gates and reference switches w = 20 | +0.254/-0.255 V | +0.278/-0.281 V |
 
 With w = 20 the thresholds at tt meet the 5 mV budget (-4.9 mV), so the error does come from the impedance through
-which the bottom plates answer the common-mode kick. At ss_cold even w = 20 leaves 32 mV, because both devices of a
-transmission gate conduct poorly near mid-rail at 1.7 V and -40 C. The next attempt is a switch that conducts well
-there (low-threshold NMOS beside the PMOS, sized for the kick) together with a smaller input pair, checked at every
-corner before the whole circuit is run again. The input pair (w=5 l=1) cannot simply shrink, because
-its offset referred to v1 is already about 4.4 mV by the kit's matching figure. The comparator needs an input stage
-that takes no common-mode charge from the summing nodes at the strobe, such as a small preamplifier, or a way to
-make the two sides of each network alike at the threshold. The thresholds have no mismatch rows yet: at about 4
-minutes of CPU a run, 16 samples cost about an hour for each stage.
+which the bottom plates answer the common-mode kick. At ss_cold even w = 20 leaves 32 mV, most likely because both devices
+of a transmission gate conduct poorly near mid-rail at 1.7 V and -40 C. The next attempt is a switch that conducts
+well there (a low-threshold NMOS beside the PMOS, sized for the kick), checked at every corner before the whole
+circuit is run again.
 
 ## Whole circuit with integrator1 extracted
 
