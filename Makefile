@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff tone dc offsets crossings pending clean layout
+.PHONY: test unit signoff tone dc offsets crossings pending clean layout model plots
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit layout signoff
@@ -34,6 +34,14 @@ tone:
 
 dc:
 	signoff sim signoff/mash.toml top_dc --corner $(CORNER) --samples 0 --at dcsign=1,-1
+
+# the real-number model at one corner, with its block runs
+model:
+	signoff sim signoff/mash.toml model agreement --corner $(CORNER) --samples 0
+
+# datasheet plots from the last sign-off run (needs doc/requirements.txt)
+plots:
+	python3 doc/plots.py build/signoff/mash/spec doc
 
 # DC error with 3-sigma offsets on OTA1 and the stage-2 comparators
 offsets:

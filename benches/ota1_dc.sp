@@ -123,6 +123,11 @@ if reach_lo > -0.8
   let gain_db = 0
 end
 
+* curve for the gain and offset of the model
+set wr_singlescale
+set wr_vecnames
+wrdata dc_curve.txt voutd vind
+
 echo "gain_db = $&gain_db"
 echo "vout_cm = $&op1.vout_cm"
 echo "vout_cm_clocked = $&tran1.vocm"

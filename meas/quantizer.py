@@ -129,6 +129,13 @@ def measure(table, stage, period, vdd):
     errors = [value - stage.nominal for value in upper_found] + [value + stage.nominal for value in lower_found]
     yield f"threshold_up{stage.suffix}", upper
     yield f"threshold_down{stage.suffix}", lower
+
+    # each step on its own, for the model's comparators
+    for name, boundary in (("up", 1), ("down", 0)):
+        rising, falling = crossings(levels, inputs, boundary)
+        for edge, found in (("rise", rising), ("fall", falling)):
+            if found:
+                yield f"threshold_{name}_{edge}{stage.suffix}", found[0]
     yield stage.error_name, worst(errors) * stage.error_scale
 
 

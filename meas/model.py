@@ -1,0 +1,272 @@
+"""Command bench of the real-number model: block runs at this corner and sample, then tone runs of the model.
+
+python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db and every parameter that the model used.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from . import blocks, dcf, spectrum
+
+ROOT = blocks.ROOT
+OSR = 16
+PERIOD = 1 / 256e3
+OTA1_POINTS = [-0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8]
+OTA2_POINTS = [-0.5, -0.375, -0.25, -0.125, 0.0, 0.125, 0.25, 0.375, 0.5]
+MODEL_SOURCES = ["model/mash11.sv", "model/mash11_tb.sv"]
+
+# Capacitors as pairs of nets inside each integrator, one pair a side.
+FIRST_STAGE = {
+    "ci1": [("sp", "v1p"), ("sm", "v1m")],
+    "cs1": [("tp", "bp"), ("tm", "bm")],
+    "ch": [("tp", "hp"), ("tm", "hm")],
+}
+SECOND_STAGE = {
+    "ci2": [("sp", "v2p"), ("sm", "v2m")],
+    "cs2x": [("tp", "ap"), ("tm", "am")],
+    "cd1": [("tp", "cp"), ("tm", "cm")],
+    "cd2": [("tp", "ep"), ("tm", "em")],
+}
+
+# Tone of the sndr rows: -6 dBFS, 67 periods in 8192 cycles (2.09 kHz), band edge at 8 kHz.
+AMPLITUDE = 0.5
+TONE_BIN = 67
+LENGTH = 8192
+SETTLE = 64
+
+
+# CAPACITOR RATIOS
+def side_ratios(values, devices, table, integrating):
+    """Each capacitor over the integrating capacitor of its own side, averaged over the two sides."""
+    totals = {}
+    for name, pairs in table.items():
+        totals[name] = [blocks.capacitance_between(values, devices, *pair)[0] for pair in pairs]
+    ratios = {}
+    for name in table:
+        if name != integrating:
+            ratios[name] = float(np.mean([totals[name][side] / totals[integrating][side] for side in (0, 1)]))
+    return ratios, {name: float(np.mean(sides)) for name, sides in totals.items()}
+
+
+def stage_run(deck, folder, cell, table, integrating, ota, points, curves):
+    """One integrator deck: its OTA's DC curve, and every capacitor of the integrator as ngspice sampled it."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        netlist_cells = set(blocks.subcircuits(handle.read()))
+    with open(deck) as handle:
+        text = blocks.assemble(deck, netlist_cells)
+    cells = blocks.subcircuits(text + "\n" + open(os.environ["SIGNOFF_NETLIST"]).read())
+    devices = blocks.capacitors(cells, cell, "xint")
+    found = blocks.run_deck(deck, folder, extra_control=blocks.capacitance_probes(devices), needs=("gain_db",))
+    values = blocks.capacitance_values(devices, found)
+    ratios, means = side_ratios(values, devices, table, integrating)
+    output, differential_input = joined_curves([blocks.read_curve(os.path.join(folder, name)) for name in curves])
+    gains, offset = blocks.gain_curve(output, differential_input, points)
+    parameters = dict(ratios)
+    parameters[f"{ota}_offset"] = offset
+    for index, gain in enumerate(gains):
+        parameters[f"{ota}_gain_{index}"] = gain
+    report = {f"{name}_pf": value * 1e12 for name, value in means.items()}
+    report[f"{ota}_gain_db_min"] = float(20 * np.log10(min(gains)))
+    return parameters, report
+
+
+def joined_curves(curves):
+    """One curve, in rising order of the output, from sweeps that run either way out from a common start."""
+    output = np.concatenate([curve["voutd"] for curve in curves])
+    differential_input = np.concatenate([curve["vind"] for curve in curves])
+    order = np.argsort(output, kind="stable")
+    output, differential_input = output[order], differential_input[order]
+    keep = np.concatenate([[True], np.diff(output) > 0])
+    return output[keep], differential_input[keep]
+
+
+def first_stage(folder):
+    """Cs1 / Ci1, Ch / Ci1 and OTA1's gain curve and offset, from the ota1_dc deck on integrator1."""
+    return stage_run(os.path.join(ROOT, "benches/ota1_dc.sp"), folder, "integrator1", FIRST_STAGE, "ci1", "ota1", OTA1_POINTS,
+                     ["dc_curve.txt"])
+
+
+def second_stage(folder):
+    """Cs2x, Cd1 and Cd2 over Ci2 and OTA2's gain curve and offset, from the ota2_dc deck on integrator2."""
+    return stage_run(os.path.join(ROOT, "benches/ota2_dc.sp"), folder, "integrator2", SECOND_STAGE, "ci2", "ota2", OTA2_POINTS,
+                     ["dc_down.txt", "dc_up.txt"])
+
+
+# SLEWING OF OTA1
+STEP_START = 12.75  # cycles, start of the phase 2 after the input step of the ota1_slew deck
+STEP_SETTLED = 13.7  # cycles, end of the phase 1 that follows it
+SLEW_LOW, SLEW_HIGH = 0.25, 0.6  # shares of the step between which its slope is read
+
+
+def slew_rate(time, output, start, settled):
+    """Mean slope of the output between 25 % and 60 % of its step, which begins at start and has settled at settled.
+
+    The levels stay clear of the kick at the start of the transfer and of the slower tail, so a step that slews
+    shows its slew rate.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if len(time) != len(output) or len(time) < 10 or not time[0] <= start < settled <= time[-1]:
+        raise blocks.RunError("the step record does not span the step")
+    first = float(np.interp(start, time, output))
+    step = float(np.interp(settled, time, output)) - first
+    if abs(step) < 0.1:
+        raise blocks.RunError(f"the output stepped by {step:.3f} V only, too little to read a slew rate")
+    inside = (time >= start) & (time <= settled)
+    moved = (output[inside] - first) / step
+    times = time[inside]
+
+    def crossing(level):
+        index = np.flatnonzero(moved >= level)
+        if len(index) == 0 or index[0] == 0:
+            raise blocks.RunError(f"the step never crosses {level:.0%} of its height after its start")
+        k = index[0]
+        return times[k - 1] + (times[k] - times[k - 1]) * (level - moved[k - 1]) / (moved[k] - moved[k - 1])
+
+    return (SLEW_HIGH - SLEW_LOW) * abs(step) / (crossing(SLEW_HIGH) - crossing(SLEW_LOW))
+
+
+def first_stage_slew(folder):
+    """OTA1 slew rate from a full-scale output step of integrator1 with the bias block and clock generator."""
+    found = blocks.run_deck(os.path.join(ROOT, "benches/ota1_slew.sp"), folder, needs=("step_v",))
+    record = blocks.read_curve(os.path.join(folder, "slew.txt"))
+    time = next(values for name, values in record.items() if name.lower() == "time")
+    rate = slew_rate(time, record["vd"], STEP_START * PERIOD, STEP_SETTLED * PERIOD)
+    return {"ota1_slew": rate}, {"ota1_slew_v_per_us": rate * 1e-6, "ota1_step_v": found["step_v"]}
+
+
+# QUANTIZERS AND NOISE
+def quantizer(stage, folder):
+    """The four thresholds of one quantizer from its block bench and its own measurement."""
+    blocks.run_deck(os.path.join(ROOT, f"benches/quantizer{stage}_block.sp"), folder)
+    vdd = os.environ.get("SIGNOFF_VDD", "")
+    result = subprocess.run([sys.executable, "-m", "meas.quantizer", "--stage", str(stage), "--folder", folder,
+                             "--vdd", vdd], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise blocks.RunError(f"the stage-{stage} threshold measurement failed: {result.stderr.strip()[-300:]}")
+    found = blocks.figures(result.stdout)
+    suffix = "_v" if stage == 1 else ""
+    parameters = {}
+    for edge in ("up_rise", "up_fall", "down_rise", "down_fall"):
+        name = f"threshold_{edge}{suffix}"
+        if name not in found:
+            raise blocks.RunError(f"the stage-{stage} quantizer bench gave no {name}")
+        parameters[f"q{stage}_{edge}"] = found[name]
+    return parameters, {f"q{stage}_code_faults": found.get("code_faults", -1)}
+
+
+def noise(folder):
+    """Per-sample input noise that puts the noise bench's in-band figure into the band: sigma = N sqrt(OSR)."""
+    found = blocks.run_deck(os.path.join(ROOT, "benches/noise.sp"), folder, needs=("inband_uvrms",))
+    inband = found["inband_uvrms"] * 1e-6
+    if not inband > 0:
+        raise blocks.RunError("the noise bench gave no positive in-band noise")
+    return {"noise_rms": inband * np.sqrt(OSR)}, {"noise_inband_uvrms": found["inband_uvrms"]}
+
+
+# MODEL RUNS
+def write_parameters(path, parameters):
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.9e}\n")
+
+
+def compile_model(folder):
+    binary = os.path.join(folder, "mash11_tb.vvp")
+    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise blocks.RunError(f"iverilog failed on the model: {result.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, folder, parameters_path, name, amplitude=AMPLITUDE, extra=()):
+    """Codes of one tone run of the model, after its settling cycles, as arrays y1 and y2."""
+    record = os.path.join(folder, f"{name}.txt")
+    arguments = ["vvp", "-n", binary, f"+model_params={parameters_path}", f"+record={record}",
+                 f"+amplitude={amplitude}", f"+bin={TONE_BIN}", f"+length={LENGTH}", f"+settle={SETTLE}", *extra]
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or "model_cycles" not in result.stdout or "ERROR" in output or "FATAL" in output:
+        raise blocks.RunError(f"the model run {name} failed: {output.strip()[-300:]}")
+    return read_record(record, SETTLE + LENGTH)
+
+
+def read_record(path, cycles):
+    """y1, y2, v1 and v2 of each cycle from a model record; the record must hold exactly cycles lines."""
+    if not os.path.exists(path):
+        raise blocks.RunError(f"the model record {path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise blocks.RunError(f"the model record {path} is garbled: {error}") from error
+    if data.shape != (cycles, 4) or not np.all(np.isfinite(data)):
+        raise blocks.RunError(f"the model record {path} holds {data.shape[0]} lines of {data.shape[1]} values, not {cycles} of 4")
+    codes = data[:, :2]
+    if not np.all(np.isin(codes, (-1, 0, 1))):
+        raise blocks.RunError(f"the model record {path} holds a code that is not -1, 0 or 1")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def stage2_input(y1, v1, v2, vref=1.0):
+    """q2 of each cycle from the second line on: the integrator outputs of the line before and this line's y1.
+
+    A record line holds the codes decided in its cycle and the outputs after its transfer, so quantizer 2 of line k
+    read 4 v1 - 2 y1 + 2 v2 with v1 and v2 of line k - 1 (settled values; OTA1 slewing is left out).
+    """
+    y1, v1, v2 = (np.asarray(values, dtype=float) for values in (y1, v1, v2))
+    return 4 * v1[:-1] / vref - 2 * y1[1:] + 2 * v2[:-1] / vref
+
+
+def record_sndr(y1, y2, settle=SETTLE, length=LENGTH, tone_bin=TONE_BIN):
+    """SNDR of the combined output over the last length cycles, band edge at length / (2 OSR) bins."""
+    combined = dcf.combine(y1, y2)
+    if len(combined) < settle - 1 + length:
+        raise blocks.RunError("the record is shorter than its settling and tone cycles")
+    return spectrum.sndr_db(combined[settle - 1:settle - 1 + length], tone_bin, length // (2 * OSR))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    given = parser.parse_args()
+    folder = given.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise blocks.RunError("no run folder: give --folder or set SIGNOFF_DIR")
+
+    parameters, report = {}, {}
+    for step, name in ((first_stage, "ota1"), (first_stage_slew, "ota1_slew"), (second_stage, "ota2"), (lambda f: quantizer(1, f), "quantizer1"),
+                       (lambda f: quantizer(2, f), "quantizer2"), (noise, "noise")):
+        values, notes = step(os.path.join(folder, name))
+        parameters.update(values)
+        report.update(notes)
+    parameters["noise_seed"] = int(os.environ.get("SIGNOFF_SEED") or 1)
+
+    parameters_path = os.path.join(folder, "model_params.txt")
+    write_parameters(parameters_path, parameters)
+    binary = compile_model(folder)
+    y1, y2, v1, v2 = run_model(binary, folder, parameters_path, "tone")
+    with_h = record_sndr(y1, y2)
+    y1_plain, y2_plain, _, _ = run_model(binary, folder, parameters_path, "tone_no_h", extra=("+no_h",))
+    without_h = record_sndr(y1_plain, y2_plain)
+
+    for name, value in {**parameters, **report}.items():
+        print(f"{name} = {value:.6g}")
+    print(f"v1_peak_v = {np.max(np.abs(v1)):.4f}")
+    print(f"q2_peak = {np.max(np.abs(stage2_input(y1, v1, v2, parameters.get('vref', 1.0)))):.4f}")
+    print(f"v2_peak_v = {np.max(np.abs(v2)):.4f}")
+    print(f"sndr_no_h_db = {without_h:.3f}")
+    print(f"sndr_gain_db = {with_h - without_h:.3f}")
+    print(f"sndr_db = {with_h:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.RunError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

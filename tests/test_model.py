@@ -1,0 +1,244 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+
+import ideal_mash
+from meas import blocks, model
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+NETLIST = """
+.subckt unit2 a b
+xu1 a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xu2 a b sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends unit2
+.subckt stage sp sm v1p v1m
+xci1 sp v1p unit2
+xci2 sm v1m unit2
+xcs tp bp sky130_fd_pr__cap_mim_m3_1
++ w=2 l=2
+* comment line
+xsw tp sp p1 p1b vdd vss tgate
+c9 tp bp 0.5f
+.ends stage
+"""
+
+
+# NETLIST READING
+def test_capacitors_follow_the_hierarchy():
+    cells = blocks.subcircuits(NETLIST)
+    devices = blocks.capacitors(cells, "stage", "xint")
+    assert ("c.xint.xci1.xu1.c1", "sp", "v1p") in devices
+    assert ("c.xint.xci2.xu2.c1", "sm", "v1m") in devices
+    assert ("c.xint.xcs.c1", "tp", "bp") in devices
+    assert ("c.xint.c9", "tp", "bp") in devices
+    assert len(devices) == 6
+
+
+def test_capacitance_between_sums_either_way_round():
+    devices = [("a", "sp", "v1p"), ("b", "v1p", "sp"), ("c", "tp", "bp")]
+    values = {"a": 1e-15, "b": 2e-15, "c": 5e-15}
+    total, count = blocks.capacitance_between(values, devices, "sp", "v1p")
+    assert total == pytest.approx(3e-15) and count == 2
+    with pytest.raises(blocks.RunError):
+        blocks.capacitance_between(values, devices, "sp", "bp")
+    with pytest.raises(blocks.RunError):
+        blocks.capacitance_between({"a": 1e-15}, devices, "sp", "v1p")
+
+
+def test_side_ratios_average_each_side_over_its_own_integrating_capacitor():
+    devices = [("c1", "sp", "v1p"), ("c2", "sm", "v1m"), ("c3", "tp", "bp"), ("c4", "tm", "bm")]
+    values = {"c1": 2.0, "c2": 4.0, "c3": 1.0, "c4": 3.0}
+    table = {"ci1": [("sp", "v1p"), ("sm", "v1m")], "cs1": [("tp", "bp"), ("tm", "bm")]}
+    ratios, means = model.side_ratios(values, devices, table, "ci1")
+    assert ratios["cs1"] == pytest.approx((0.5 + 0.75) / 2)
+    assert means["ci1"] == pytest.approx(3.0)
+
+
+def test_missing_subcircuit_and_unclosed_subcircuit_fail():
+    with pytest.raises(blocks.RunError):
+        blocks.capacitors(blocks.subcircuits(NETLIST), "nothing", "xint")
+    with pytest.raises(blocks.RunError):
+        blocks.subcircuits(".subckt open a b\nr1 a b 1k\n")
+
+
+# FIGURES AND DECKS
+def test_figures_take_the_last_value_of_each_name():
+    text = "gain_db = 80.5\nnoise\nvalue = 1e-3\ngain_db = 81\nname = abc\n"
+    assert blocks.figures(text) == {"gain_db": 81.0, "value": 1e-3}
+
+
+def test_assemble_inlines_cells_and_drops_netlist_subcircuits(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist.write_text(".subckt integrator1 a b\n.ends integrator1\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    text = blocks.assemble(os.path.join(ROOT, "benches/ota1_dc.sp"), {"integrator1"}, params={"ncyc": 12},
+                           extra_control=["echo probe"])
+    assert text.splitlines()[1] == f".include {header}"
+    assert ".param ncyc=12" in text
+    assert ".subckt integrator1" not in text.lower().replace(f".include {netlist}".lower(), "")
+    assert text.index("echo probe") < text.lower().index(".endc")
+    with pytest.raises(blocks.RunError):
+        blocks.assemble(os.path.join(ROOT, "benches/ota1_dc.sp"), set(), params={"nothing": 1})
+
+
+def test_assemble_needs_signoff_files(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(blocks.RunError):
+        blocks.assemble(os.path.join(ROOT, "benches/ota1_dc.sp"), set())
+
+
+# GAIN CURVES
+def test_gain_curve_reads_slope_and_offset():
+    # output = 1000 (input - 2 mV) + small cubic, so the gain is 1000 at zero output and lower at the ends
+    differential_input = np.linspace(-1e-3, 5e-3, 601)
+    output = 1000 * (differential_input - 2e-3) - 2e7 * (differential_input - 2e-3) ** 3
+    gains, offset = blocks.gain_curve(output, differential_input, [-0.8, 0.0, 0.8])
+    assert offset == pytest.approx(2e-3, abs=1e-7)
+    assert gains[1] == pytest.approx(1000, rel=1e-3)
+    expected_end = 1000 - 6e7 * (np.interp(0.8, output, differential_input) - 2e-3) ** 2
+    assert gains[2] == pytest.approx(expected_end, rel=5e-3)
+    assert gains[0] < gains[1] and gains[2] < gains[1]
+
+
+def test_gain_curve_fails_outside_the_sweep_or_on_a_falling_output():
+    x = np.linspace(-1e-3, 1e-3, 11)
+    with pytest.raises(blocks.RunError):
+        blocks.gain_curve(1000 * x, x, [1.5])
+    with pytest.raises(blocks.RunError):
+        blocks.gain_curve(-1000 * x, x, [0.0])
+
+
+def test_read_curve_fails_on_missing_and_garbled_files(tmp_path):
+    with pytest.raises(blocks.RunError):
+        blocks.read_curve(str(tmp_path / "none.txt"))
+    path = tmp_path / "curve.txt"
+    path.write_text("v-sweep voutd vind\n" + "".join(f"{k} {k} {k}\n" for k in range(4)) + "1 x 2\n")
+    with pytest.raises(blocks.RunError):
+        blocks.read_curve(str(path))
+
+
+# MODEL RECORDS
+def write_model_record(path, y1, y2):
+    with open(path, "w") as handle:
+        for a, b in zip(y1, y2):
+            handle.write(f"{a} {b} 0.1 -0.1\n")
+
+
+def test_record_sndr_of_the_ideal_equations():
+    # The ideal MASH 1-1 reads about 59 dB at -6 dBFS, and a 4 times larger tone 12 dB higher than one at -18 dBFS.
+    count = model.SETTLE + model.LENGTH
+    phase = np.arange(count) - model.SETTLE
+    loud = 0.5 * np.sin(2 * np.pi * model.TONE_BIN * phase / model.LENGTH)
+    y1, y2, _ = ideal_mash.simulate(loud)
+    assert model.record_sndr(y1, y2) == pytest.approx(59.5, abs=1.0)
+    y1, y2, _ = ideal_mash.simulate(loud / 4)
+    assert model.record_sndr(y1, y2) == pytest.approx(59.5 - 12.0, abs=1.5)
+
+
+def test_read_record_checks_length_and_codes(tmp_path):
+    path = tmp_path / "record.txt"
+    write_model_record(path, [1, 0, -1], [0, 1, 1])
+    y1, y2, v1, v2 = model.read_record(str(path), 3)
+    assert list(y1) == [1, 0, -1] and list(v2) == [-0.1] * 3
+    with pytest.raises(blocks.RunError):
+        model.read_record(str(path), 4)
+    write_model_record(path, [1, 2, -1], [0, 1, 1])
+    with pytest.raises(blocks.RunError):
+        model.read_record(str(path), 3)
+    path.write_text("1 0 0.1\n0 1 x\n")
+    with pytest.raises(blocks.RunError):
+        model.read_record(str(path), 2)
+    with pytest.raises(blocks.RunError):
+        model.read_record(str(tmp_path / "none.txt"), 2)
+
+
+# MODEL AGAINST THE EQUATIONS
+def test_model_with_nominal_parameters_follows_the_equations(tmp_path):
+    binary = model.compile_model(str(tmp_path))
+    parameters = tmp_path / "nominal.txt"
+    parameters.write_text("cs1 0.5\n")
+    record = tmp_path / "dc.txt"
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={parameters}", f"+record={record}", "+amplitude=0",
+                             "+dc=0.3", "+length=200", "+settle=0"], capture_output=True, text=True)
+    assert result.returncode == 0
+    y1, y2, v1, v2 = model.read_record(str(record), 200)
+    # The record's first line holds the decision on the empty integrator, one cycle ahead of the equations.
+    ideal_y1, ideal_y2, _ = ideal_mash.simulate(np.full(200, 0.3))
+    assert np.array_equal(y1[1:], ideal_y1[:-1])
+    assert np.array_equal(y2[1:], ideal_y2[:-1])
+
+
+def test_model_stops_on_an_unknown_parameter(tmp_path):
+    binary = model.compile_model(str(tmp_path))
+    parameters = tmp_path / "wrong.txt"
+    parameters.write_text("cs_one 0.5\n")
+    result = subprocess.run(["vvp", "-n", binary, f"+model_params={parameters}", f"+record={tmp_path / 'r.txt'}",
+                             "+length=64"], capture_output=True, text=True)
+    assert result.returncode != 0 and "model_cycles" not in result.stdout
+
+
+def test_probes_into_an_extracted_cell_take_flat_names():
+    lines = ["xint a b integrator1", "rh hcm xint.xota.cmfb 1e9", "meas tran v find v(xint.xota.cmfb) at=1",
+             "r2 a xint.sm 1", "xq c d quantizer1", "r3 c xq.xa.n 1"]
+    renamed = blocks.flat_names(lines, {"integrator1"})
+    assert renamed[1] == "rh hcm xint.xota_cmfb 1e9"
+    assert renamed[2] == "meas tran v find v(xint.xota_cmfb) at=1"
+    assert renamed[3] == "r2 a xint.sm 1"
+    assert renamed[5] == "r3 c xq.xa.n 1"
+    assert blocks.extracted_cells("* The cells\n* integrator1, extracted by Magic\n.subckt integrator1 a\n") == {"integrator1"}
+
+
+def test_gain_curve_ignores_clipping_beyond_the_points():
+    differential_input = np.linspace(-2e-3, 2e-3, 401)
+    output = np.clip(500 * differential_input, -0.6, 0.6)
+    output[-3:] = [0.6, 0.5999, 0.6]
+    gains, offset = blocks.gain_curve(output, differential_input, [-0.5, 0.0, 0.5])
+    assert gains == pytest.approx([500, 500, 500], rel=1e-6)
+    assert offset == pytest.approx(0.0, abs=1e-9)
+
+
+# SLEW RATE
+def test_slew_rate_of_a_ramp_and_of_an_exponential_step():
+    time = np.linspace(0, 4e-6, 4001)
+    # 0.5 V at 0.25 V/us from 1 us, then flat
+    ramp = np.clip((time - 1e-6) * 0.25e6, 0, 0.5)
+    assert model.slew_rate(time, ramp, 1e-6, 3.9e-6) == pytest.approx(0.25e6, rel=2e-3)
+    assert model.slew_rate(time, -ramp, 1e-6, 3.9e-6) == pytest.approx(0.25e6, rel=2e-3)
+    # a kick against the step at its start does not count
+    kicked = ramp - 0.1 * ((time > 1e-6) & (time < 1.1e-6))
+    assert model.slew_rate(time, kicked, 1e-6, 3.9e-6) == pytest.approx(0.25e6, rel=2e-3)
+    # an exponential with tau 100 ns reads 0.35 of its step over tau ln(0.75 / 0.4)
+    exponential = 0.5 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9))
+    expected = 0.35 * 0.5 / (100e-9 * np.log(0.75 / 0.4))
+    assert model.slew_rate(time, exponential, 1e-6, 3.9e-6) == pytest.approx(expected, rel=1e-2)
+
+
+def test_slew_rate_fails_without_a_step():
+    time = np.linspace(0, 4e-6, 401)
+    with pytest.raises(blocks.RunError):
+        model.slew_rate(time, np.full(401, 0.2), 1e-6, 3.9e-6)
+    with pytest.raises(blocks.RunError):
+        model.slew_rate(time, np.clip((time - 1e-6) * 1e6, 0, 0.5), 1e-6, 5e-6)
+
+
+def test_joined_curves_put_two_outward_sweeps_in_rising_order():
+    down = {"voutd": np.array([0.0, -0.1, -0.2]), "vind": np.array([0.0, -1e-4, -2e-4])}
+    up = {"voutd": np.array([0.0, 0.1, 0.2]), "vind": np.array([0.0, 1e-4, 2.5e-4])}
+    output, differential_input = model.joined_curves([down, up])
+    assert list(output) == [-0.2, -0.1, 0.0, 0.1, 0.2]
+    assert list(differential_input) == [-2e-4, -1e-4, 0.0, 1e-4, 2.5e-4]
+
+
+def test_stage2_input_pairs_each_code_with_the_outputs_before_it():
+    y1 = np.array([0, 1, -1])
+    v1 = np.array([0.1, 0.2, 0.3])
+    v2 = np.array([0.05, -0.1, 0.0])
+    assert list(model.stage2_input(y1, v1, v2)) == pytest.approx([0.4 - 2 + 0.1, 0.8 + 2 - 0.2])

@@ -2,9 +2,9 @@
 
 A microwatt sensor ADC front end for a sky130 microcontroller: a discrete-time, fully differential
 switched-capacitor MASH 1-1 delta-sigma modulator. It is clocked at 256 kHz with an OSR of 16 for an 8 kHz band,
-and both stages have 3-level quantizers. A fraction h = 1/156 of the second integrator's output is fed back into
-the first, non-delaying integrator (global resonance), which moves the two zeros of the noise transfer function from
-DC to 4.6 kHz while the digital noise-cancellation filter stays free of h.
+and both stages have 3-level quantizers. A fraction h = 0.0128 of the second integrator's output (Ch/Ci1 = 1/156)
+is fed back into the first, non-delaying integrator (global resonance), which moves the two zeros of the noise
+transfer function from DC to 4.6 kHz while the digital noise-cancellation filter stays free of h.
 
 ```
             +--------------------- h (Ch = 1 unit) -------------------+
@@ -18,7 +18,7 @@ DC to 4.6 kHz while the digital noise-cancellation filter stays free of h.
                                     +--> [quantizer2: 4 v1 - 2 y1 + 2 v2] --y2--+
  clk --> [clockgen: p1, p2, p1e, p2e]     [bias]  [vcm]
 
- Y = y1 + (y2 - y2[n-1]) / 2      (noise-cancellation filter, measurement code in meas/ for now)
+ Y = y1 + (y2 - y2[n-1]) / 2      (noise-cancellation filter, rtl/dcf.sv)
 ```
 
 ## Results
@@ -103,17 +103,22 @@ were also run at six crossings of those ranges outside CI (doc/crossings.md).
 | cells/ | one SPICE subcircuit a block: ota1, ota2, integrator1, integrator2, comparator, quantizer1, quantizer2, dacdrv, tgate, bias, clockgen, vcm, mash11 |
 | layout/ | the Magic Tcl script that draws integrator1, and the script of its picture |
 | benches/ | ngspice decks, one for each bench of the specification and each block bench, and the integration settings of the clocked benches (steps.inc) |
-| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds |
+| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds, and the command benches of the model, the agreement and the logic |
+| model/ | the real-number SystemVerilog model of the modulator, its tone testbench and the agreement testbench |
+| rtl/ | the noise-cancellation filter in SystemVerilog, its self-checking testbench and its reset test |
+| flow/ | the OpenROAD flow configuration of the filter on sky130_fd_sc_hd |
 | signoff/ | the sign-off configurations (mash, integrator1), the locked limits and the list of open items |
 | crossings/ | a configuration of the block benches at the crossings of the supply, temperature and process ranges, run outside CI |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | design notes, design review, crossings, layout of integrator1 |
+| doc/ | datasheet and its plots (doc/plots.py makes them), design notes, design review, crossings, layout of integrator1 |
 
 ## Running
 
-The project needs the tools of this machine: ngspice 45, Magic, the sky130A PDK under `$PDK_ROOT`, python3 with
-numpy, and `signoff`, the sign-off command, which runs every bench at the corners of the locked limits and judges
-each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The project needs the tools of this machine: ngspice 45, Magic, Icarus Verilog 13 or later (Debian's version 12
+cannot compile the model), Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK
+under `$PDK_ROOT`, python3 with numpy, and `signoff`, the sign-off command, which runs every bench at the corners
+of the locked limits and judges each figure. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The datasheet's plots need matplotlib as well (doc/requirements.txt), which CI does not use.
 
 The whole modulator at tt, printing its SNDR and its DC error (the benches simulate the extracted integrator1, so
 the layout is drawn first):

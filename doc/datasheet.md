@@ -1,10 +1,39 @@
 # MASH 1-1 sensor modulator: datasheet
 
-A discrete-time, fully differential switched-capacitor MASH 1-1 delta-sigma modulator for a sky130
-microcontroller. It samples at 256 kHz with an OSR of 16 for an 8 kHz band. Both stages have 3-level quantizers, and
-a fraction h = 1/156 of the second integrator's output is fed back into the first integrator, which places the two
-zeros of the noise transfer function at 4.6 kHz. The digital filter that combines the two codes is
-Y = y1 + (y2[n] - y2[n-1]) / 2 and does not depend on h.
+The IP is a discrete-time, fully differential switched-capacitor MASH 1-1 delta-sigma modulator for a sky130
+microcontroller, with its digital noise-cancellation filter. It samples at 256 kHz with an OSR of 16 for an 8 kHz
+band, and both stages have 3-level quantizers. A capacitor of Ch/Ci1 = 1/156 feeds a fraction h = 0.0128 of the
+second integrator's output back into the first integrator (global resonance). This places the two zeros of the noise
+transfer function at 4.6 kHz instead of DC. The filter combines the two stage codes as Y = y1 + (y2[n] - y2[n-1]) / 2
+and does not depend on h.
+
+The modulator (mash11) is a transistor-level SPICE cell. The filter (dcf) is SystemVerilog for sky130_fd_sc_hd and
+has its own supply.
+
+## Pins
+
+The modulator:
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | 1.0 V peak differential full scale, 0.9 V common mode |
+| vrefp, vrefn | input | reference, 1.4 V and 0.4 V |
+| clk | input | 256 kHz, 1.8 V CMOS, high for phase 1 |
+| rst | input | 1.8 V CMOS, high shorts Ci1 and Ci2, held for at least two cycles at power-up and before a DC conversion |
+| y1p, y1m | output | stage-1 code, y1p high for +1, y1m high for -1, both low for 0 |
+| y2p, y2m | output | stage-2 code, coded the same way |
+| vdda | supply | 1.7 to 1.9 V, every analog block and the clock generator |
+| vss | ground | |
+
+The filter:
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | the modulator's clock |
+| rst_n | input | synchronous reset, active low |
+| y1p, y1m, y2p, y2m | input | the modulator's codes (a code with both lines high reads as 0) |
+| y_twice[3:0] | output | 2Y in two's complement, -4 to +4, registered on the rising edge of clk |
+| valid | output | high once y_twice is formed only from codes taken after reset |
 
 ## Operating conditions
 
@@ -15,6 +44,9 @@ Y = y1 + (y2[n] - y2[n-1]) / 2 and does not depend on h.
 | clock | 256 kHz, high for phase 1 |
 | reference | vrefp 1.4 V, vrefn 0.4 V (1.0 V differential) |
 | full scale | 1.0 V peak differential at 0.9 V common mode |
+
+The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot (ff, 1.9 V, 85 C,
+low R and C).
 
 ## Performance
 
@@ -47,6 +79,59 @@ from its extracted layout, every other block from its schematic.
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-The model rows (SNDR at every corner, the stretch rows, agreement) and the logic rows have no figure yet, because
-the real-number model and the noise-cancellation filter are not built. The quantizer thresholds miss the project's
-own budgets at tt and ss_cold (see the design notes).
+The rows of the real-number model and of the filter have no figure in that run.
+
+The quantizer thresholds miss the project's own budgets at tt and ss_cold, although the whole circuit meets its rows
+with them (design notes, Quantizer thresholds lie outside their budgets).
+
+## Plots
+
+The plots are made by doc/plots.py from the spec folder of a run (one folder per bench and corner). The model plots
+below come from a run of the model bench at tt on the working tree after commit 6398240
+(`signoff sim signoff/mash.toml model --corner tt --samples 0 --out build/work/model`, folder build/work/model/spec),
+in which integrator1 is extracted and every other block is a schematic. It is not a sign-off run.
+
+The model's output spectrum holds the -6 dBFS tone (amplitude 0.5 of full scale) at 2.09 kHz in 8192 cycles after
+64 settling cycles. We read the tone at -6.03 dBFS and an SNDR of 56.615 dB (build/work/model/spec). The notch of
+the shaped noise lies near 5.2 kHz.
+
+![Output spectrum of the model at tt](spectrum_model.png)
+
+The transistor spectrum is the combined output of top_tone at tt, 512 cycles after 64 settling cycles, with
+integrator1 extracted and no device noise in the transient. We read the 2.5 kHz tone at -6.02 dBFS, an SNDR of
+56.822 dB and no code fault (build/main/tone_x/spec). The short record leaves only 16 bins in the band.
+
+![Output spectrum of the transistors at tt](spectrum_transistors.png)
+
+The SNDR against input level reruns the model with the parameters of the same run (build/work/model/spec) from
+-60.02 to -0.02 dBFS in steps of 3 dB, once with h and once with h = 0. The -6.02 dBFS point repeats the bench's
+own figures, 56.615 dB with h and 52.172 dB without. The SNDR still rises at -0.02 dBFS (61.433 dB). Note that the
+model holds each OTA's gain flat beyond its measured swing, so it cannot show an OTA that clips. Below about -30 dBFS
+the two curves are ragged and cross, so h gives no steady gain there (1.860 dB with h and 5.256 dB without at -60.02
+dBFS). The sweep of 42 model runs takes about 14 s.
+
+![SNDR against input level, model at tt](sndr_vs_level.png)
+
+The NTF of the combined output is drawn from its equation, (1 - 2 z^-1 + (1 + h) z^-2) / 2, with h taken from the
+capacitor ratios of the same run, h = (Ch/Ci1) (Cd1/Ci2) / (Cs1/Ci1). The Ch/Ci1 that the model bench reads from the
+extracted integrator1 is 0.00817, above the drawn 1/156, so h = 0.01634 and the zeros sit at 5.18 kHz instead of
+4.6 kHz. The mean in-band NTF power is -44.30 dB with h and -41.31 dB without, 2.99 dB apart
+(build/work/model/spec).
+
+![NTF with and without h](ntf.png)
+
+To remake the plots after a sign-off run:
+
+    python3 -m pip install -r doc/requirements.txt
+    python3 doc/plots.py build/signoff/mash/spec doc
+
+`--tone-run FOLDER` takes top_tone from another spec folder, and `--only` limits the plots. Every plot fails with a
+message when its record is missing or garbled, and the script prints every figure that it plots.
+
+## Layout
+
+The first integrator (OTA1, its common-mode feedback, Cs1, Ci1, Ch, the switches and the DAC decoder) is drawn in
+Magic from the kit's device generators. Its core is 222.6 x 207.1 um, DRC is clean and LVS matches 567 devices
+(First integrator layout, Results). Every other block is a schematic.
+
+![Layout of integrator1](integrator1_layout.png)

@@ -346,3 +346,69 @@ The figures of each run include the load of the others, which shared the 8 cores
 whole circuit costs about 5.5 s a cycle against the plan's 1.5 s, so top_tone alone is near twice the 25 minutes
 that the plan set for it. It keeps the 64 + 512 cycles of the specification, and its time limit in signoff is
 100 minutes.
+
+## Real-number model and its parameters
+
+model/mash11.sv is the modulator cycle by cycle: one charge transfer a phase 2 for each integrator, with the finite
+gain of its OTA at the present output, the OTA's input offset, the capacitor ratios of each integrator, the four
+thresholds of each quantizer (a comparator steps up at its rise threshold and back at its fall threshold), h, the
+slewing of OTA1 and an input-referred noise source. The command bench model (meas/model.py) takes every parameter
+from block runs at its corner and mismatch sample, through signoff's header and netlist:
+
+| Parameter | Block run |
+|---|---|
+| OTA1 gain at nine outputs from -0.8 to +0.8 V, offset | ota1_dc on integrator1 (extracted), the ramp it writes |
+| Cs1/Ci1, Ch/Ci1, each side, averaged | the same run, every MIM unit and every extracted capacitor between the plates' nets, as ngspice evaluated them |
+| OTA1 slew rate | ota1_slew, a full-scale step of integrator1 with the bias block and clock generator |
+| OTA2 gain at nine outputs from -0.5 to +0.5 V, offset; Cs2x, Cd1 and Cd2 over Ci2 | ota2_dc on integrator2 |
+| thresholds of both quantizers | quantizer1_block and quantizer2_block with their own measurement |
+| input noise | noise; per-sample sigma = in-band figure x sqrt(OSR) |
+
+The model leaves out the slewing of OTA2, the mismatch between the two sides of a capacitor pair beyond their mean
+ratio, the weights of the stage-2 adder (nominal 4, -2 and 2) and the charge that a comparator's strobe kicks into
+the integrators. Each run prints every parameter it used.
+
+With nominal parameters and no noise the model gives 58.5 dB at -6 dBFS over 8192 cycles, 54.8 dB with h = 0,
+against 59.5 and 54.8 dB from the project's own Python run of the difference equations over the same tone
+(tests/ideal_mash.py). A unit test holds the model's codes equal to those equations' for a DC input.
+
+Two traps of Icarus 13 were met on the way. A package variable connected to a module port kept its value from
+before its initialiser ran, so every threshold read 0; the model now reads package variables only inside
+procedural code. A `case` on a string variable stopped with "%cmp/u operand width mismatch" yet let the run go on,
+so the parameter reader uses if-else chains, and the model bench fails on any "ERROR" or "FATAL" in the run's
+output.
+
+## OTA2 DC sweep from -0.6 V did not converge
+
+ota2_dc first swept the output difference from -0.6 to +0.6 V. The first points of that sweep failed every
+operating-point method and fell back to a transient operating point far from the ramp (-0.14 V at a sweep value
+of -0.6 V), and one signoff run then stopped on the logarithm of a negative gain while a rerun of the same deck
+passed. The deck now sweeps twice outwards from the held state at zero, where every point converges, and the model
+bench joins the two sweeps.
+
+## The agreement bench found OTA1 slewing at ss_cold
+
+The first agreement runs compared v1 at the end of each phase 2 with a model that settled fully in every transfer
+(`signoff sim` of the agreement bench, extracted integrator1): error_pct 0.23 % at tt and 0.44 % at ff_hot, and
+5.99 % at ss_cold, with the worst cycle 222 mV short. At ss_cold OTA1 slews through every full DAC step. With the
+bias block's current at ss_cold (0.68 uA against 1 uA at tt) a full-scale step of integrator1 moves at about
+0.2 V/us and is not finished at the end of phase 2. Its rest arrives in phase 1, so the charge is kept, but
+quantizer 1 reads v1 before it has settled. integrator1's own step bench did not show it, because it feeds OTA1 an
+ideal 1 uA.
+
+The model now slews OTA1: quantizer 1 reads v1 half a period after the transfer starts and Cs2x a whole period
+after, each no further than the slew rate allows. The rate comes from its own block run (ota1_slew: 0.205 V/us at
+ss_cold, read between 25 % and 60 % of the step, clear of the kick at the start of the transfer), never from the
+agreement bench. The agreement at ss_cold then read 2.29 % (worst cycle -62 mV), `signoff sim signoff/mash.toml
+agreement --corner ss_cold --samples 0`. The circuit is unchanged; a larger OTA1 current at ss_cold would remove
+the slewing and redraw integrator1.
+
+## Extracted wiring raises h by a quarter
+
+The extraction of integrator1 adds capacitance between the nets of each capacitor's plates: 112 fF across Ci1 of
+each side (7.8 %), 56 fF across Cs1 (7.7 %) and 3.6 fF across Ch (39 % of its one unit), where the straps to Ch's
+plates run side by side. Cs1/Ci1 keeps its value, but Ch/Ci1 reads 0.00817 at tt against 1/156 = 0.00641, so h is
+0.0163 and the zeros of the noise transfer function sit at 5.2 kHz instead of 4.6 kHz. The model reads the ratio
+from the extraction. At tt the model gave 56.6 dB with the extracted ratio and 56.1 dB with the drawn one (the same
+parameter file with ch set to 1/156), so the shift costs nothing within the scatter of one record. The transistor
+runs carry the same wiring.
