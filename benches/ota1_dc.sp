@@ -40,8 +40,14 @@ vy1m y1ms 0 0
 ry1p y1ps y1p 1k
 ry1m y1ms y1m 1k
 
+* RESET
+* OTA1 would integrate its own offset over the clocked cycles and shift the ramp below, so rst holds Ci1 shorted
+* until the phase 1 of the last clocked cycle. Its dc level is low, which the held-state analyses take.
+vrst rsts 0 dc 0 pwl(0 {vdd} {(ncyc-0.75)*tclk} {vdd} {(ncyc-0.75)*tclk+2n} 0)
+rrst rsts rst 1k
+
 * INTEGRATOR
-xint vinp vinm v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib1 0 vdd 0 integrator1
+xint vinp vinm v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib1 rst vdd 0 integrator1
 
 * LOADS
 * 80 fF of wiring and comparators, and 0.47 pF of the stage-2 sampling in phase 1

@@ -41,7 +41,13 @@ ry2p y2ps y2p 1k
 ry2m y2ms y2m 1k
 
 * INTEGRATOR
-xint v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib2 0 vdd 0 integrator2
+* RESET
+* With its offset of a few mV OTA2 would integrate itself to a rail over the clocked cycles, so rst holds Ci2 shorted
+* until the phase 1 of the last clocked cycle. Its dc level is low, which the held-state analyses take.
+vrst rsts 0 dc 0 pwl(0 {vdd} {(ncyc-0.75)*tclk} {vdd} {(ncyc-0.75)*tclk+2n} 0)
+rrst rsts rst 1k
+
+xint v1p v1m v2p v2m y1p y1m y2p y2m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb ib2 rst vdd 0 integrator2
 
 * LOADS
 * 0.1 pF a side for the h branch and the stage-2 quantizer network
@@ -97,43 +103,25 @@ alter vrap dc=vap
 alter vrcp dc=vcp
 alter vrep dc=vep
 
-* QUASI-STATIC RAMPS
-* The summing-node servos are closed hard, so the swept source sets the
-* output difference and the OTA input follows, over the +/-0.5 V swing and a
-* little beyond. A sweep that starts at -0.6 V fails to converge at its first
-* points, so two sweeps start from the held state at zero and run outwards.
+* OPEN-LOOP SWEEP
+* The servos hold the summing nodes at their clocked values through 1 GOhm and the
+* swept source adds to their difference, so the output crosses the whole swing
+* within a few mV of input. Closed-servo ramps failed to converge with the offsets
+* of mismatch samples.
 op
 let vout_cm = (v(v2p)+v(v2m))/2
-alter esp1 gain=1
-alter esm1 gain=1
+alter esp1 gain=0
+alter esm1 gain=0
 option reltol=1e-5 vntol=1e-9
-set wr_singlescale
-set wr_vecnames
-
-dc vdif 0 0.6 0.01
+dc vdif -15m 15m 5u
 let vind = v(xint.sm)-v(xint.sp)
 let voutd = v(v2p)-v(v2m)
 let gain = deriv(voutd)/deriv(vind)
 let inside = abs(voutd) le 0.5
 let gsel = gain*inside+1e9*(1-inside)
-let gain_up = vecmin(gsel)
+let gain_least = vecmin(gsel)
 let reach_hi = vecmax(voutd)
-wrdata dc_up.txt voutd vind
-
-dc vdif 0 -0.6 -0.01
-let vind = v(xint.sm)-v(xint.sp)
-let voutd = v(v2p)-v(v2m)
-let gain = deriv(voutd)/deriv(vind)
-let inside = abs(voutd) le 0.5
-let gsel = gain*inside+1e9*(1-inside)
-let gain_down = vecmin(gsel)
 let reach_lo = vecmin(voutd)
-wrdata dc_down.txt voutd vind
-
-let gain_least = dc1.gain_up
-if gain_down < gain_least
-  let gain_least = gain_down
-end
 let gain_db = 0
 if gain_least > 0
   let gain_db = db(gain_least)
@@ -145,10 +133,15 @@ if reach_lo > -0.5
   let gain_db = 0
 end
 
+* curve for the gain and offset of the model
+set wr_singlescale
+set wr_vecnames
+wrdata dc_curve.txt voutd vind
+
 echo "gain_db = $&gain_db"
 echo "vout_cm = $&op1.vout_cm"
 echo "vout_cm_clocked = $&tran1.vocm"
-echo "swing_hi = $&dc1.reach_hi"
-echo "swing_lo = $&dc2.reach_lo"
+echo "swing_hi = $&reach_hi"
+echo "swing_lo = $&reach_lo"
 .endc
 .end

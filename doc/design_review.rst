@@ -30,7 +30,11 @@ a run of the project. A finding whose cover is a part that is not built yet says
        binding row.
      - serious
      - The model-visible fault draws Ch as ten unit cells (h = 0.128, about 39 dB).
-     - Not covered yet. The fault comes with the model, which is not built (``fault_model`` in pending).
+     - The planted fault ch_ten_units (tests/faults/ch_ten_units.patch, Ch drawn and netlisted as ten units, the
+       layout rebuilt) against row sndr. The model bench reads Ch/Ci1 = 0.066 from the patched extraction and gives
+       35.4, 31.6 and 38.1 dB at tt, ss_cold and ff_hot, against 56.6, 53.2 and 58.3 dB on the clean design
+       (``signoff run signoff/mash.toml --only faults`` on the tree of commit 6378077, stopped once these runs were
+       in). The patched layout passes DRC and LVS against the patched schematic.
    * - R3
      - Phase margins measured in phase 2 only. OTA2 holds with a feedback factor of about 0.85 and crosses over 5 to
        8 times higher than in phase 2.
@@ -154,6 +158,25 @@ a run of the project. A finding whose cover is a part that is not built yet says
        (design notes, The reset leaves charge on Ci1 at ss_cold), or a release of rst in phase 1. top_dc releases
        rst at a rising clock edge, and the DC rows are met at ss_cold.
      - The start-up deck of the review of the architecture changes, rerun in the trial; no row of the project yet.
+
+   * - C7
+     - The agreement bench read 5.99 % at ss_cold against its 3 % limit, with the worst cycle 222 mV short: with
+       the bias block's current at ss_cold, OTA1 slews through every full DAC step at about 0.2 V/us and is still
+       moving at the end of phase 2, where quantizer 1 reads v1. integrator1's own step bench, fed an ideal 1 uA,
+       did not show it.
+     - minor
+     - The model slews OTA1, at a rate read from its own block run (ota1_slew, integrator1 with the bias block and
+       clock generator), so quantizer 1 sees the slewed v1 and Cs2x the value a period after the transfer. The
+       agreement then read 2.29 % at ss_cold. The circuit is unchanged; the charge is kept, and the whole circuit
+       meets its DC rows at ss_cold.
+     - Row model_agreement at every corner, and row sndr at ss_cold, whose model now carries the slewing.
+   * - C8
+     - The extraction adds 3.6 fF across Ch's plates where its straps run side by side, 39 % of its one unit, so
+       Ch/Ci1 is 0.00817 at tt instead of 1/156 and the zeros move from 4.6 to 5.2 kHz.
+     - minor
+     - None in the layout yet. The model reads the ratio from the extraction, and at tt it gave 56.6 dB with the
+       extracted ratio and 56.1 dB with the drawn one.
+     - Rows sndr and sndr_mismatch, whose model reads Ch/Ci1 from the extracted integrator1.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and

@@ -93,7 +93,7 @@ def first_stage(folder):
 def second_stage(folder):
     """Cs2x, Cd1 and Cd2 over Ci2 and OTA2's gain curve and offset, from the ota2_dc deck on integrator2."""
     return stage_run(os.path.join(ROOT, "benches/ota2_dc.sp"), folder, "integrator2", SECOND_STAGE, "ci2", "ota2", OTA2_POINTS,
-                     ["dc_down.txt", "dc_up.txt"])
+                     ["dc_curve.txt"])
 
 
 # SLEWING OF OTA1

@@ -378,13 +378,17 @@ procedural code. A `case` on a string variable stopped with "%cmp/u operand widt
 so the parameter reader uses if-else chains, and the model bench fails on any "ERROR" or "FATAL" in the run's
 output.
 
-## OTA2 DC sweep from -0.6 V did not converge
+## OTA2's DC curve for the model
 
-ota2_dc first swept the output difference from -0.6 to +0.6 V. The first points of that sweep failed every
-operating-point method and fell back to a transient operating point far from the ramp (-0.14 V at a sweep value
-of -0.6 V), and one signoff run then stopped on the logarithm of a negative gain while a rerun of the same deck
-passed. The deck now sweeps twice outwards from the held state at zero, where every point converges, and the model
-bench joins the two sweeps.
+ota2_dc first ramped the output difference from -0.6 to +0.6 V with the summing-node servos closed, as ota1_dc
+does for OTA1. The first points of that sweep failed every operating-point method and fell back to a transient
+operating point far from the ramp (-0.14 V at a sweep value of -0.6 V), and one signoff run stopped on the
+logarithm of a negative gain while a rerun of the same deck passed. Two ramps outwards from the held state
+converged at the corners, but not in the mismatch samples: with OTA2's offset of a few mV the delaying integrator
+integrated itself to a rail during the 40 clocked cycles (1.78 V at the hold in sample 1), and the ramps then stuck.
+The deck now holds rst through the clocked cycles, releases it in the last phase 1, and sweeps the summing nodes
+open loop about the held state over +/-15 mV, which crosses the whole output swing. At tt it gives the same gain
+as the ramps (77.4 dB at zero output), and in sample 1 an offset of -5.2 mV.
 
 ## The agreement bench found OTA1 slewing at ss_cold
 
@@ -412,3 +416,11 @@ plates run side by side. Cs1/Ci1 keeps its value, but Ch/Ci1 reads 0.00817 at tt
 from the extraction. At tt the model gave 56.6 dB with the extracted ratio and 56.1 dB with the drawn one (the same
 parameter file with ch set to 1/156), so the shift costs nothing within the scatter of one record. The transistor
 runs carry the same wiring.
+
+The agreement bench holds v2 at 0.2 V differential, so Ch's charge enters every cycle. With the extracted ratios
+the model integrates about 0.35 mV a cycle less than the transistors at tt and drifts 12 mV from them over the 64
+cycles (error_pct 1.39 % at tt and 1.18 % at ff_hot, `signoff sim signoff/mash.toml agreement --corner tt,ff_hot
+--samples 0` on commit 6378077). With the MIM units alone it read 0.23 % and 0.44 %. The transistors thus
+integrate a little more than either set of ratios gives, by an amount that does not depend on the code, and we
+have not found its source. The model keeps the ratios of the netlist that the transistors simulate, because
+choosing them by the agreement figure would fit the model to its own check.
