@@ -5,9 +5,9 @@ First integrator after reset, 64 cycles of a fixed DAC pattern, v1 against the m
 .param v2d=0.2
 
 * Cycle k starts at the rising clock edge period/4 + k*period. Reset holds cycles 0 to nreset-1, cycle nreset
-* is the lead-in at level 0, and pattern cycle j is cycle nreset+1+j. Its code changes 20 ns after that cycle's
+* is the run-in at level 0, and pattern cycle j is cycle nreset+1+j. Its code changes 20 ns after that cycle's
 * rising edge, is applied in its phase 2, and v1 is read 10 ns before the next rising edge. So the record's line
-* 2j+2 is v1 after pattern code j, the model's value j, and line 0 is the start value after the lead-in.
+* 2j+2 is v1 after pattern code j, the model's value j, and line 0 is the start value after the run-in.
 .param trelease={period/4+nreset*period+period/8}
 .param tc={period/4+(nreset+1)*period+20n}
 .param tread={period/4+(nreset+1)*period-10n}

@@ -32,9 +32,9 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - The model-visible fault draws Ch as ten unit cells (h = 0.128, about 39 dB).
      - The planted fault ch_ten_units (tests/faults/ch_ten_units.patch, Ch drawn and netlisted as ten units, the
        layout rebuilt) against row sndr. The model bench reads Ch/Ci1 = 0.066 from the patched extraction and gives
-       35.4, 31.6 and 38.1 dB at tt, ss_cold and ff_hot, against 56.6, 53.2 and 58.3 dB on the clean design
-       (``signoff run signoff/mash.toml --only faults`` on the tree of commit 6378077, stopped once these runs were
-       in). The patched layout passes DRC and LVS against the patched schematic.
+       36.2, 31.8 and 38.3 dB at tt, ss_cold and ff_hot, against 57.1, 53.6 and 57.5 dB on the clean design, in the
+       sign-off run of commit fb241ac. The patched layout passes DRC and LVS against the patched schematic
+       (``signoff run signoff/integrator1.toml`` in a patched copy).
    * - R3
      - Phase margins measured in phase 2 only. OTA2 holds with a feedback factor of about 0.85 and crosses over 5 to
        8 times higher than in phase 2.
@@ -68,12 +68,18 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - Stage-2 comparator offsets of 10 mV cut the ideal SQNR from 58.4 to 55.2 dB.
      - minor
      - Fixed by the 3 mV target of R1.
-     - Not covered yet. The model's mismatch samples show the loss once the model exists.
+     - Row sndr_mismatch: the model bench at eight fixed-seed mismatch samples at tt, each with the thresholds,
+       offsets, gains and capacitors of its own block runs, gave 52.7 to 57.1 dB against 57.1 dB without mismatch
+       (sign-off run of commit fb241ac).
    * - R8
      - Stage 2 sits on its overload edge. Stage-1 thresholds at +/-0.56 take q2 to 1.6 at -6 dBFS.
      - minor
      - Stage-1 comparator sigma of 5 mV and an OTA2 swing of +/-0.5 V differential.
-     - Not covered yet. The model rows cover it once the model exists.
+     - Rows sndr and sndr_mismatch. The model prints q2_peak: 1.76 at tt, 2.08 at ss_cold and 1.56 at ff_hot, and
+       1.85 to 2.44 over the mismatch samples, because the stage-1 thresholds sit at +/-0.30 to +/-0.35 V (C5).
+       Stage 2 overloads on those cycles and SNDR still holds at least 52.7 dB (sign-off run of commit fb241ac).
+       v2 then reaches up to 0.73 V differential, beyond the +/-0.5 V over which OTA2's gain is measured, and the
+       model holds the gain of the last point there, so it would not show OTA2 clipping.
    * - R9
      - Small budget errors. The h branch adds 5 uVrms, and four comparators at 0.5 uA each exceed their power line.
      - minor
@@ -167,15 +173,17 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - minor
      - The model slews OTA1, at a rate read from its own block run (ota1_slew, integrator1 with the bias block and
        clock generator), so quantizer 1 sees the slewed v1 and Cs2x the value a period after the transfer. The
-       agreement then read 2.29 % at ss_cold. The circuit is unchanged; the charge is kept, and the whole circuit
+       agreement then read 2.29 % at ss_cold, and 1.39 % and 1.18 % at tt and ff_hot (sign-off run of commit
+       fb241ac). The circuit is unchanged; the charge is kept, and the whole circuit
        meets its DC rows at ss_cold.
      - Row model_agreement at every corner, and row sndr at ss_cold, whose model now carries the slewing.
    * - C8
      - The extraction adds 3.6 fF across Ch's plates where its straps run side by side, 39 % of its one unit, so
        Ch/Ci1 is 0.00817 at tt instead of 1/156 and the zeros move from 4.6 to 5.2 kHz.
      - minor
-     - None in the layout yet. The model reads the ratio from the extraction, and at tt it gave 56.6 dB with the
-       extracted ratio and 56.1 dB with the drawn one.
+     - None in the layout yet. The model reads the ratio from the extraction. At tt it gave 56.6 dB with the
+       extracted ratio and 56.1 dB with the drawn one, in a run with an earlier slew measurement (design notes,
+       Extracted wiring raises h by a quarter).
      - Rows sndr and sndr_mismatch, whose model reads Ch/Ci1 from the extracted integrator1.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the

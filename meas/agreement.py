@@ -36,7 +36,7 @@ EXCURSIONS = {9: -1, 26: 1, 42: -1, 52: 1}
 def ideal_pattern(u=Fraction(1, 10), excursions=None, cycles=CYCLES):
     """y1 of an ideal first-order loop (a1 = 1/2, thresholds at +/-1/4 V of v1, ties read 0), with forced codes.
 
-    The loop starts at v1 = a1 u, where one lead-in cycle at level 0 leaves it after reset. Exact fractions keep the
+    The loop starts at v1 = a1 u, where one run-in cycle at level 0 leaves it after reset. Exact fractions keep the
     ties at the thresholds the same on every machine.
     """
     excursions = EXCURSIONS if excursions is None else excursions
@@ -87,7 +87,7 @@ def read_pattern(path, cycles=CYCLES):
 def read_transistor_record(path, cycles=CYCLES, period=PERIOD):
     """v1 at the start and after each pattern cycle, and the code read at both ends of each cycle's phase 2.
 
-    The deck writes time, v1 and code every half period from the end of the lead-in cycle's phase 2, so even lines
+    The deck writes time, v1 and code every half period from the end of the run-in cycle's phase 2, so even lines
     end a phase 2 and odd lines end a phase 1. Returns (v1 of cycles + 1 values, codes held at the end of each
     phase 1, codes held at the end of each phase 2).
     """

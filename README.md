@@ -23,25 +23,26 @@ transfer function from DC to 4.6 kHz while the digital noise-cancellation filter
 
 ## Results
 
-The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 0ecc1f3 on a clean
-clone (`bash .ci/run`, verdict SIGNOFF OPEN with every open item listed, 70 minutes on 8 cores). Worst is the worst
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit fb241ac on a clean
+clone (`bash .ci/run`, verdict SIGNOFF OPEN with only the two quantizer threshold rows open). Worst is the worst
 corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every
 other block is simulated from its schematic with estimated wire loads (the DAC decoder, which integrator1 draws,
-has none in its schematic). signoff's status column says "on the schematic" for every row of this configuration. Since that run only the documentation, signoff/pending's wording, comments of the quantizer benches and
-the source resistors of integrator1's own bench have changed (signoff/integrator1.toml passes with them).
+has none in its schematic). signoff's status column says "on the schematic" for every row of this configuration.
+The model rows come from the real-number model (model/mash11.sv), whose command bench takes every parameter from
+block runs at the same corner and mismatch sample (doc/design_notes.md, Real-number model and its parameters).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 |  | dB |  |  |  | not measured |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 |  | dB |  |  |  | not measured |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 |  | dB |  |  |  | not measured (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 |  | dB |  |  |  | not measured (stretch) |
-| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 |  | % |  |  |  | not measured |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 53.646 | dB | ss_cold | 53.646 | 57.459 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 52.699 | dB | tt sample 1 | 52.699 | 57.132 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 53.646 | dB | ss_cold | 53.646 | 57.459 | missed on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 3.811 | dB | ff_hot | 3.811 | 4.067 | met on the schematic (stretch) |
+| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 2.2856 | % | ss_cold | 1.1773 | 2.2856 | met on the schematic |
 | combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2524 | % | ss_cold dcsign=-1 | 0 | 0.2524 | met on the schematic |
 | combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0.024 | 0.2524 | met on the schematic |
 | SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 56.822 | dB | tt | 56.822 | 56.822 | met on the schematic |
 | modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.584 | uW | tt | 24.584 | 24.584 | met on the schematic |
-| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.53 | dB | ss_cold | 86.53 | 88.257 | met on the schematic |
+| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.491 | dB | ss_cold | 86.491 | 88.192 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 91.883 | deg | ss_cold phase=2 | 91.883 | 96.641 | met on the schematic |
 | OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.771 | deg | ss_cold phase=1 | 71.771 | 111.81 | met on the schematic |
@@ -49,11 +50,11 @@ the source resistors of integrator1's own bench have changed (signoff/integrator
 | in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 82.308 | uVrms | ff_hot | 60.87 | 82.308 | met on the schematic |
 | reference current settled within 5% after the supply ramp, from all nodes at 0 V | at most 100 | 10.15 | us | ss_cold | 8.0613 | 10.15 | met on the schematic |
 | reference current at the end of the start-up transient | at least 0.2 | 0.68356 | uA | ss_cold | 0.68356 | 1.3009 | met on the schematic |
-| failures of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset (Icarus) | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the routed filter | at most 0 |  |  |  |  |  | not measured |
+| failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 1169.8 | ns | tt | 1169.8 | 1169.8 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
+| routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | 12.3 | missed on the schematic |
@@ -61,23 +62,22 @@ the source resistors of integrator1's own bench have changed (signoff/integrator
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt | 0.87435 | 0.87536 | met on the schematic |
+| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87403 | V | tt | 0.87403 | 0.875 | met on the schematic |
 | OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt phase=2 | 0.87435 | 0.8801 | met on the schematic |
 | OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92494 | V | ff_hot phase=1 | 0.91388 | 0.92494 | met on the schematic |
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
 Every whole-circuit record of the run holds no code that changes between decisions or reads both-high, at every
-corner and mismatch sample. The rows with no figure belong to the real-number model and the noise-cancellation
-logic, which are not built yet. The two quantizer threshold rows are the project's own and are missed: the
-thresholds of both quantizers sit outside their budgets at tt and ss_cold, although the whole circuit meets its
-rows with them (design notes, Quantizer thresholds lie outside their budgets). Every row that is not met, and
-every part not built yet, is listed in `signoff/pending`.
+corner and mismatch sample. The two quantizer threshold rows are the project's own and are missed: the thresholds
+of both quantizers sit outside their budgets at tt and ss_cold, although the whole circuit and the model meet their
+rows with them (design notes, Quantizer thresholds lie outside their budgets). The stretch row sndr_stretch is
+missed at ss_cold (53.6 dB against 54 dB), where OTA1 slews through full DAC steps; stretch rows gate nothing.
+Every row that is not met is listed in `signoff/pending`. Each planted fault (the bias start-up device left open,
+Ch drawn as ten units, the filter taking y2 a cycle late) turns its row from passing to failing in the same run.
 
 integrator1 on its own (signoff/integrator1.toml) passes DRC in KLayout and Magic, LVS (567 devices) and
-extraction in the same run, with a core of 222.6 x 207.1 um. Its settled step is 0.5004 to 0.5046 of its input
-against Cs1/Ci1 = 0.5 over the corners (`signoff run signoff/integrator1.toml` after the source resistors were
-added to its bench, SIGNOFF PASS), see doc/integrator1_layout.md.
+extraction in the same run, with a core of 222.6 x 207.1 um, SIGNOFF PASS (doc/integrator1_layout.md).
 
 The corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot
 (ff, 1.9 V, 85 C, low R and C), with fixed-seed mismatch samples at tt where a row asks for them. The block benches
@@ -129,5 +129,7 @@ All tests (the unit tests, the layout, then `signoff run` on each configuration 
 
     make test
 
-Other targets: `make offsets` runs top_dc at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and
-`make crossings` runs the block benches at the crossings recorded in doc/crossings.md.
+Other targets: `make model` runs the model and agreement benches at one corner (`CORNER=ss_cold`), `make plots`
+remakes the datasheet's plots from the last sign-off run, `make offsets` runs top_dc at tt with 3-sigma offsets on
+OTA1 and the stage-2 comparators, and `make crossings` runs the block benches at the crossings recorded in
+doc/crossings.md.

@@ -50,17 +50,25 @@ low R and C).
 
 ## Performance
 
-Rows met in the sign-off run of commit 0ecc1f3 on a clean clone, worst of tt, ss_cold and ff_hot where a row runs
-at every corner, and of four fixed-seed mismatch samples at tt where it asks for them. integrator1 is simulated
-from its extracted layout, every other block from its schematic.
+The table is signoff's own from the sign-off run of commit fb241ac on a clean clone (`bash .ci/run`). Worst is the
+worst of tt, ss_cold and ff_hot where a row runs at every corner, and of the fixed-seed mismatch samples at tt where
+it asks for them (eight for the model, four for the DC rows). Each row's text says whether its figure comes from
+the model, the transistors, the schematic or the extracted layout. integrator1 is simulated from its extracted
+layout in every bench that holds it, every other block from its schematic, so signoff's status column reads "on
+the schematic" throughout. The filter's rows come from Icarus and from the OpenROAD flow on sky130_fd_sc_hd.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 53.646 | dB | ss_cold | 53.646 | 57.459 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 52.699 | dB | tt sample 1 | 52.699 | 57.132 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 53.646 | dB | ss_cold | 53.646 | 57.459 | missed on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 3.811 | dB | ff_hot | 3.811 | 4.067 | met on the schematic (stretch) |
+| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 2.2856 | % | ss_cold | 1.1773 | 2.2856 | met on the schematic |
 | combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2524 | % | ss_cold dcsign=-1 | 0 | 0.2524 | met on the schematic |
 | combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0.024 | 0.2524 | met on the schematic |
 | SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 56.822 | dB | tt | 56.822 | 56.822 | met on the schematic |
 | modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.584 | uW | tt | 24.584 | 24.584 | met on the schematic |
-| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.53 | dB | ss_cold | 86.53 | 88.257 | met on the schematic |
+| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.491 | dB | ss_cold | 86.491 | 88.192 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 91.883 | deg | ss_cold phase=2 | 91.883 | 96.641 | met on the schematic |
 | OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.771 | deg | ss_cold phase=1 | 71.771 | 111.81 | met on the schematic |
@@ -68,55 +76,60 @@ from its extracted layout, every other block from its schematic.
 | in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 82.308 | uVrms | ff_hot | 60.87 | 82.308 | met on the schematic |
 | reference current settled within 5% after the supply ramp, from all nodes at 0 V | at most 100 | 10.15 | us | ss_cold | 8.0613 | 10.15 | met on the schematic |
 | reference current at the end of the start-up transient | at least 0.2 | 0.68356 | uA | ss_cold | 0.68356 | 1.3009 | met on the schematic |
+| failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset (Icarus) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 1169.8 | ns | tt | 1169.8 | 1169.8 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
+| routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | 12.3 | missed on the schematic |
+| worst error of a stage-2 threshold against +/-0.5 of q2, either sweep direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | 0.215 |  | ss_cold | 0.0178 | 0.215 | missed on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt | 0.87435 | 0.87536 | met on the schematic |
+| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87403 | V | tt | 0.87403 | 0.875 | met on the schematic |
 | OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt phase=2 | 0.87435 | 0.8801 | met on the schematic |
 | OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92494 | V | ff_hot phase=1 | 0.91388 | 0.92494 | met on the schematic |
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-The rows of the real-number model and of the filter have no figure in that run.
-
-The quantizer thresholds miss the project's own budgets at tt and ss_cold, although the whole circuit meets its rows
-with them (design notes, Quantizer thresholds lie outside their budgets).
+The quantizer thresholds miss the project's own budgets at tt and ss_cold, although the whole circuit and the model
+meet their rows with them (design notes, Quantizer thresholds lie outside their budgets). The stretch SNDR of 54 dB
+is missed at ss_cold, where OTA1 slews through full DAC steps (design notes, The agreement bench found OTA1 slewing
+at ss_cold).
 
 ## Plots
 
-The plots are made by doc/plots.py from the spec folder of a run (one folder per bench and corner). The model plots
-below come from a run of the model bench at tt on the working tree after commit 6398240
-(`signoff sim signoff/mash.toml model --corner tt --samples 0 --out build/work/model`, folder build/work/model/spec),
-in which integrator1 is extracted and every other block is a schematic. It is not a sign-off run.
+The plots are made by doc/plots.py from the run folders of the sign-off run of commit fb241ac (a copy of its
+build/signoff/mash/spec, named build/signoff-fb241ac/spec in the plot titles). integrator1 is extracted in that
+run and every other block is a schematic.
 
 The model's output spectrum holds the -6 dBFS tone (amplitude 0.5 of full scale) at 2.09 kHz in 8192 cycles after
-64 settling cycles. We read the tone at -6.03 dBFS and an SNDR of 56.615 dB (build/work/model/spec). The notch of
-the shaped noise lies near 5.2 kHz.
+64 settling cycles, with the block parameters of tt. We read the tone at -6.02 dBFS and an SNDR of 57.129 dB, the
+figure of row sndr at tt. The notch of the shaped noise lies near 5.2 kHz.
 
 ![Output spectrum of the model at tt](spectrum_model.png)
 
-The transistor spectrum is the combined output of top_tone at tt, 512 cycles after 64 settling cycles, with
-integrator1 extracted and no device noise in the transient. We read the 2.5 kHz tone at -6.02 dBFS, an SNDR of
-56.822 dB and no code fault (build/main/tone_x/spec). The short record leaves only 16 bins in the band.
+The transistor spectrum is the combined output of top_tone at tt, 512 cycles after 64 settling cycles, with no
+device noise in the transient. We read the 2.5 kHz tone at -6.02 dBFS, an SNDR of 56.822 dB and no code fault. The
+short record leaves only 16 bins in the band.
 
 ![Output spectrum of the transistors at tt](spectrum_transistors.png)
 
-The SNDR against input level reruns the model with the parameters of the same run (build/work/model/spec) from
--60.02 to -0.02 dBFS in steps of 3 dB, once with h and once with h = 0. The -6.02 dBFS point repeats the bench's
-own figures, 56.615 dB with h and 52.172 dB without. The SNDR still rises at -0.02 dBFS (61.433 dB). Note that the
-model holds each OTA's gain flat beyond its measured swing, so it cannot show an OTA that clips. Below about -30 dBFS
-the two curves are ragged and cross, so h gives no steady gain there (1.860 dB with h and 5.256 dB without at -60.02
-dBFS). The sweep of 42 model runs takes about 14 s.
+The SNDR against input level reruns the model with the parameters of that run at tt from -60.02 to -0.02 dBFS in
+steps of 3 dB, once with h and once with h = 0. The -6.02 dBFS point repeats the bench's own figures, 57.129 dB
+with h and 53.306 dB without, and the SNDR still rises at -0.02 dBFS (61.453 dB). The model holds each OTA's gain
+flat beyond its measured swing, so it cannot show an OTA that clips. Below about -40 dBFS the two curves cross and
+h gives no gain there (1.919 dB with h and 5.327 dB without at -60.02 dBFS).
 
 ![SNDR against input level, model at tt](sndr_vs_level.png)
 
 The NTF of the combined output is drawn from its equation, (1 - 2 z^-1 + (1 + h) z^-2) / 2, with h taken from the
-capacitor ratios of the same run, h = (Ch/Ci1) (Cd1/Ci2) / (Cs1/Ci1). The Ch/Ci1 that the model bench reads from the
-extracted integrator1 is 0.00817, above the drawn 1/156, so h = 0.01634 and the zeros sit at 5.18 kHz instead of
-4.6 kHz. The mean in-band NTF power is -44.30 dB with h and -41.31 dB without, 2.99 dB apart
-(build/work/model/spec).
+capacitor ratios of that run, h = (Ch/Ci1) (Cd1/Ci2) / (Cs1/Ci1). The Ch/Ci1 that the model bench reads from the
+extracted integrator1 is 0.00817 at tt, above the drawn 1/156, because the wiring adds 3.6 fF across Ch's plates.
+So h = 0.01634 and the zeros sit at 5.18 kHz instead of 4.6 kHz. The mean in-band NTF power is -44.30 dB with h
+and -41.31 dB without, 2.99 dB apart.
 
 ![NTF with and without h](ntf.png)
 

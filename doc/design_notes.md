@@ -390,6 +390,12 @@ The deck now holds rst through the clocked cycles, releases it in the last phase
 open loop about the held state over +/-15 mV, which crosses the whole output swing. At tt it gives the same gain
 as the ramps (77.4 dB at zero output), and in sample 1 an offset of -5.2 mV.
 
+ota1_dc met the same trap in mismatch sample 8 of the model bench. OTA1's offset of -2.0 mV, integrated over the
+clocked cycles, shifted its ramp by 54 mV, so the output reached only -0.796 V and the bench printed a gain of 0.
+ota1_dc now holds rst through its clocked cycles too, and sample 8 reads 89.1 dB over +/-0.8 V. The ota1_gain row
+runs at the corners without mismatch, where the clocked outputs differed by 1.6 mV at tt before the change. In the
+sign-off run of commit fb241ac it read 86.49 to 88.19 dB against 86.53 to 88.26 dB in that of commit 2cc98f5.
+
 ## The agreement bench found OTA1 slewing at ss_cold
 
 The first agreement runs compared v1 at the end of each phase 2 with a model that settled fully in every transfer
@@ -424,3 +430,14 @@ cycles (error_pct 1.39 % at tt and 1.18 % at ff_hot, `signoff sim signoff/mash.t
 integrate a little more than either set of ratios gives, by an amount that does not depend on the code, and we
 have not found its source. The model keeps the ratios of the netlist that the transistors simulate, because
 choosing them by the agreement figure would fit the model to its own check.
+
+## CI wall time with the model and the logic
+
+The sign-off run of commit fb241ac on a clean clone (`bash .ci/run`, 8 cores) took 7037 s, 117 minutes, with 540
+CPU minutes. signoff ran the model bench (three corners and eight mismatch samples, about 8 minutes each), the
+agreement bench and the fifteen top_dc runs first, so top_tone started about 45 minutes in and ran alone at the
+end (5.13 s a cycle). The three planted faults then took 22 minutes, most of it the model bench at three corners
+on the layout with ten units of Ch. Listing top_tone first in signoff/mash.toml did not change signoff's order.
+
+This is close to the 120 minutes that CI allows. The next step is to start top_tone earlier or to shorten the
+model bench's block runs (the two quantizer benches took about two thirds of its 8 minutes in the first run at tt).
