@@ -93,7 +93,8 @@ rtemp tempc 0 1meg
 
 .control
 set num_threads=1
-tran 10n 166.25u
+* The default step limit of 10 ns took twice the points for the same settled state.
+tran 10n 166.25u 0 50n
 meas tran vsp find v(xint.sm) at=166.2u
 meas tran vsm find v(xint.sp) at=166.2u
 meas tran vop find v(v1p) at=166.2u

@@ -93,7 +93,8 @@ vrrep rrep 0 dc 0.1
 
 .control
 set num_threads=1
-tran 10n 166.25u
+* A 50 ns step limit reaches the same held state as the 10 ns default with little more than half the points.
+tran 10n 166.25u 0 50n
 meas tran vsp find v(xint.sm) at=166.2u
 meas tran vsm find v(xint.sp) at=166.2u
 meas tran vop find v(v1p) at=166.2u

@@ -83,7 +83,8 @@ rhep rep xint.ep 1e9
 
 .control
 set num_threads=1
-tran 10n 166.25u
+* The default step limit of 10 ns took twice the points for the same settled state.
+tran 10n 166.25u 0 50n
 meas tran vsp find v(xint.sm) at=166.2u
 meas tran vsm find v(xint.sp) at=166.2u
 meas tran vop find v(v2p) at=166.2u
@@ -113,15 +114,23 @@ let vout_cm = (v(v2p)+v(v2m))/2
 alter esp1 gain=0
 alter esm1 gain=0
 option reltol=1e-5 vntol=1e-9
-dc vdif -15m 15m 5u
+dc vdif -15m 15m 100u
+let coarse = v(v2p)-v(v2m)
+let reach_hi = vecmax(coarse)
+let reach_lo = vecmin(coarse)
+
+* fine steps only where the coarse sweep has the output within 0.6 V of zero, on the same grid
+let first = vecmax(v(dif)*(coarse lt -0.6)-15e-3*(coarse ge -0.6))
+let last = vecmin(v(dif)*(coarse gt 0.6)+15e-3*(coarse le 0.6))
+dc vdif $&first $&last 5u
+let reach_hi = dc1.reach_hi
+let reach_lo = dc1.reach_lo
 let vind = v(xint.sm)-v(xint.sp)
 let voutd = v(v2p)-v(v2m)
 let gain = deriv(voutd)/deriv(vind)
 let inside = abs(voutd) le 0.5
 let gsel = gain*inside+1e9*(1-inside)
 let gain_least = vecmin(gsel)
-let reach_hi = vecmax(voutd)
-let reach_lo = vecmin(voutd)
 let gain_db = 0
 if gain_least > 0
   let gain_db = db(gain_least)

@@ -1,30 +1,91 @@
-* The deck that includes this defines period, has its rising clock edges at period/4 and its falling edges at
-* 3*period/4, and limits the .tran step to 20 ns.
+* The deck that includes this defines period and vdd, has its rising clock edges at period/4 and its falling edges
+* at 3*period/4, limits the .tran step to 100 ns, saves the nodes that the comb placement reads, and sets
+* comb_probe with .csparam: 1 for the whole modulator (xdut), 2 for a bench of quantizer 1 and 3 for a bench of
+* quantizer 2 (xdut the quantizer, the phases at the top level).
 
 * SIMULATOR WORKAROUND, NOT PART OF THE CIRCUIT
-* In the whole circuit ngspice stepped about 1 ns across a strobe release, and up to 90 ns inside a phase, and
-* Newton then carried set-reset latches across their metastable point: codes changed between decisions or read
-* both-high, although the same decisions hold with short steps. This source drives only its own resistor. Its
-* corners every 1 ns over the 41 ns after each clock edge are breakpoints, and ngspice starts each step after a
-* breakpoint at a tenth of the gap to the next one, so the steps stay short over the phase edges and nowhere else.
+* With long steps ngspice carried set-reset latches across their metastable point: codes changed between
+* decisions or read both-high, although the same decisions hold with short steps. Three events need short steps:
+* the strobe of each quantizer (decision and release of the latch), and the start of the next phase, whose early
+* and main clocks must reach the strobe gates in order. This source drives only its own resistor. Its corners are
+* breakpoints, and ngspice starts each step after a breakpoint at a tenth of the gap, so the steps stay short
+* just before and after each event. The control block below runs three cycles first, measures when the events
+* fall in this corner and sample, and moves the corners onto them.
 .param e1={period/4} e2={3*period/4}
-vcomb comb 0 pwl(
-+ 0 0 {e1-1e-9} 1 {e1} 0 {e1+1e-9} 1 {e1+2e-9} 0 {e1+3e-9} 1 {e1+4e-9} 0 {e1+5e-9} 1
-+ {e1+6e-9} 0 {e1+7e-9} 1 {e1+8e-9} 0 {e1+9e-9} 1 {e1+10e-9} 0 {e1+11e-9} 1 {e1+12e-9} 0 {e1+13e-9} 1
-+ {e1+14e-9} 0 {e1+15e-9} 1 {e1+16e-9} 0 {e1+17e-9} 1 {e1+18e-9} 0 {e1+19e-9} 1 {e1+20e-9} 0 {e1+21e-9} 1
-+ {e1+22e-9} 0 {e1+23e-9} 1 {e1+24e-9} 0 {e1+25e-9} 1 {e1+26e-9} 0 {e1+27e-9} 1 {e1+28e-9} 0 {e1+29e-9} 1
-+ {e1+30e-9} 0 {e1+31e-9} 1 {e1+32e-9} 0 {e1+33e-9} 1 {e1+34e-9} 0 {e1+35e-9} 1 {e1+36e-9} 0 {e1+37e-9} 1
-+ {e1+38e-9} 0 {e1+39e-9} 1 {e1+40e-9} 0 {e2-1e-9} 1 {e2} 0 {e2+1e-9} 1 {e2+2e-9} 0 {e2+3e-9} 1
-+ {e2+4e-9} 0 {e2+5e-9} 1 {e2+6e-9} 0 {e2+7e-9} 1 {e2+8e-9} 0 {e2+9e-9} 1 {e2+10e-9} 0 {e2+11e-9} 1
-+ {e2+12e-9} 0 {e2+13e-9} 1 {e2+14e-9} 0 {e2+15e-9} 1 {e2+16e-9} 0 {e2+17e-9} 1 {e2+18e-9} 0 {e2+19e-9} 1
-+ {e2+20e-9} 0 {e2+21e-9} 1 {e2+22e-9} 0 {e2+23e-9} 1 {e2+24e-9} 0 {e2+25e-9} 1 {e2+26e-9} 0 {e2+27e-9} 1
-+ {e2+28e-9} 0 {e2+29e-9} 1 {e2+30e-9} 0 {e2+31e-9} 1 {e2+32e-9} 0 {e2+33e-9} 1 {e2+34e-9} 0 {e2+35e-9} 1
-+ {e2+36e-9} 0 {e2+37e-9} 1 {e2+38e-9} 0 {e2+39e-9} 1 {e2+40e-9} 0 {period} 0
-+ ) r=0
+.param strobe_rise=0.8n release_rise=7.9n phase_rise=25.5n strobe_fall=0.8n release_fall=7.8n phase_fall=25.4n
+vcomb comb 0 pwl(0 0
++ {e1+strobe_rise-1n} 1 {e1+strobe_rise-0.3n} 0 {e1+strobe_rise+0.4n} 1 {e1+strobe_rise+1.2n} 0
++ {e1+strobe_rise+2.2n} 1 {e1+strobe_rise+3.2n} 0 {e1+release_rise-1.2n} 1 {e1+release_rise-0.5n} 0
++ {e1+release_rise+0.2n} 1 {e1+release_rise+0.9n} 0 {e1+release_rise+1.8n} 1 {e1+phase_rise-2n} 0
++ {e1+phase_rise-1.2n} 1 {e1+phase_rise-0.4n} 0 {e1+phase_rise+0.3n} 1 {e1+phase_rise+1n} 0
++ {e1+phase_rise+1.8n} 1 {e1+phase_rise+2.7n} 0 {e2+strobe_fall-1n} 1 {e2+strobe_fall-0.3n} 0
++ {e2+strobe_fall+0.4n} 1 {e2+strobe_fall+1.2n} 0 {e2+strobe_fall+2.2n} 1 {e2+strobe_fall+3.2n} 0
++ {e2+release_fall-1.2n} 1 {e2+release_fall-0.5n} 0 {e2+release_fall+0.2n} 1 {e2+release_fall+0.9n} 0
++ {e2+release_fall+1.8n} 1 {e2+phase_fall-2n} 0 {e2+phase_fall-1.2n} 1 {e2+phase_fall-0.4n} 0
++ {e2+phase_fall+0.3n} 1 {e2+phase_fall+1n} 0 {e2+phase_fall+1.8n} 1 {e2+phase_fall+2.7n} 0 {period} 0) r=0
 rcomb comb 0 1k
 
 * INTEGRATION
-* Plain trapezoidal steps much longer than a latch's time constant let a kicked latch ring through its metastable
-* point. xmu below 0.5 adds backward-Euler damping. KLU is 10 to 20 % faster than the default sparse solver here.
-.option xmu=0.4
+* xmu below 0.5 adds backward-Euler damping to the trapezoidal rule, so a kicked latch does not ring through its
+* metastable point. trtol=20 lets the steps between the events grow, which the breakpoints above keep short
+* where it matters. Device bypass skips devices whose bias has not moved.
+.option xmu=0.4 trtol=20 bypass=1
 .option klu
+
+* COMB PLACEMENT
+.csparam comb_period={period}
+.csparam comb_mid={vdd/2}
+.control
+let rise_edge = comb_period/4 + 2*comb_period
+let fall_edge = rise_edge + comb_period/2
+let rise_from = rise_edge - 5n
+let fall_from = fall_edge - 5n
+let placement_step = comb_period/8
+let placement_stop = fall_edge + 100n
+tran $&placement_step $&placement_stop 0 20n
+
+if comb_probe = 1
+  meas tran strobe_rise_at when v(xdut.xq1.clk)=$&comb_mid rise=1 td=$&rise_from > /dev/null
+  meas tran release_rise_at when v(xdut.xq1.clk)=$&comb_mid fall=1 td=$&rise_from > /dev/null
+  meas tran strobe_fall_at when v(xdut.xq2.clk)=$&comb_mid rise=1 td=$&fall_from > /dev/null
+  meas tran release_fall_at when v(xdut.xq2.clk)=$&comb_mid fall=1 td=$&fall_from > /dev/null
+  meas tran phase_rise_at when v(xdut.p1e)=$&comb_mid rise=1 td=$&rise_from > /dev/null
+  meas tran phase_fall_at when v(xdut.p2e)=$&comb_mid rise=1 td=$&fall_from > /dev/null
+else
+  meas tran phase_rise_at when v(p1e)=$&comb_mid rise=1 td=$&rise_from > /dev/null
+  meas tran phase_fall_at when v(p2e)=$&comb_mid rise=1 td=$&fall_from > /dev/null
+end
+if comb_probe = 2
+  meas tran strobe_rise_at when v(xdut.clk)=$&comb_mid rise=1 td=$&rise_from > /dev/null
+  meas tran release_rise_at when v(xdut.clk)=$&comb_mid fall=1 td=$&rise_from > /dev/null
+end
+if comb_probe = 3
+  meas tran strobe_fall_at when v(xdut.clk)=$&comb_mid rise=1 td=$&fall_from > /dev/null
+  meas tran release_fall_at when v(xdut.clk)=$&comb_mid fall=1 td=$&fall_from > /dev/null
+end
+
+* A measure that finds nothing leaves no vector, so the lines below stop the run with an error.
+let shift = phase_rise_at - rise_edge
+alterparam phase_rise = $&shift
+echo "comb phase_rise $&shift"
+let shift = phase_fall_at - fall_edge
+alterparam phase_fall = $&shift
+echo "comb phase_fall $&shift"
+if comb_probe <> 3
+  let shift = strobe_rise_at - rise_edge
+  alterparam strobe_rise = $&shift
+  echo "comb strobe_rise $&shift"
+  let shift = release_rise_at - rise_edge
+  alterparam release_rise = $&shift
+  echo "comb release_rise $&shift"
+end
+if comb_probe <> 2
+  let shift = strobe_fall_at - fall_edge
+  alterparam strobe_fall = $&shift
+  echo "comb strobe_fall $&shift"
+  let shift = release_fall_at - fall_edge
+  alterparam release_fall = $&shift
+  echo "comb release_fall $&shift"
+end
+reset
+.endc

@@ -5,12 +5,13 @@ MASH 1-1 modulator, DC input of plus or minus half scale
 .include ../cells/quantizer2.sp
 .include ../cells/mash11.sp
 .include steps.inc
+.csparam comb_probe=1
 
 * CLOCK AND RECORD
 * Rising clock edges sit at T/4 + kT on the output grid of eighths of a period, so each code is read eight times
 * between its decisions.
 .param period=3.90625u
-.param displace=16
+.param displace=4
 .param reset=2
 .param settle=32
 .param length=130
@@ -53,8 +54,8 @@ cy1m y1m 0 5f
 cy2p y2p 0 5f
 cy2m y2m 0 5f
 
-.save v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn) i(vdda) v(vdda)
-.tran {period/8} {period/4+(displace+reset+settle+length)*period} 0 20n
+.save v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn) i(vdda) v(vdda) v(xdut.xq1.clk) v(xdut.xq2.clk) v(xdut.p1e) v(xdut.p2e)
+.tran {period/8} {period/4+(displace+reset+settle+length)*period} 0 100n
 .csparam average_from={period/4+(displace+reset+settle)*period}
 .csparam average_to={period/4+(displace+reset+settle+length)*period}
 .csparam offsets={offsets}
@@ -85,6 +86,6 @@ let vin = v(srcp) - v(srcn)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(y1p) v(y1m) v(y2p) v(y2m) vin
-rusage time
+rusage all
 .endc
 .end

@@ -5,6 +5,7 @@ MASH 1-1 modulator, coherent -6 dBFS tone in band
 .include ../cells/quantizer2.sp
 .include ../cells/mash11.sp
 .include steps.inc
+.csparam comb_probe=1
 
 * CLOCK AND RECORD
 * Rising clock edges sit at T/4 + kT on the output grid of eighths of a period, so each code is read eight times
@@ -48,8 +49,8 @@ cy1m y1m 0 5f
 cy2p y2p 0 5f
 cy2m y2m 0 5f
 
-.save v(y1p) v(y1m) v(y2p) v(y2m)
-.tran {period/8} {period/4+(settle+length)*period} 0 20n
+.save v(y1p) v(y1m) v(y2p) v(y2m) v(xdut.xq1.clk) v(xdut.xq2.clk) v(xdut.p1e) v(xdut.p2e)
+.tran {period/8} {period/4+(settle+length)*period} 0 100n
 
 .control
 set num_threads=1
@@ -58,6 +59,6 @@ linearize v(y1p) v(y1m) v(y2p) v(y2m)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(y1p) v(y1m) v(y2p) v(y2m)
-rusage time
+rusage all
 .endc
 .end

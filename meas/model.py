@@ -5,12 +5,14 @@ python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db and 
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 
 import numpy as np
 
-from . import blocks, dcf, spectrum
+from . import blocks, codes, dcf, spectrum
+from .quantizer import CROSSINGS, STAGES, on_grid, search_thresholds
 
 ROOT = blocks.ROOT
 OSR = 16
@@ -141,22 +143,24 @@ def first_stage_slew(folder):
 
 # QUANTIZERS AND NOISE
 def quantizer(stage, folder):
-    """The four thresholds of one quantizer from its block bench and its own measurement."""
-    blocks.run_deck(os.path.join(ROOT, f"benches/quantizer{stage}_block.sp"), folder)
-    vdd = os.environ.get("SIGNOFF_VDD", "")
-    result = subprocess.run([sys.executable, "-m", "meas.quantizer", "--stage", str(stage), "--folder", folder,
-                             "--vdd", vdd], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise blocks.RunError(f"the stage-{stage} threshold measurement failed: {result.stderr.strip()[-300:]}")
-    found = blocks.figures(result.stdout)
-    suffix = "_v" if stage == 1 else ""
-    parameters = {}
-    for edge in ("up_rise", "up_fall", "down_rise", "down_fall"):
-        name = f"threshold_{edge}{suffix}"
-        if name not in found:
-            raise blocks.RunError(f"the stage-{stage} quantizer bench gave no {name}")
-        parameters[f"q{stage}_{edge}"] = found[name]
-    return parameters, {f"q{stage}_code_faults": found.get("code_faults", -1)}
+    """The four thresholds of one quantizer from its search deck, each read as the block bench reads a slow ramp."""
+    names = [f"cycle_{name}" for name, _, _ in CROSSINGS]
+    record = os.path.join(folder, "search.txt")
+    if os.path.exists(record):
+        os.remove(record)
+    found = blocks.run_deck(os.path.join(ROOT, f"benches/quantizer{stage}_search.sp"), folder,
+                            needs=(*names, "ramp_step", "search_cycles"))
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 0)
+    if vdd <= 0:
+        raise blocks.RunError("no logic level: SIGNOFF_VDD is not set")
+    cycles = {name: found[f"cycle_{name}"] for name, _, _ in CROSSINGS}
+    try:
+        table = on_grid(codes.read_table(record), PERIOD / codes.READS)
+        thresholds = search_thresholds(table, STAGES[stage], PERIOD, vdd, cycles, found["ramp_step"])
+    except codes.RecordError as error:
+        raise blocks.RunError(f"the stage-{stage} threshold search: {error}") from error
+    parameters = {f"q{stage}_{name}": value for name, value in thresholds.items()}
+    return parameters, {f"q{stage}_search_cycles": found["search_cycles"]}
 
 
 def noise(folder):
@@ -230,6 +234,12 @@ def record_sndr(y1, y2, settle=SETTLE, length=LENGTH, tone_bin=TONE_BIN):
     return spectrum.sndr_db(combined[settle - 1:settle - 1 + length], tone_bin, length // (2 * OSR))
 
 
+def children_cpu():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
@@ -241,9 +251,11 @@ def main():
     parameters, report = {}, {}
     for step, name in ((first_stage, "ota1"), (first_stage_slew, "ota1_slew"), (second_stage, "ota2"), (lambda f: quantizer(1, f), "quantizer1"),
                        (lambda f: quantizer(2, f), "quantizer2"), (noise, "noise")):
+        start = children_cpu()
         values, notes = step(os.path.join(folder, name))
         parameters.update(values)
         report.update(notes)
+        report[f"{name}_cpu_s"] = children_cpu() - start
     parameters["noise_seed"] = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     parameters_path = os.path.join(folder, "model_params.txt")

@@ -139,6 +139,47 @@ def measure(table, stage, period, vdd):
     yield stage.error_name, worst(errors) * stage.error_scale
 
 
+# SEARCH RECORDS OF THE MODEL
+# name, boundary and direction of each crossing that the search decks look for
+CROSSINGS = (("up_rise", 1, 1), ("up_fall", 1, -1), ("down_fall", 0, -1), ("down_rise", 0, 1))
+
+
+def on_grid(table, step):
+    """The table resampled at multiples of step from 0, as ngspice's linearize would give it."""
+    time = column(table, "time")
+    if len(time) < 2 or not np.all(np.diff(time) > 0):
+        raise codes.RecordError("the record's time does not rise")
+    grid = np.arange(int(time[-1] / step + 1e-6) + 1) * step
+    return {name: grid if name == "time" else np.interp(grid, time, values) for name, values in table.items()}
+
+
+def search_thresholds(table, stage, period, vdd, cycles, step):
+    """The four thresholds of a search record, as {crossing name: input}. A record with a code fault gives none.
+
+    cycles names the decision at which the deck saw each crossing. The code must be past the boundary there and short
+    of it one decision earlier, where the input was one ramp step (step, in the input's units) back, so each threshold
+    is the middle of two neighbouring inputs of a slow ramp. The table must be on the grid of codes.cycle_reads.
+    """
+    reads = codes.cycle_reads(table, *stage.outputs, period, vdd, stage.decision)
+    faults = codes.count_faults(reads)
+    if faults:
+        raise codes.RecordError(f"{faults} codes change between decisions or read both-high, so no threshold is read")
+    levels = reads[:, 0]
+    inputs = decision_inputs(table, stage.column, period, stage.decision, len(reads))
+    found = {}
+    for name, boundary, direction in CROSSINGS:
+        k = int(cycles[name])
+        if not 2 <= k < len(reads):
+            raise codes.RecordError(f"the {name} crossing at decision {k} lies outside the record")
+        past = (levels[k - 1:k + 1] >= boundary) if direction > 0 else (levels[k - 1:k + 1] < boundary)
+        if past[0] or not past[1]:
+            raise codes.RecordError(f"the code does not cross the {name} threshold at decision {k}")
+        if abs(inputs[k] - inputs[k - 1] - direction * step) > 1e-3 * step:
+            raise codes.RecordError(f"the input before the {name} crossing is not one ramp step back")
+        found[name] = 0.5 * (inputs[k] + inputs[k - 1])
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stage", type=int, choices=sorted(STAGES), required=True)

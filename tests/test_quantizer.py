@@ -172,3 +172,111 @@ def test_garbled_record_fails_with_no_figure(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# SEARCH RECORDS
+def searched(steps, upper, lower, stage=STAGE1):
+    """Record of an ideal quantizer under a search: after two lead decisions at 0, the inputs of steps, in order."""
+    inputs = np.concatenate([[0.0, 0.0], steps])
+    return record(inputs, upper, lower, stage), inputs
+
+
+def search_inputs(upper, lower, step=0.002):
+    """Inputs of a search like the decks': a ramp up and back over the upper threshold, then over the lower one."""
+    up = np.arange(0.29, upper + step, step)
+    down = np.arange(up[-1] + 3 * step, upper - step, -step)
+    low = np.arange(-0.29, lower - step, -step)
+    back = np.arange(low[-1] - 3 * step, lower + step, step)
+    parts = [np.array([0.3, 0.15]), up, down, np.array([-0.3, -0.15]), low, back]
+    cycles, count = {}, 2
+    for name, part in zip(("up_rise", "up_fall", "down_fall", "down_rise"), (up, down, low, back)):
+        count += len(part) + 2 if name in ("up_rise", "down_fall") else len(part)
+        cycles[name] = count - 1
+    return np.concatenate(parts), cycles
+
+
+def test_search_reads_each_crossing_at_its_ramp_step():
+    steps, cycles = search_inputs(0.3011, -0.2953)
+    table, _ = searched(steps, 0.3011, -0.2953)
+    found = quantizer.search_thresholds(table, STAGE1, PERIOD, VDD, cycles, 0.002)
+    assert found["up_rise"] == pytest.approx(0.3011, abs=0.001)
+    assert found["up_fall"] == pytest.approx(0.3011, abs=0.001)
+    assert found["down_fall"] == pytest.approx(-0.2953, abs=0.001)
+    assert found["down_rise"] == pytest.approx(-0.2953, abs=0.001)
+
+
+def test_search_refuses_a_crossing_that_the_record_does_not_show():
+    steps, cycles = search_inputs(0.3011, -0.2953)
+    table, _ = searched(steps, 0.3011, -0.2953)
+    for moved in (-1, 1):
+        wrong = dict(cycles, up_fall=cycles["up_fall"] + moved)
+        with pytest.raises(codes.RecordError, match="up_fall"):
+            quantizer.search_thresholds(table, STAGE1, PERIOD, VDD, wrong, 0.002)
+    with pytest.raises(codes.RecordError, match="outside"):
+        quantizer.search_thresholds(table, STAGE1, PERIOD, VDD, dict(cycles, down_rise=-1), 0.002)
+
+
+def test_search_refuses_a_crossing_after_a_jump():
+    steps, cycles = search_inputs(0.3011, -0.2953)
+    table, _ = searched(steps, 0.3011, -0.2953)
+    with pytest.raises(codes.RecordError, match="ramp step"):
+        quantizer.search_thresholds(table, STAGE1, PERIOD, VDD, cycles, 0.004)
+
+
+def test_search_with_a_code_fault_gives_no_threshold():
+    steps, cycles = search_inputs(0.3011, -0.2953)
+    table, _ = searched(steps, 0.3011, -0.2953)
+    table["v(y1p)"][read_index(5, 3)] = VDD
+    table["v(y1m)"][read_index(5, 3)] = VDD
+    with pytest.raises(codes.RecordError, match="both-high"):
+        quantizer.search_thresholds(table, STAGE1, PERIOD, VDD, cycles, 0.002)
+
+
+def test_on_grid_resamples_like_linearize():
+    time = np.array([0.0, 0.3e-6, 1.0e-6, 1.1e-6])
+    table = {"time": time, "v(y1p)": np.array([0.0, 0.6, 2.0, 2.0])}
+    grid = quantizer.on_grid(table, 0.5e-6)
+    assert list(grid["time"]) == pytest.approx([0.0, 0.5e-6, 1.0e-6])
+    assert list(grid["v(y1p)"]) == pytest.approx([0.0, 1.0, 2.0])
+    with pytest.raises(codes.RecordError):
+        quantizer.on_grid({"time": np.array([0.0, 1e-6, 1e-6]), "v(y1p)": np.zeros(3)}, 0.5e-6)
+
+
+# SEARCH DECKS
+def deck_lines(path):
+    """Lines of a deck or an include file outside its control block, without title, comments and continuations."""
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = handle.read().splitlines()
+    if path.endswith(".sp"):
+        lines = lines[1:]
+    kept, control = [], False
+    for line in lines:
+        word = line.split()[0].lower() if line.strip() else ""
+        control = word == ".control" or control and word != ".endc"
+        if word and not control and word != ".endc" and not word.startswith(("*", "+")):
+            kept.append(line)
+    return kept
+
+
+@pytest.mark.parametrize("kind", ["block", "search"])
+@pytest.mark.parametrize("stage", [1, 2])
+def test_deck_takes_its_circuit_from_the_fixture(stage, kind):
+    lines = deck_lines(f"benches/quantizer{stage}_{kind}.sp")
+    assert lines.count(f".include quantizer{stage}_fixture.inc") == 1
+    assert sorted(line.split()[0] for line in lines if not line.startswith(".")) == ["vim", "vip"]
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_fixture_is_the_circuit_without_the_input(stage):
+    lines = deck_lines(f"benches/quantizer{stage}_fixture.inc")
+    assert not [line for line in lines if line.startswith(".")]
+    assert not [line for line in lines if line[0] in "vViI" and set(line.split()[1:3]) & {"srcp", "srcm"}]
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_search_deck_integrates_as_the_block_deck(stage):
+    def settings(path):
+        with open(os.path.join(ROOT, path)) as handle:
+            return [line.strip() for line in handle if line.startswith((".include steps.inc", ".csparam comb_probe", ".tran"))]
+
+    assert settings(f"benches/quantizer{stage}_search.sp") == settings(f"benches/quantizer{stage}_block.sp")

@@ -102,7 +102,7 @@ were also run at six crossings of those ranges outside CI (doc/crossings.md).
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota1, ota2, integrator1, integrator2, comparator, quantizer1, quantizer2, dacdrv, tgate, bias, clockgen, vcm, mash11 |
 | layout/ | the Magic Tcl script that draws integrator1, and the script of its picture |
-| benches/ | ngspice decks, one for each bench of the specification and each block bench, and the integration settings of the clocked benches (steps.inc) |
+| benches/ | ngspice decks, one for each bench of the specification and each block bench, the threshold searches that the model bench runs, and the integration settings of the clocked benches (steps.inc) |
 | meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds, and the command benches of the model, the agreement and the logic |
 | model/ | the real-number SystemVerilog model of the modulator, its tone testbench and the agreement testbench |
 | rtl/ | the noise-cancellation filter in SystemVerilog, its self-checking testbench and its reset test |

@@ -361,12 +361,12 @@ from block runs at its corner and mismatch sample, through signoff's header and 
 | Cs1/Ci1, Ch/Ci1, each side, averaged | the same run, every MIM unit and every extracted capacitor between the plates' nets, as ngspice evaluated them |
 | OTA1 slew rate | ota1_slew, a full-scale step of integrator1 with the bias block and clock generator |
 | OTA2 gain at nine outputs from -0.5 to +0.5 V, offset; Cs2x, Cd1 and Cd2 over Ci2 | ota2_dc on integrator2 |
-| thresholds of both quantizers | quantizer1_block and quantizer2_block with their own measurement |
+| thresholds of both quantizers | quantizer1_search and quantizer2_search, the circuits of quantizer1_block and quantizer2_block under a threshold search |
 | input noise | noise; per-sample sigma = in-band figure x sqrt(OSR) |
 
 The model leaves out the slewing of OTA2, the mismatch between the two sides of a capacitor pair beyond their mean
 ratio, the weights of the stage-2 adder (nominal 4, -2 and 2) and the charge that a comparator's strobe kicks into
-the integrators. Each run prints every parameter it used.
+the integrators. Each run prints every parameter it used, and the CPU seconds of each block run (NAME_cpu_s).
 
 With nominal parameters and no noise the model gives 58.5 dB at -6 dBFS over 8192 cycles, 54.8 dB with h = 0,
 against 59.5 and 54.8 dB from the project's own Python run of the difference equations over the same tone
@@ -441,3 +441,93 @@ on the layout with ten units of Ch. Listing top_tone first in signoff/mash.toml 
 
 This is close to the 120 minutes that CI allows. The next step is to start top_tone earlier or to shorten the
 model bench's block runs (the two quantizer benches took about two thirds of its 8 minutes in the first run at tt).
+
+## CPU of the model bench and the block benches
+
+We timed every block bench and the model bench at tt (`signoff sim signoff/mash.toml BENCH --corner tt --samples 0`)
+while eight other ngspice jobs shared the 8 cores, so a run took up to about twice what it takes alone. The
+figures are seconds from the start of each run to the end of its log, and ngspice's analysis time where the deck
+prints it (the two quantizer benches).
+
+| Bench | Seconds | Notes |
+|---|---|---|
+| ota1_dc | 131 | 40 clocked cycles, then the held-state ramp |
+| ota1_ac, phase 1 and 2 | 230, 156 | 40 clocked cycles each |
+| ota2_ac, phase 1 and 2 | 160, 164 | 40 clocked cycles each |
+| ota2_dc | more than 1560 | stopped after 26 minutes, see below |
+| noise | 159 | 40 clocked cycles |
+| bias_start | 78 | |
+| dacdrv_block | 15 | |
+| clockgen_block | 13 | |
+| ota1_block | 20 | |
+| ota2_block | 17 | |
+| quantizer1_block | 265 | 176 cycles |
+| quantizer2_block | 248 | 155 cycles |
+| agreement | 282 | its own ota1_dc (77 s) and ota1_slew (24 s), then 64 cycles of integrator1 |
+| model | 688 | see the next table |
+
+The model bench spent two thirds of its time in the two quantizer benches, which it ran whole for eight
+thresholds. It now runs quantizer1_search.sp and quantizer2_search.sp, which hold the circuits of the block decks
+(a unit test compares them line by line) with the input as a dc source that the control block sets a quarter
+period after each decision, while the threshold networks hold their bottom plates at vcm. For the first crossing of
+each comparator the search halves an interval from 0 to the full swing down to 16 mV of the swept input, then
+ramps by 2 mV a cycle from the near end, the step of the slow parts of the block benches, and the crossing is the
+middle of the two inputs around the step of the code. The crossing the other way starts its ramp 6 mV back from
+the first. The deck stops the transient at each quarter period (`stop when`, `alter`, `resume`) and prints the
+decision of each crossing, and meas.quantizer takes the thresholds from the written record, after it has checked
+every code at its eight reads and that the two inputs of each crossing are one ramp step apart. A search takes 29
+to 33 cycles against 155 and 176.
+
+ota1_dc, ota2_dc and noise kept their 40 clocked cycles. Their transient had no step limit of its own, so ngspice
+took the 10 ns of its print step. With a limit of 50 ns the points of ota1_dc fell from 25155 to 12370, its gain
+and common mode moved by 1e-4 dB and 4 uV, and the noise figure stayed at 72.036 uVrms. ota2_dc swept 6001 points over +/-15 mV of input, of which 27 have the
+output within +/-0.5 V. It now sweeps in 100 uV steps over the same range, which gives the swing, and in 5 uV steps
+on the same grid only where the coarse sweep has the output within +/-0.6 V, 41 points at tt. Its gains moved by
+at most 0.06 % and its offset stayed below 2 nV. The same sweep as a block bench fell back to gmin stepping at
+more than 1800 of its 6001 points and was stopped after 26 minutes, while the run inside the model, with the same
+deck and its cells in another order, took 72 s. With the coarse sweep the block bench took 288 s, still with gmin
+stepping at 343 points, and read the same gain (76.79 dB) and swing (+/-1.570 V). Why the order of the cells decides
+the convergence is not known yet.
+
+| Block run of the model at tt | Before (s, wall) | After (CPU s) |
+|---|---|---|
+| ota1 (ota1_dc) | 81 | 53 |
+| ota1_slew | 27 | 26 |
+| ota2 (ota2_dc) | 72 | 42 |
+| quantizer1 | 224 | 48 |
+| quantizer2 | 221 | 44 |
+| noise | 64 | 49 |
+| all block runs | 694 | 262 |
+
+The three corners of the new bench took 682 CPU seconds together. The thresholds agree with those of the block
+benches within the step at which those read them: 25 mV of v1 and 0.1 of q2 where a threshold lies in the fast part
+of the sweep (tt and ss_cold), 2 mV and 0.004 in the slow part (ff_hot). The search finds the rise and fall
+thresholds of each comparator equal at this step, and the upper and lower thresholds mirrored.
+
+| Corner | Stage | Block bench: upper rise, fall; lower rise, fall | Search: each threshold |
+|---|---|---|---|
+| tt | 1 | +0.2988, +0.3013; -0.3063, -0.3038 V | +/-0.2976 V |
+| ss_cold | 1 | +0.3488, +0.3513; -0.3563, -0.3538 V | +/-0.3539 V |
+| ff_hot | 1 | +0.2623, +0.2605; -0.2589, -0.2607 V | +/-0.2621 V |
+| tt | 2 | +0.587, +0.615; -0.582, -0.567 | +/-0.569 |
+| ss_cold | 2 | +0.685, +0.715; -0.675, -0.645 | +/-0.681 |
+| ff_hot | 2 | +0.518, +0.515; -0.517, -0.516 | +/-0.516 |
+
+Only the lower rise threshold of stage 1 at ff_hot lies further than one step from the block bench (3.2 mV).
+
+The model's figures moved within the scatter of a single tone record. Rerunning the model alone with the same
+parameters and noise seeds 1 to 8 spreads sndr_db by a standard deviation of 0.3 to 0.7 dB and sndr_gain_db by 0.6
+to 1.0 dB, and the means of the old and new thresholds agree within that.
+
+| Corner | sndr_db before, after | sndr_gain_db before, after | new parameters with the old thresholds | seeds 1 to 8, mean sndr_db and sndr_gain_db, old / new thresholds |
+|---|---|---|---|---|
+| tt | 57.129, 56.875 | 3.823, 2.360 | 57.121, 3.835 | 56.35, 3.29 / 56.31, 2.76 |
+| ss_cold | 53.646, 52.684 | 4.067, 3.470 | 53.092, 3.510 | 53.33, 3.09 / 53.35, 3.66 |
+| ff_hot | 57.459, 57.770 | 3.811, 4.069 | 58.199, 3.911 | 57.66, 2.97 / 57.60, 3.11 |
+
+sndr_gain_db at tt now reads 2.36 dB against the 2.5 dB of its stretch row, which gates nothing. With seed 8 the
+old thresholds read 1.45 dB, so the row sits inside the scatter of one record.
+
+The planted fault ch_ten_units (ten units of Ch, h = 0.128) is still caught by the cheaper bench: on a copy with the
+patch and its layout, the model at tt read Ch/Ci1 = 0.066 and sndr_db = 36.1 dB against the 50 dB of row sndr, in
+203 CPU seconds.
