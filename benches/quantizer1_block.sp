@@ -43,7 +43,7 @@ vim srcm 0 pwl(0 {0.9+full/2} {ta} {0.9+full/2} {tb} {0.9+(thresh+window)/2} {tc
 .csparam comb_probe=2
 
 .save v(y1p) v(y1m) v(srcp) v(srcm) v(xdut.clk) v(xdut.su_p) v(xdut.su_m) v(xdut.sl_p) v(xdut.sl_m) v(p1e) v(p2e)
-.tran {period/8} {tstop} 0 100n
+.tran {period/8} {tstop} 0 20n
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ vim srcm 0 dc 0.9
 .csparam comb_probe=3
 
 .save v(y2p) v(y2m) v(srcp) v(srcm) v(xdut.clk) v(p1e) v(p2e)
-.tran {period/8} {tstop} 0 100n
+.tran {period/8} {tstop} 0 20n
 .csparam half={vdd/2}
 .csparam period={period}
 .csparam full={full}

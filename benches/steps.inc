@@ -1,5 +1,5 @@
 * The deck that includes this defines period and vdd, has its rising clock edges at period/4 and its falling edges
-* at 3*period/4, limits the .tran step to 100 ns, saves the nodes that the comb placement reads, and sets
+* at 3*period/4, limits the .tran step to 20 ns, saves the nodes that the comb placement reads, and sets
 * comb_probe with .csparam: 1 for the whole modulator (xdut), 2 for a bench of quantizer 1 and 3 for a bench of
 * quantizer 2 (xdut the quantizer, the phases at the top level).
 
@@ -28,7 +28,9 @@ rcomb comb 0 1k
 * INTEGRATION
 * xmu below 0.5 adds backward-Euler damping to the trapezoidal rule, so a kicked latch does not ring through its
 * metastable point. trtol=20 lets the steps between the events grow, which the breakpoints above keep short
-* where it matters. Device bypass skips devices whose bias has not moved.
+* where it matters. Device bypass skips devices whose bias has not moved. Keep the step limit of the decks at
+* 20 ns: with 100 ns a step retried inside a phase landed in another state of the whole circuit and flipped a
+* quantizer's latch.
 .option xmu=0.4 trtol=20 bypass=1
 .option klu
 

@@ -50,7 +50,7 @@ cy2p y2p 0 5f
 cy2m y2m 0 5f
 
 .save v(y1p) v(y1m) v(y2p) v(y2m) v(xdut.xq1.clk) v(xdut.xq2.clk) v(xdut.p1e) v(xdut.p2e)
-.tran {period/8} {period/4+(settle+length)*period} 0 100n
+.tran {period/8} {period/4+(settle+length)*period} 0 20n
 
 .control
 set num_threads=1

@@ -149,7 +149,9 @@ Repeated with the integration settings of the whole-circuit benches (`make offse
 | -1 | 0 | 0 | 0.0000 | -0.50000 |
 | -1 | 1 | 0 | 0.1322 | -0.50132 |
 
-The offsets cost at most 0.13 % of full scale against the 0.5 % of the DC rows.
+The offsets cost at most 0.13 % of full scale against the 0.5 % of the DC rows. With the placed comb of Integration settings placed on the
+clock generator's own edges (`make offsets` on commit db838e2 with the 20 ns step limit) they read 0.2284 % at +0.5
+and 0.1202 % at -0.5, with no code fault.
 
 ## Where the both-high code of the last tone run comes from
 
@@ -187,7 +189,8 @@ here, as cycles with a code fault after the first:
 | breakpoints over the strobe releases only, 20 ns step limit, KLU | 0 | 1 | 2 | 1 | about 1.7 |
 | breakpoints over 41 ns, 20 ns step limit, KLU | 0 | 0 | 0 | 0 | about 2.5 |
 
-The last setting is now in benches/steps.inc, which every deck that clocks the quantizers includes: a PWL source
+The last setting went into benches/steps.inc, which every deck that clocks the quantizers includes (it was later
+replaced, under Integration settings placed on the clock generator's own edges): a PWL source
 on its own 1 kOhm resistor whose corners every 1 ns over the 41 ns after each clock edge are breakpoints, a 20 ns
 step limit on .tran, damped trapezoidal integration (xmu = 0.4) and KLU. ngspice starts the step after each
 breakpoint at a tenth of the gap to the next one, so the steps stay short over the phase edges only.
@@ -214,8 +217,8 @@ all, beside four top_dc runs. Against the 3.2 s a cycle of the plain runs in the
 the settings cost about 1.8 times, against about 2.5 times in the copies; the two were measured under different
 loads, so we take the larger figure when sizing CI.
 
-top_dc now pushes the integrators away for 16 cycles instead of 40 before its reset, which is enough to leave
-them far from rest, so a run is 180 cycles.
+top_dc then pushed the integrators away for 16 cycles instead of 40 before its reset, which is enough to leave
+them far from rest, so a run was 180 cycles. It now pushes them for 4 cycles (under Sign-off CPU time).
 
 ## Quantizer thresholds lie outside their budgets
 
@@ -440,94 +443,169 @@ end (5.13 s a cycle). The three planted faults then took 22 minutes, most of it 
 on the layout with ten units of Ch. Listing top_tone first in signoff/mash.toml did not change signoff's order.
 
 This is close to the 120 minutes that CI allows. The next step is to start top_tone earlier or to shorten the
-model bench's block runs (the two quantizer benches took about two thirds of its 8 minutes in the first run at tt).
+model bench's block runs (the two quantizer benches took about two thirds of its 8 minutes in the first run at tt). The
+model bench's block runs were shortened and the whole-circuit runs made cheaper, under Threshold searches for the
+model and Sign-off CPU time.
 
-## CPU of the model bench and the block benches
+## Integration settings placed on the clock generator's own edges
 
-We timed every block bench and the model bench at tt (`signoff sim signoff/mash.toml BENCH --corner tt --samples 0`)
-while eight other ngspice jobs shared the 8 cores, so a run took up to about twice what it takes alone. The
-figures are seconds from the start of each run to the end of its log, and ngspice's analysis time where the deck
-prints it (the two quantizer benches).
+The settings of the section before cost about 2.5 times the CPU of plain steps. A copy of the top_dc deck at tt, cut
+to 20 cycles and run alone with `rusage all`, took 640 accepted and 28 rejected points a cycle at 3.3 Newton
+iterations a point, 4.4 s a cycle, with 71 % of the time in loading the devices and 12 % in factoring. The circuit
+has 2918 equations with integrator1 extracted and 2908 with its schematic, so the cost lies in the points. The comb
+placed 82 breakpoints a cycle, and ngspice spends about five points on the gap after each one, because it starts
+that gap at a tenth of the step before it.
 
-| Bench | Seconds | Notes |
-|---|---|---|
-| ota1_dc | 131 | 40 clocked cycles, then the held-state ramp |
-| ota1_ac, phase 1 and 2 | 230, 156 | 40 clocked cycles each |
-| ota2_ac, phase 1 and 2 | 160, 164 | 40 clocked cycles each |
-| ota2_dc | more than 1560 | stopped after 26 minutes, see below |
-| noise | 159 | 40 clocked cycles |
-| bias_start | 78 | |
-| dacdrv_block | 15 | |
-| clockgen_block | 13 | |
-| ota1_block | 20 | |
-| ota2_block | 17 | |
-| quantizer1_block | 265 | 176 cycles |
-| quantizer2_block | 248 | 155 cycles |
-| agreement | 282 | its own ota1_dc (77 s) and ota1_slew (24 s), then 64 cycles of integrator1 |
-| model | 688 | see the next table |
+The settings below were tried on copies of top_dc (`signoff sim` with --at on displace, settle and length): 20 or 28
+cycles at tt for the points, and the four 204-cycle runs of the section before (tt +0.5, ff_hot -0.5, ss_cold
++0.5 and -0.5) for the code faults. Iterations a cycle include those of rejected points. Eight to sixteen ngspice
+jobs shared the 8 cores, so CPU seconds compare only within one batch, and the table gives points and iterations.
 
-The model bench spent two thirds of its time in the two quantizer benches, which it ran whole for eight
-thresholds. It now runs quantizer1_search.sp and quantizer2_search.sp, which hold the circuits of the block decks
-(a unit test compares them line by line) with the input as a dc source that the control block sets a quarter
-period after each decision, while the threshold networks hold their bottom plates at vcm. For the first crossing of
-each comparator the search halves an interval from 0 to the full swing down to 16 mV of the swept input, then
-ramps by 2 mV a cycle from the near end, the step of the slow parts of the block benches, and the crossing is the
-middle of the two inputs around the step of the code. The crossing the other way starts its ramp 6 mV back from
-the first. The deck stops the transient at each quarter period (`stop when`, `alter`, `resume`) and prints the
-decision of each crossing, and meas.quantizer takes the thresholds from the written record, after it has checked
-every code at its eight reads and that the two inputs of each crossing are one ramp step apart. A search takes 29
-to 33 cycles against 155 and 176.
-
-ota1_dc, ota2_dc and noise kept their 40 clocked cycles. Their transient had no step limit of its own, so ngspice
-took the 10 ns of its print step. With a limit of 50 ns the points of ota1_dc fell from 25155 to 12370, its gain
-and common mode moved by 1e-4 dB and 4 uV, and the noise figure stayed at 72.036 uVrms. ota2_dc swept 6001 points over +/-15 mV of input, of which 27 have the
-output within +/-0.5 V. It now sweeps in 100 uV steps over the same range, which gives the swing, and in 5 uV steps
-on the same grid only where the coarse sweep has the output within +/-0.6 V, 41 points at tt. Its gains moved by
-at most 0.06 % and its offset stayed below 2 nV. The same sweep as a block bench fell back to gmin stepping at
-more than 1800 of its 6001 points and was stopped after 26 minutes, while the run inside the model, with the same
-deck and its cells in another order, took 72 s. With the coarse sweep the block bench took 288 s, still with gmin
-stepping at 343 points, and read the same gain (76.79 dB) and swing (+/-1.570 V). Why the order of the cells decides
-the convergence is not known yet.
-
-| Block run of the model at tt | Before (s, wall) | After (CPU s) |
-|---|---|---|
-| ota1 (ota1_dc) | 81 | 53 |
-| ota1_slew | 27 | 26 |
-| ota2 (ota2_dc) | 72 | 42 |
-| quantizer1 | 224 | 48 |
-| quantizer2 | 221 | 44 |
-| noise | 64 | 49 |
-| all block runs | 694 | 262 |
-
-The three corners of the new bench took 682 CPU seconds together. The thresholds agree with those of the block
-benches within the step at which those read them: 25 mV of v1 and 0.1 of q2 where a threshold lies in the fast part
-of the sweep (tt and ss_cold), 2 mV and 0.004 in the slow part (ff_hot). The search finds the rise and fall
-thresholds of each comparator equal at this step, and the upper and lower thresholds mirrored.
-
-| Corner | Stage | Block bench: upper rise, fall; lower rise, fall | Search: each threshold |
-|---|---|---|---|
-| tt | 1 | +0.2988, +0.3013; -0.3063, -0.3038 V | +/-0.2976 V |
-| ss_cold | 1 | +0.3488, +0.3513; -0.3563, -0.3538 V | +/-0.3539 V |
-| ff_hot | 1 | +0.2623, +0.2605; -0.2589, -0.2607 V | +/-0.2621 V |
-| tt | 2 | +0.587, +0.615; -0.582, -0.567 | +/-0.569 |
-| ss_cold | 2 | +0.685, +0.715; -0.675, -0.645 | +/-0.681 |
-| ff_hot | 2 | +0.518, +0.515; -0.517, -0.516 | +/-0.516 |
-
-Only the lower rise threshold of stage 1 at ff_hot lies further than one step from the block bench (3.2 mV).
-
-The model's figures moved within the scatter of a single tone record. Rerunning the model alone with the same
-parameters and noise seeds 1 to 8 spreads sndr_db by a standard deviation of 0.3 to 0.7 dB and sndr_gain_db by 0.6
-to 1.0 dB, and the means of the old and new thresholds agree within that.
-
-| Corner | sndr_db before, after | sndr_gain_db before, after | new parameters with the old thresholds | seeds 1 to 8, mean sndr_db and sndr_gain_db, old / new thresholds |
+| Setting | Points a cycle | Rejected a cycle | Iterations a cycle | Code faults in the four 204-cycle runs |
 |---|---|---|---|---|
-| tt | 57.129, 56.875 | 3.823, 2.360 | 57.121, 3.835 | 56.35, 3.29 / 56.31, 2.76 |
-| ss_cold | 53.646, 52.684 | 4.067, 3.470 | 53.092, 3.510 | 53.33, 3.09 / 53.35, 3.66 |
-| ff_hot | 57.459, 57.770 | 3.811, 4.069 | 58.199, 3.911 | 57.66, 2.97 / 57.60, 3.11 |
+| comb every 1 ns over 41 ns from each edge, 20 ns limit (the section before) | 640 | 28 | 2130 | 0, 0, 0, 0 (earlier record) |
+| no comb, 20 ns limit | 285 | 42 | 1260 | not run |
+| no comb, 100 ns limit | 137 | 42 | 930 | not run, 1 in 20 cycles at tt with bypass |
+| no comb, no limit (488 ns) | 116 | 41 | 880 | not run, 1 in 20 cycles at tt |
+| comb every 2 ns over 42 ns, 20 ns limit | 476 | 40 | 1800 | not run |
+| no comb, 100 ns limit, chgtol = 1e-17 | 447 | 147 | 2080 | not run |
+| comb every 1 ns over 16 ns, 100 ns limit, bypass | 265 | 29 | 1170 | not run |
+| the same with itl4 = 30 | 265 | 29 | 1170 | not run |
+| comb every 1 ns over 41 ns, 100 ns limit, bypass | 505 | 32 | 1820 | 0, 0, 0, 0 |
+| placed comb at the strobe start and release, 100 ns limit, bypass | 213 | 29 | 1050 | 5, 1, 4, 2 |
+| the same, 50 ns limit | 248 | 27 | 1140 | 4, 2, 2, 2 |
+| placed comb over the whole strobe and the next phase start, 100 ns limit, bypass | 329 | 33 | 1430 | 0, 0, 0, 0 |
+| the same with trtol = 20 | 285 | 5 | 1150 | not run |
+| the same with xmu = 0.5 | 332 | 32 | 1420 | not run |
+| the same with method = gear | 403 | 65 | 1790 | not run |
+| 13 placed breakpoints an edge, trtol = 20, 100 ns limit, bypass | 215 | 4 | 900 | 0, 0, 0, 0, and at 150 ns 0, 0, 0, 0 |
+| 18 placed breakpoints an edge, trtol = 20, 100 ns limit, bypass | 276 | 7 | 1140 | 0, 0, 0, 0, and at 150 ns 0, 0, 0, 0 |
+| 18 placed breakpoints an edge, trtol = 20, 20 ns limit, bypass (kept) | 423 | 7 | 1470 | 0, 0, 0, 0, and at 30 ns 0, 0, 0, 0 |
 
-sndr_gain_db at tt now reads 2.36 dB against the 2.5 dB of its stretch row, which gates nothing. With seed 8 the
-old thresholds read 1.45 dB, so the row sits inside the scatter of one record.
+The faults of the comb at the strobe start and release were of two kinds. At tt and ff_hot a code changed half a
+period after its decision, at the start of the other phase. There the early clock of the new phase must rise before
+its main clock, because both drive the strobe gate of the quantizer that holds the code, and one long step over the
+two edges makes a short strobe. At ss_cold both outputs of a quantizer were high from the decision on, since the
+strobe lasts about 10 ns there and the latch can decide after a comb of 3 ns has ended.
 
-The planted fault ch_ten_units (ten units of Ch, h = 0.128) is still caught by the cheaper bench: on a copy with the
-patch and its layout, the model at tt read Ch/Ci1 = 0.066 and sndr_db = 36.1 dB against the 50 dB of row sndr, in
-203 CPU seconds.
+benches/steps.inc now places its breakpoints on the edges of the circuit itself. Its control block runs three
+cycles first, measures when each quantizer's strobe starts and ends and when the early clock of the next phase rises,
+moves the comb's corners onto those times with alterparam, and resets, so that the recorded run starts from its own
+operating point with the same mismatch sample. Each edge gets 18 breakpoints: six from 1 ns before the strobe start
+to 3.2 ns after it, five from 1.2 ns before its end to 1.8 ns after it, and seven from 2 ns before the next phase's
+early clock to 2.7 ns after it. The step limit is 20 ns, trtol is 20 and device bypass is on. Device bypass does not
+change the points. In two runs side by side it took 0.80 against 1.01 ms an iteration, and the same figures.
+
+The windows are wider than the events because the edges of the clock generator move with the steps. Its
+non-overlap delay is a slow RC ramp, and its edge falls 0.8 ns earlier with trtol = 20 than with the dense comb
+(24.8 against 25.5 ns after the clock edge at tt), and the placing run saw it 1 ns earlier still, because its comb
+sat elsewhere. With 13 breakpoints an edge, which missed part of that shift, the upper threshold of quantizer 2 read
+0.551 of q2 falling at tt, against 0.615 with the old comb and with a 2 ns step limit at trtol = 1. With 18 it reads
+0.615 again, and every threshold of both quantizer benches at the three corners reads the same at trtol = 20 and 7.
+The DC error at ss_cold moves with the steps, within 0.07 to 0.29 % over the settings tried, because the averaged
+output is a limit cycle that the last digits of the integration pick.
+
+The 100 ns limit passed the four runs, its margin runs and every whole-circuit run of a clean-clone sign-off
+(commit db838e2, about 3100 cycles), but `make offsets` (top_dc at tt with 3-sigma offsets, schematic of
+integrator1) then read a code fault at -0.5. A replay of that run with the inner nodes of quantizer 2 saved shows it
+inside phase 2, 620 ns after the decision: after steps of 100 ns one step was retried at 4.5 ns, and in that step
+v2 jumped by 50 mV and the set-reset latch of the lower comparator went from one state to the other, with its set
+and reset inputs low and its strobe off. This is the second kind of fault of the section before, which its 20 ns
+limit had removed, so the decks keep 20 ns. The breakpoints stay placed, which leaves most of the saving.
+
+top_dc pushes the integrators away for 4 cycles instead of 16 before its reset, so a run is 168 cycles, with its 2
+reset, 32 settling and 130 recorded cycles unchanged.
+
+## Threshold searches for the model
+
+The model bench ran both quantizer block benches in full for its eight thresholds, two thirds of its time. It now runs
+quantizer1_search.sp and quantizer2_search.sp. Each holds the same circuit as its block bench, through one fixture
+file of each stage that both decks include, with the input as a dc source that the control block sets a quarter
+period after each decision. For the first crossing of each comparator the search halves an interval from 0 to the
+full swing down to 16 mV of the swept input, then ramps by 2 mV a cycle from its near end, and the crossing is the
+middle of the two inputs around the step of the code. The crossing the other way starts its ramp 6 mV back from the
+first. The deck stops the transient at each quarter period (`stop when`, `alter`, `resume`), and meas.quantizer takes
+the thresholds from the record after it has checked every code at its eight reads and that the two inputs of each
+crossing are one ramp step apart. A search takes 27 to 37 cycles, against 155 and 176.
+
+The block benches sweep slowly only within 20 mV of the nominal thresholds, and at tt and ss_cold the thresholds lie
+outside that window, where the sweep moves 25 mV of v1 and 0.1 of q2 a cycle. The searches read every threshold at
+2 mV of v1 and 0.004 of q2. They agree with the block benches within the step at which those read them, except the
+lower rise threshold of stage 1 at ff_hot (3.2 mV). At tt they read:
+
+| Stage | Block bench: upper rise, fall; lower rise, fall | Search: upper rise, fall; lower fall, rise |
+|---|---|---|
+| 1 | +0.2988, +0.3013; -0.3063, -0.3038 V | +0.2956, +0.2976; -0.2956, -0.2976 V |
+| 2 | +0.587, +0.615; -0.582, -0.567 | +0.5685, +0.5725; -0.5725, -0.5725 |
+
+The finer thresholds move the model's figures. With the same block parameters and the old thresholds the model read
+57.12 dB and an h gain of 3.84 dB at tt, against 56.88 and 2.36 dB with the new ones (both with the integration
+settings of Integration settings of the whole-circuit benches). Noise seeds 1 to 8 spread one record's sndr_db by a standard deviation of 0.3 to 0.7 dB and sndr_gain_db by
+0.6 to 1.0 dB, and over the eight seeds the means with old and new thresholds agree within that (tt 56.35 and 56.31
+dB, h gain 3.29 and 2.76 dB). The h gain is the figure of the stretch row sndr_gain_stretch, which gates nothing.
+
+ota1_dc, ota1_ac and noise kept their 40 clocked cycles, with a step limit of 50 ns instead of the 10 ns of their print
+step: the points of ota1_dc fell from 25155 to 12370, its gain moved by 1e-4 dB and its common mode by 4 uV, the
+noise figure stayed at 72.036 uVrms, and the phase margins of ota1_ac stayed to the printed digit. The same limit moved
+the common mode of ota2_ac by 0.18 mV and the gains of ota1_block and ota2_block by up to 0.02 dB, so those decks keep
+theirs. ota2_dc, which only the model runs, sweeps its input in 100 uV steps and in 5 uV steps only where the output is
+within +/-0.6 V (41 points at tt instead of 6001); its gains moved by at most 0.06 %. Run on its own, the old sweep of
+ota2_dc fell back to gmin stepping at more than 1800 points and had not finished after 26 minutes, while the same deck
+inside the model took 72 s. Why the order of the cells decides its convergence is not known.
+
+The planted fault ch_ten_units is still caught by the cheaper bench: on a copy with the patch and its layout, the
+model at tt read Ch/Ci1 = 0.066 and sndr_db = 36.1 dB, against the 50 dB of row sndr.
+
+## Sign-off CPU time
+
+The clean-clone run of commit db838e2 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores) passed in
+23.0 minutes, with 7048 s of user and 65 s of system time, 118.5 CPU minutes in all. The run of commit fb241ac took
+117 minutes and about 540 CPU minutes. signoff started top_tone 9 minutes into the run, it ended at 18 minutes, and the
+planted faults took the last 4.5 minutes. Every top_dc and top_tone run of it holds no code fault.
+
+The table sums the runs of each bench (doc/cpu_table.py on build/signoff/mash and build/signoff/integrator1 of that
+run). A run's seconds go from the start of its tool to the end of its log. Each tool runs on one core, so they stand
+for CPU seconds with the load of the other jobs in them, and they add up to 7292 s against the 7113 s that
+`time` measured for the whole run, which also holds the extraction, DRC and LVS.
+
+| Bench | Runs | Seconds in all | Seconds a run | In the run of commit fb241ac |
+|---|---|---|---|---|
+| top_dc | 15 | 2978 | 182 to 207 | 16 to 18 CPU minutes a run (180 cycles) |
+| model | 11 | 1631 | 138 to 148 | about 8 wall minutes a run |
+| top_tone | 1 | 583 | 583 | 49 CPU minutes |
+| faults (ch_ten_units 406 s, bias_no_startup 1 s, dcf_y2_late 0.4 s) | 3 | 408 | | 22 wall minutes |
+| agreement | 3 | 311 | 100 to 106 | |
+| ota2_ac | 6 | 296 | 47 to 53 | |
+| ota1_ac | 6 | 255 | 38 to 45 | |
+| ota1_dc | 3 | 235 | 70 to 93 | |
+| quantizer1_block | 3 | 184 | 60 to 64 | 3.6 to 4.5 CPU minutes a run |
+| quantizer2_block | 3 | 164 | 53 to 57 | |
+| noise | 3 | 117 | 37 to 40 | |
+| logic_flow | 1 | 67 | 67 | |
+| integrator1_step | 3 | 31 | 10 to 11 | |
+| clockgen_block | 3 | 21 | 7 | |
+| dacdrv_block, bias_start, logic_bench, ci1_unit_missing | 10 | 11 | 0.3 to 2.5 | |
+
+The whole-circuit runs took 1.05 to 1.25 s of CPU a cycle (cpu_s_per_cycle, which counts the three placing cycles
+too) and top_tone 1.00 s, against 5.1 to 5.9 s. top_dc at tt, +0.5, in that run: 265 accepted and 0.8 rejected
+points a cycle, 4.0 Newton iterations a point, 2918 equations (2908 with the schematic of integrator1), and of its
+180 s of transient analysis 64 % in loading the devices, 20 % in factoring, 5 % in solving and 5 % in the truncation
+error. The same deck cut to 28 cycles took 0.93 s a cycle alone on the machine, so the eight parallel jobs of the
+run cost about 20 %.
+
+The rows of the run hold as in the run of commit fb241ac, with these differences:
+
+| Row | fb241ac | db838e2 | Why |
+|---|---|---|---|
+| dc_error, worst | 0.2524 % (ss_cold, -0.5) | 0.2644 % (ss_cold, -0.5) | the limit cycle of the averaged output follows the steps, 0.07 to 0.29 % at ss_cold over the settings tried |
+| dc_error_mismatch, worst | 0.2524 % | 0.2764 % (sample 3, +0.5) | the same |
+| tone_sndr | 56.822 dB | 59.788 dB | one 512-cycle record with 16 bins in the band; 53.4 to 57.2 dB over earlier settings |
+| sndr (model), worst | 53.646 dB (ss_cold) | 52.374 dB (ss_cold) | thresholds read at 2 mV (Threshold searches for the model) and the scatter of one record |
+| sndr_mismatch (model), worst | 52.699 dB | 54.729 dB | the same |
+| sndr_gain_stretch (stretch) | 3.811 to 4.067 dB, met | 2.056 to 2.854 dB, missed at ss_cold and met at tt and ff_hot | the same; it gates nothing |
+| quantizer2_threshold_error, worst | +0.215 (ss_cold) | -0.245 (ss_cold) | one read step of the block bench (0.1 of q2 there) |
+| power | 24.584 uW | 24.599 uW | steps |
+
+The per-run time limits in signoff/mash.toml keep at least three times the longest run of each bench in that run:
+60 minutes for top_tone (9.7), 20 for top_dc (3.5), 15 for the model (2.5), 10 for the agreement (1.8) and 30 for
+the logic flow (1.1).
