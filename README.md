@@ -23,8 +23,8 @@ transfer function from DC to 4.6 kHz while the digital noise-cancellation filter
 
 ## Results
 
-The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit db838e2 on a clean
-clone (`bash .ci/run`, 23 minutes on 8 cores, verdict SIGNOFF OPEN with only the two quantizer threshold rows open).
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit c3d5f69 on a clean
+clone (`bash .ci/run`, 27 minutes on 8 cores, verdict SIGNOFF OPEN with only the two quantizer threshold rows open).
 Worst is the worst corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its
 extracted netlist; every other block is simulated from its schematic with estimated wire loads (the DAC decoder,
 which integrator1 draws, has none in its schematic). signoff's status column says "on the schematic" for every row
@@ -34,15 +34,15 @@ its parameters).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 | 52.374 | dB | ss_cold | 52.374 | 57.327 | met on the schematic |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 54.729 | dB | tt sample 1 | 54.729 | 57.114 | met on the schematic |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 52.374 | dB | ss_cold | 52.374 | 57.327 | missed on the schematic (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.056 | dB | ss_cold | 2.056 | 2.854 | missed on the schematic (stretch) |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 52.374 | dB | ss_cold | 52.374 | 57.207 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 52.662 | dB | tt sample 1 | 52.662 | 57.114 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 52.374 | dB | ss_cold | 52.374 | 57.207 | missed on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.056 | dB | ss_cold | 2.056 | 2.894 | missed on the schematic (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 2.2856 | % | ss_cold | 1.1773 | 2.2856 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2644 | % | ss_cold dcsign=-1 | 0 | 0.2644 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2764 | % | tt dcsign=1 sample 3 | 0 | 0.2764 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 59.788 | dB | tt | 59.788 | 59.788 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.599 | uW | tt | 24.599 | 24.599 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2163 | % | ss_cold dcsign=-1 | 0 | 0.2163 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0 | 0.2524 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 53.831 | dB | tt | 53.831 | 53.831 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.598 | uW | tt | 24.598 | 24.598 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.491 | dB | ss_cold | 86.491 | 88.192 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 91.883 | deg | ss_cold phase=2 | 91.883 | 96.641 | met on the schematic |
@@ -58,7 +58,7 @@ its parameters).
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | -12.7 | missed on the schematic |
+| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | 12.3 | missed on the schematic |
 | worst error of a stage-2 threshold against +/-0.5 of q2, either sweep direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.245 |  | ss_cold | -0.245 | 0.115 | missed on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
@@ -73,11 +73,11 @@ Every whole-circuit record of the run holds no code that changes between decisio
 corner and mismatch sample. The two quantizer threshold rows are the project's own and are missed: the thresholds of
 both quantizers sit outside their budgets at tt and ss_cold, although the whole circuit and the model meet their
 rows with them (design notes, Quantizer thresholds lie outside their budgets). Two stretch rows, which gate nothing,
-are missed at ss_cold: sndr_stretch (52.4 dB against 54 dB), where OTA1 slews through full DAC steps, and
-sndr_gain_stretch (2.06 dB against 2.5 dB), which moved with the finer threshold reads of the model bench (design
-notes, Sign-off CPU time). Every binding row that is not met is listed in `signoff/pending`. Each planted fault (the
-bias start-up device left open, Ch drawn as ten units, the filter taking y2 a cycle late) turns its row from passing
-to failing in the same run.
+are missed: sndr_stretch at ss_cold (52.4 dB against 54 dB), where OTA1 slews through full DAC steps, and
+sndr_gain_stretch at ss_cold and ff_hot (2.06 and 2.43 dB against 2.5 dB), which moved with the finer threshold
+reads of the model bench (design notes, Sign-off CPU time). Every binding row that is not met is listed in
+`signoff/pending`. Each planted fault (the bias start-up device left open, Ch drawn as ten units, the filter taking
+y2 a cycle late) turns its row from passing to failing in the same run.
 
 integrator1 on its own (signoff/integrator1.toml) passes DRC in KLayout and Magic, LVS (567 devices) and
 extraction in the same run, with a core of 222.6 x 207.1 um, SIGNOFF PASS (doc/integrator1_layout.md).
@@ -113,7 +113,7 @@ were also run at six crossings of those ranges outside CI (doc/crossings.md).
 | signoff/ | the sign-off configurations (mash, integrator1), the locked limits and the list of open items |
 | crossings/ | a configuration of the block benches at the crossings of the supply, temperature and process ranges, run outside CI |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | datasheet and its plots (doc/plots.py makes them), design notes, design review, crossings, layout of integrator1 |
+| doc/ | datasheet and its plots (doc/plots.py makes them), design notes, design review, crossings, layout of integrator1, and doc/cpu_table.py, which tabulates the CPU time of a sign-off run's benches |
 
 ## Running
 
@@ -136,3 +136,17 @@ Other targets: `make model` runs the model and agreement benches at one corner (
 remakes the datasheet's plots from the last sign-off run, `make offsets` runs top_dc at tt with 3-sigma offsets on
 OTA1 and the stage-2 comparators, and `make crossings` runs the block benches at the crossings recorded in
 doc/crossings.md.
+
+Each took this long on 8 cores, on commit c3d5f69. `make test` is the clean-clone run of the results. `make tone`,
+`make dc`, `make model` and `make crossings` ran side by side, and `make offsets` beside eight other ngspice runs.
+
+| Command | Wall time | CPU time |
+|---|---|---|
+| `make layout` | 1.4 s | 1.3 s |
+| `make tone` | 11.7 minutes | 11.7 minutes |
+| `make dc` | 3.6 minutes | 7.0 minutes |
+| `make test` | 26.8 minutes | 138 minutes |
+| `make model` | 2.5 minutes | 3.8 minutes |
+| `make plots` | 17 s | 17 s |
+| `make offsets` | 5.1 minutes | 7.7 minutes |
+| `make crossings` | 15.0 minutes | 44 minutes |

@@ -46,3 +46,11 @@ The quantizer thresholds miss their budgets here as they do at the locked corner
 thresholds lie outside their budgets), and ss_cold_fast_rc is as bad as ss_cold, so the fault follows the slow cold
 transistors and not the passives. Those two rows stay in signoff/pending. No block needed mending for a crossing,
 so no row was added for one.
+
+`make crossings` was run again on commit c3d5f69, with the placed comb of the clocked benches and the shorter step
+limits of the OTA1 benches (15 minutes on 8 cores). Every figure above came back within its last printed digit, with
+no code fault, except OTA1's gain, 0.1 dB lower at five crossings (83.3, 84.6, 90.1, 86.8, 89.1 and 87.6 dB, where
+ota1_dc has since held its reset through the clocked cycles), and the worst threshold errors, which moved by less
+than the step at which the block benches read them: stage 1 at tt_fast_rc -53.8 mV (the lower threshold, against
++51.2 mV from the upper one before) and at ff_hot_slow_rc -16.7 mV, stage 2 at ff_hot_slow_rc -0.024 and at
+ss_highv_hot 0.038.

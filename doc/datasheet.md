@@ -50,7 +50,7 @@ low R and C).
 
 ## Performance
 
-The table is signoff's own from the sign-off run of commit db838e2 on a clean clone (`bash .ci/run`). Worst is the
+The table is signoff's own from the sign-off run of commit c3d5f69 on a clean clone (`bash .ci/run`). Worst is the
 worst of tt, ss_cold and ff_hot where a row runs at every corner, and of the fixed-seed mismatch samples at tt where
 it asks for them (eight for the model, four for the DC rows). Each row's text says whether its figure comes from
 the model, the transistors, the schematic or the extracted layout. integrator1 is simulated from its extracted
@@ -59,15 +59,15 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 | 52.374 | dB | ss_cold | 52.374 | 57.327 | met on the schematic |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 54.729 | dB | tt sample 1 | 54.729 | 57.114 | met on the schematic |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 52.374 | dB | ss_cold | 52.374 | 57.327 | missed on the schematic (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.056 | dB | ss_cold | 2.056 | 2.854 | missed on the schematic (stretch) |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 52.374 | dB | ss_cold | 52.374 | 57.207 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 52.662 | dB | tt sample 1 | 52.662 | 57.114 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 52.374 | dB | ss_cold | 52.374 | 57.207 | missed on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.056 | dB | ss_cold | 2.056 | 2.894 | missed on the schematic (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 2.2856 | % | ss_cold | 1.1773 | 2.2856 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2644 | % | ss_cold dcsign=-1 | 0 | 0.2644 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2764 | % | tt dcsign=1 sample 3 | 0 | 0.2764 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 59.788 | dB | tt | 59.788 | 59.788 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.599 | uW | tt | 24.599 | 24.599 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2163 | % | ss_cold dcsign=-1 | 0 | 0.2163 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0 | 0.2524 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 53.831 | dB | tt | 53.831 | 53.831 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.598 | uW | tt | 24.598 | 24.598 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.491 | dB | ss_cold | 86.491 | 88.192 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 91.883 | deg | ss_cold phase=2 | 91.883 | 96.641 | met on the schematic |
@@ -83,7 +83,7 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | -12.7 | missed on the schematic |
+| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | 12.3 | missed on the schematic |
 | worst error of a stage-2 threshold against +/-0.5 of q2, either sweep direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.245 |  | ss_cold | -0.245 | 0.115 | missed on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
@@ -97,31 +97,31 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 The quantizer thresholds miss the project's own budgets at tt and ss_cold, although the whole circuit and the model
 meet their rows with them (design notes, Quantizer thresholds lie outside their budgets). The stretch SNDR of 54 dB
 is missed at ss_cold, where OTA1 slews through full DAC steps (design notes, The agreement bench found OTA1 slewing
-at ss_cold), and so is the stretch gain of 2.5 dB from h (design notes, Sign-off CPU time).
+at ss_cold), and the stretch gain of 2.5 dB from h is missed at ss_cold and ff_hot (design notes, Sign-off CPU time).
 
 ## Plots
 
-The plots are made by doc/plots.py from the run folders of the sign-off run of commit db838e2 (a copy of its
-build/signoff/mash/spec, named build/signoff-db838e2/spec in the plot titles). integrator1 is extracted in that
+The plots are made by doc/plots.py from the run folders of the sign-off run of commit c3d5f69 (a copy of its
+build/signoff/mash/spec, named build/signoff-c3d5f69/spec in the plot titles). integrator1 is extracted in that
 run and every other block is a schematic.
 
 The model's output spectrum holds the -6 dBFS tone (amplitude 0.5 of full scale) at 2.09 kHz in 8192 cycles after
-64 settling cycles, with the block parameters of tt. We read the tone at -6.03 dBFS and an SNDR of 55.794 dB, the
+64 settling cycles, with the block parameters of tt. We read the tone at -6.03 dBFS and an SNDR of 57.207 dB, the
 figure of row sndr at tt. The notch of the shaped noise lies near 5.2 kHz.
 
 ![Output spectrum of the model at tt](spectrum_model.png)
 
 The transistor spectrum is the combined output of top_tone at tt, 512 cycles after 64 settling cycles, with no
-device noise in the transient. We read the 2.5 kHz tone at -6.03 dBFS, an SNDR of 59.788 dB and no code fault. The
+device noise in the transient. We read the 2.5 kHz tone at -6.03 dBFS, an SNDR of 53.831 dB and no code fault. The
 short record leaves only 16 bins in the band.
 
 ![Output spectrum of the transistors at tt](spectrum_transistors.png)
 
 The SNDR against input level reruns the model with the parameters of that run at tt from -60.02 to -0.02 dBFS in
-steps of 3 dB, once with h and once with h = 0. The -6.02 dBFS point repeats the bench's own figures, 55.794 dB
-with h and 52.941 dB without, and the SNDR still rises at -0.02 dBFS (61.305 dB). The model holds each OTA's gain
-flat beyond its measured swing, so it cannot show an OTA that clips. Below about -43 dBFS the two curves cross and
-h gives no gain there (4.055 dB with h and 5.895 dB without at -60.02 dBFS).
+steps of 3 dB, once with h and once with h = 0. The -6.02 dBFS point repeats the bench's own figures, 57.207 dB
+with h and 54.313 dB without, and the SNDR still rises at -0.02 dBFS (61.556 dB). The model holds each OTA's gain
+flat beyond its measured swing, so it cannot show an OTA that clips. Below about -46 dBFS the two curves cross and
+h gives no gain there (2.530 dB with h and 5.895 dB without at -60.02 dBFS).
 
 ![SNDR against input level, model at tt](sndr_vs_level.png)
 

@@ -149,9 +149,9 @@ Repeated with the integration settings of the whole-circuit benches (`make offse
 | -1 | 0 | 0 | 0.0000 | -0.50000 |
 | -1 | 1 | 0 | 0.1322 | -0.50132 |
 
-The offsets cost at most 0.13 % of full scale against the 0.5 % of the DC rows. With the placed comb of Integration settings placed on the
-clock generator's own edges (`make offsets` on commit db838e2 with the 20 ns step limit) they read 0.2284 % at +0.5
-and 0.1202 % at -0.5, with no code fault.
+The offsets cost at most 0.13 % of full scale against the 0.5 % of the DC rows. With the placed comb of Integration
+settings placed on the clock generator's own edges (`make offsets` on commit db838e2 with the 20 ns step limit) they
+read 0.2284 % at +0.5 and 0.1202 % at -0.5, with no code fault.
 
 ## Where the both-high code of the last tone run comes from
 
@@ -442,8 +442,8 @@ agreement bench and the fifteen top_dc runs first, so top_tone started about 45 
 end (5.13 s a cycle). The three planted faults then took 22 minutes, most of it the model bench at three corners
 on the layout with ten units of Ch. Listing top_tone first in signoff/mash.toml did not change signoff's order.
 
-This is close to the 120 minutes that CI allows. The next step is to start top_tone earlier or to shorten the
-model bench's block runs (the two quantizer benches took about two thirds of its 8 minutes in the first run at tt). The
+This is close to the 120 minutes that CI allows. The next step is to start top_tone earlier or to shorten the model
+bench's block runs (the two quantizer benches took about two thirds of its 8 minutes in the first run at tt). The
 model bench's block runs were shortened and the whole-circuit runs made cheaper, under Threshold searches for the
 model and Sign-off CPU time.
 
@@ -493,17 +493,18 @@ cycles first, measures when each quantizer's strobe starts and ends and when the
 moves the comb's corners onto those times with alterparam, and resets, so that the recorded run starts from its own
 operating point with the same mismatch sample. Each edge gets 18 breakpoints: six from 1 ns before the strobe start
 to 3.2 ns after it, five from 1.2 ns before its end to 1.8 ns after it, and seven from 2 ns before the next phase's
-early clock to 2.7 ns after it. The step limit is 20 ns, trtol is 20 and device bypass is on. Device bypass does not
-change the points. In two runs side by side it took 0.80 against 1.01 ms an iteration, and the same figures.
+early clock to 2.7 ns after it. The step limit is 20 ns, trtol is 20 and device bypass is on. Device bypass hardly
+changes the points (265.2 against 265.4 a cycle in two 28-cycle runs side by side, 100 ns limit), and it took 0.80
+against 1.01 ms an iteration.
 
-The windows are wider than the events because the edges of the clock generator move with the steps. Its
-non-overlap delay is a slow RC ramp, and its edge falls 0.8 ns earlier with trtol = 20 than with the dense comb
-(24.8 against 25.5 ns after the clock edge at tt), and the placing run saw it 1 ns earlier still, because its comb
-sat elsewhere. With 13 breakpoints an edge, which missed part of that shift, the upper threshold of quantizer 2 read
-0.551 of q2 falling at tt, against 0.615 with the old comb and with a 2 ns step limit at trtol = 1. With 18 it reads
-0.615 again, and every threshold of both quantizer benches at the three corners reads the same at trtol = 20 and 7.
-The DC error at ss_cold moves with the steps, within 0.07 to 0.29 % over the settings tried, because the averaged
-output is a limit cycle that the last digits of the integration pick.
+The windows are wider than the events because the edges of the clock generator move with the steps. Its non-overlap
+delay is a slow RC ramp, and with the 100 ns limit its edge fell 0.8 ns earlier with trtol = 20 than with the dense
+comb (24.8 against 25.5 ns after the clock edge at tt), and the placing run saw it 1 ns earlier still, because its
+comb sat elsewhere. With 13 breakpoints an edge, which missed part of that shift, the upper threshold of quantizer 2
+read 0.551 of q2 falling at tt, against 0.615 with the old comb and with a 2 ns step limit at trtol = 1. With 18 it
+reads 0.615 again, and every threshold of both quantizer benches at the three corners reads the same at trtol = 20
+and 7. The DC error at ss_cold moves with the steps, within 0.06 to 0.29 % over the settings tried, because the
+averaged output is a limit cycle that the last digits of the integration pick.
 
 The 100 ns limit passed the four runs, its margin runs and every whole-circuit run of a clean-clone sign-off
 (commit db838e2, about 3100 cycles), but `make offsets` (top_dc at tt with 3-sigma offsets, schematic of
@@ -526,86 +527,93 @@ full swing down to 16 mV of the swept input, then ramps by 2 mV a cycle from its
 middle of the two inputs around the step of the code. The crossing the other way starts its ramp 6 mV back from the
 first. The deck stops the transient at each quarter period (`stop when`, `alter`, `resume`), and meas.quantizer takes
 the thresholds from the record after it has checked every code at its eight reads and that the two inputs of each
-crossing are one ramp step apart. A search takes 27 to 37 cycles, against 155 and 176.
+crossing are one ramp step apart. A search takes 27 to 40 cycles, against 155 and 176.
 
 The block benches sweep slowly only within 20 mV of the nominal thresholds, and at tt and ss_cold the thresholds lie
 outside that window, where the sweep moves 25 mV of v1 and 0.1 of q2 a cycle. The searches read every threshold at
 2 mV of v1 and 0.004 of q2. They agree with the block benches within the step at which those read them, except the
-lower rise threshold of stage 1 at ff_hot (3.2 mV). At tt they read:
+lower rise threshold of stage 1 at ff_hot (3.2 mV). At tt, in the sign-off run of commit c3d5f69, they read:
 
 | Stage | Block bench: upper rise, fall; lower rise, fall | Search: upper rise, fall; lower fall, rise |
 |---|---|---|
-| 1 | +0.2988, +0.3013; -0.3063, -0.3038 V | +0.2956, +0.2976; -0.2956, -0.2976 V |
-| 2 | +0.587, +0.615; -0.582, -0.567 | +0.5685, +0.5725; -0.5725, -0.5725 |
+| 1 | +0.2988, +0.3013; -0.3063, -0.3038 V | +0.2976, +0.2976; -0.2976, -0.2976 V |
+| 2 | +0.5874, +0.6150; -0.5822, -0.5666 | +0.5725, +0.5725; -0.5725, -0.5725 |
+
+At the corners the circuit is alike on both sides, so the search finds mirrored thresholds; the mismatch samples do
+not (sample 1 at tt: +0.3104 and -0.2996 V for stage 1).
 
 The finer thresholds move the model's figures. With the same block parameters and the old thresholds the model read
 57.12 dB and an h gain of 3.84 dB at tt, against 56.88 and 2.36 dB with the new ones (both with the integration
-settings of Integration settings of the whole-circuit benches). Noise seeds 1 to 8 spread one record's sndr_db by a standard deviation of 0.3 to 0.7 dB and sndr_gain_db by
-0.6 to 1.0 dB, and over the eight seeds the means with old and new thresholds agree within that (tt 56.35 and 56.31
-dB, h gain 3.29 and 2.76 dB). The h gain is the figure of the stretch row sndr_gain_stretch, which gates nothing.
+settings of Integration settings of the whole-circuit benches). Noise seeds 1 to 8 spread one record's sndr_db by a
+standard deviation of 0.3 to 0.7 dB and sndr_gain_db by 0.6 to 1.0 dB, and over the eight seeds the means with old
+and new thresholds agree within that (tt 56.35 and 56.31 dB, h gain 3.29 and 2.76 dB). The h gain is the figure of
+the stretch row sndr_gain_stretch, which gates nothing.
 
-ota1_dc, ota1_ac and noise kept their 40 clocked cycles, with a step limit of 50 ns instead of the 10 ns of their print
-step: the points of ota1_dc fell from 25155 to 12370, its gain moved by 1e-4 dB and its common mode by 4 uV, the
-noise figure stayed at 72.036 uVrms, and the phase margins of ota1_ac stayed to the printed digit. The same limit moved
-the common mode of ota2_ac by 0.18 mV and the gains of ota1_block and ota2_block by up to 0.02 dB, so those decks keep
-theirs. ota2_dc, which only the model runs, sweeps its input in 100 uV steps and in 5 uV steps only where the output is
-within +/-0.6 V (41 points at tt instead of 6001); its gains moved by at most 0.06 %. Run on its own, the old sweep of
-ota2_dc fell back to gmin stepping at more than 1800 points and had not finished after 26 minutes, while the same deck
-inside the model took 72 s. Why the order of the cells decides its convergence is not known.
+ota1_dc, ota2_dc, ota1_ac and noise kept their 40 clocked cycles, with a step limit of 50 ns instead of the 10 ns of
+their print step: the points of ota1_dc fell from 25155 to 12370, its gain moved by 1e-4 dB and its common mode by 4
+uV, the noise figure stayed at 72.036 uVrms, and the phase margins of ota1_ac stayed to the printed digit. The same
+limit moved the common mode of ota2_ac by 0.18 mV and the gains of ota1_block and ota2_block by up to 0.02 dB, so
+those decks keep theirs. ota2_dc, which only the model runs, sweeps its input in 100 uV steps and in 5 uV steps only
+where the output is within +/-0.6 V (41 points at tt instead of 6001); its gains moved by at most 0.06 %. Run on its
+own, the old sweep of ota2_dc fell back to gmin stepping at more than 1800 points and had not finished after 26
+minutes, while the same deck inside the model took 72 s. Why the order of the cells decides its convergence is not
+known.
 
 The planted fault ch_ten_units is still caught by the cheaper bench: on a copy with the patch and its layout, the
 model at tt read Ch/Ci1 = 0.066 and sndr_db = 36.1 dB, against the 50 dB of row sndr.
 
 ## Sign-off CPU time
 
-The clean-clone run of commit db838e2 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores) passed in
-23.0 minutes, with 7048 s of user and 65 s of system time, 118.5 CPU minutes in all. The run of commit fb241ac took
-117 minutes and about 540 CPU minutes. signoff started top_tone 9 minutes into the run, it ended at 18 minutes, and the
-planted faults took the last 4.5 minutes. Every top_dc and top_tone run of it holds no code fault.
+The clean-clone run of commit c3d5f69 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores) passed in
+26.8 minutes, with 8226 s of user and 67 s of system time, 138.2 CPU minutes in all. The run of commit fb241ac took
+117 minutes and about 540 CPU minutes. signoff started top_tone 9.3 minutes into the run, it ended at 21.9 minutes,
+and the planted faults took the last 4.9 minutes. Every top_dc and top_tone run of it holds no code fault. The run of
+commit db838e2, with a step limit of 100 ns in the clocked decks, had taken 23.0 minutes and 118.5 CPU minutes, and
+its rows held too, but that limit was dropped (Integration settings placed on the clock generator's own edges).
 
 The table sums the runs of each bench (doc/cpu_table.py on build/signoff/mash and build/signoff/integrator1 of that
 run). A run's seconds go from the start of its tool to the end of its log. Each tool runs on one core, so they stand
-for CPU seconds with the load of the other jobs in them, and they add up to 7292 s against the 7113 s that
-`time` measured for the whole run, which also holds the extraction, DRC and LVS.
+for CPU seconds with the load of the other jobs in them, and they add up to 8480 s against the 8293 s that `time`
+measured for the whole run, which also holds the extraction, DRC and LVS.
 
 | Bench | Runs | Seconds in all | Seconds a run | In the run of commit fb241ac |
 |---|---|---|---|---|
-| top_dc | 15 | 2978 | 182 to 207 | 16 to 18 CPU minutes a run (180 cycles) |
-| model | 11 | 1631 | 138 to 148 | about 8 wall minutes a run |
-| top_tone | 1 | 583 | 583 | 49 CPU minutes |
-| faults (ch_ten_units 406 s, bias_no_startup 1 s, dcf_y2_late 0.4 s) | 3 | 408 | | 22 wall minutes |
-| agreement | 3 | 311 | 100 to 106 | |
-| ota2_ac | 6 | 296 | 47 to 53 | |
-| ota1_ac | 6 | 255 | 38 to 45 | |
-| ota1_dc | 3 | 235 | 70 to 93 | |
-| quantizer1_block | 3 | 184 | 60 to 64 | 3.6 to 4.5 CPU minutes a run |
-| quantizer2_block | 3 | 164 | 53 to 57 | |
-| noise | 3 | 117 | 37 to 40 | |
-| logic_flow | 1 | 67 | 67 | |
-| integrator1_step | 3 | 31 | 10 to 11 | |
-| clockgen_block | 3 | 21 | 7 | |
-| dacdrv_block, bias_start, logic_bench, ci1_unit_missing | 10 | 11 | 0.3 to 2.5 | |
+| top_dc | 15 | 3856 | 229 to 299 | 16 to 18 CPU minutes a run (180 cycles) |
+| model | 11 | 1629 | 141 to 155 | about 8 wall minutes a run |
+| top_tone | 1 | 756 | 756 | 49 CPU minutes |
+| faults (ch_ten_units 448 s, bias_no_startup 1 s, dcf_y2_late 0.6 s) | 3 | 449 | | 22 wall minutes |
+| ota2_ac | 6 | 320 | 51 to 57 | |
+| agreement | 3 | 267 | 88 to 90 | |
+| ota1_ac | 6 | 262 | 41 to 46 | |
+| quantizer1_block | 3 | 244 | 80 to 83 | 3.6 to 4.5 CPU minutes a run |
+| ota1_dc | 3 | 233 | 67 to 96 | |
+| quantizer2_block | 3 | 216 | 70 to 75 | |
+| noise | 3 | 118 | 38 to 41 | |
+| logic_flow | 1 | 68 | 68 | |
+| integrator1_step | 3 | 28 | 9 to 10 | |
+| clockgen_block | 3 | 22 | 7 | |
+| dacdrv_block, bias_start, logic_bench, ci1_unit_missing | 10 | 11 | 0.3 to 2.6 | |
 
-The whole-circuit runs took 1.05 to 1.25 s of CPU a cycle (cpu_s_per_cycle, which counts the three placing cycles
-too) and top_tone 1.00 s, against 5.1 to 5.9 s. top_dc at tt, +0.5, in that run: 265 accepted and 0.8 rejected
-points a cycle, 4.0 Newton iterations a point, 2918 equations (2908 with the schematic of integrator1), and of its
-180 s of transient analysis 64 % in loading the devices, 20 % in factoring, 5 % in solving and 5 % in the truncation
-error. The same deck cut to 28 cycles took 0.93 s a cycle alone on the machine, so the eight parallel jobs of the
-run cost about 20 %.
+The whole-circuit runs took 1.33 to 1.75 s of CPU a cycle (cpu_s_per_cycle, which counts the three placing cycles
+too) and top_tone 1.30 s, against 5.1 to 5.9 s. top_dc at tt, +0.5, in that run: 409 accepted and 0.8 rejected
+points a cycle, 3.4 Newton iterations a point, 2918 equations (2908 with the schematic of integrator1), and of its
+224 s of transient analysis 63 % in loading the devices, 19 % in factoring, 5 % in solving and 6 % in the truncation
+error. The same deck cut to 28 cycles took 1.14 s a cycle alone on the machine, so the eight parallel jobs of the
+run cost 15 to 50 %.
 
 The rows of the run hold as in the run of commit fb241ac, with these differences:
 
-| Row | fb241ac | db838e2 | Why |
+| Row | fb241ac | c3d5f69 | Why |
 |---|---|---|---|
-| dc_error, worst | 0.2524 % (ss_cold, -0.5) | 0.2644 % (ss_cold, -0.5) | the limit cycle of the averaged output follows the steps, 0.07 to 0.29 % at ss_cold over the settings tried |
-| dc_error_mismatch, worst | 0.2524 % | 0.2764 % (sample 3, +0.5) | the same |
-| tone_sndr | 56.822 dB | 59.788 dB | one 512-cycle record with 16 bins in the band; 53.4 to 57.2 dB over earlier settings |
+| dc_error, worst | 0.2524 % (ss_cold, -0.5) | 0.2163 % (ss_cold, -0.5) | the limit cycle of the averaged output follows the steps, 0.06 to 0.29 % at ss_cold over the settings tried |
+| dc_error_mismatch, worst | 0.2524 % (sample 3, +0.5) | 0.2524 % (sample 3, +0.5) | |
+| tone_sndr | 56.822 dB | 53.831 dB | one 512-cycle record with 16 bins in the band; 53.4 to 59.8 dB over the settings tried |
 | sndr (model), worst | 53.646 dB (ss_cold) | 52.374 dB (ss_cold) | thresholds read at 2 mV (Threshold searches for the model) and the scatter of one record |
-| sndr_mismatch (model), worst | 52.699 dB | 54.729 dB | the same |
-| sndr_gain_stretch (stretch) | 3.811 to 4.067 dB, met | 2.056 to 2.854 dB, missed at ss_cold and met at tt and ff_hot | the same; it gates nothing |
+| sndr_mismatch (model), worst | 52.699 dB | 52.662 dB | the same |
+| sndr_gain_stretch (stretch) | 3.811 to 4.067 dB, met | 2.056 (ss_cold), 2.428 (ff_hot) and 2.894 dB (tt) | the same; it gates nothing |
 | quantizer2_threshold_error, worst | +0.215 (ss_cold) | -0.245 (ss_cold) | one read step of the block bench (0.1 of q2 there) |
-| power | 24.584 uW | 24.599 uW | steps |
+| power | 24.584 uW | 24.598 uW | steps |
 
 The per-run time limits in signoff/mash.toml keep at least three times the longest run of each bench in that run:
-60 minutes for top_tone (9.7), 20 for top_dc (3.5), 15 for the model (2.5), 10 for the agreement (1.8) and 30 for
+60 minutes for top_tone (12.6), 20 for top_dc (5.0), 15 for the model (2.6), 10 for the agreement (1.5) and 30 for
 the logic flow (1.1).
