@@ -59,11 +59,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - The longest runs had no time margin. 1088 cycles of top_tone at 1.5 s a cycle exceed the run limit.
      - serious
      - top_dc runs each polarity as its own job; top_tone length is set from the measured CPU time.
-     - The top-level benches print cpu_s_per_cycle, and the design notes record it. With the integration settings
-       of C1, top_tone at tt took 5.7 s a cycle (55 minutes) and top_dc 5.3 to 6.7 s a cycle beside other runs on
-       8 cores, against the plan's 1.5 s. top_tone keeps the 64 + 512 cycles of the specification, so it stays
-       over the 25 minutes that the plan set for it. This stays open, and CI's wall time is recorded in the
-       design notes.
+     - The top-level benches print cpu_s_per_cycle, and the design notes record it. With the placed breakpoints of
+       C1, top_tone at tt took 1.30 s a cycle (12.6 minutes) and top_dc 1.33 to 1.75 s a cycle beside the other
+       runs, and the whole sign-off 26.8 minutes and 138 CPU minutes on 8 cores (sign-off run of commit c3d5f69,
+       design notes, Sign-off CPU time). top_tone keeps the 64 + 512 cycles of the specification.
    * - R7
      - Stage-2 comparator offsets of 10 mV cut the ideal SQNR from 58.4 to 55.2 dB.
      - minor
@@ -110,8 +109,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
        whole circuit. Both kinds are numerical: the decisions hold with short steps, and the comparator alone shows
        no glitch at any corner.
      - serious
-     - Every bench that clocks the quantizers includes the same integration settings: breakpoints every 1 ns over
-       the 41 ns after each clock edge, a 20 ns step limit, damped trapezoidal integration (xmu = 0.4) and KLU.
+     - Every bench that clocks the quantizers includes the same integration settings (benches/steps.inc): a short
+       first run that places breakpoints on each quantizer's strobe and on the start of the next phase, a 20 ns step
+       limit, damped trapezoidal integration (xmu = 0.4), trtol = 20, device bypass and KLU. The first settings,
+       breakpoints every 1 ns over the 41 ns after each clock edge, took 2.5 times the CPU.
      - Rows top_dc_code_faults, top_dc_code_faults_mismatch and top_tone_code_faults of the project's own, at 0
        at every corner and sample where the bench runs.
    * - C2
@@ -185,6 +186,16 @@ a run of the project. A finding whose cover is a part that is not built yet says
        extracted ratio and 56.1 dB with the drawn one, in a run with an earlier slew measurement (design notes,
        Extracted wiring raises h by a quarter).
      - Rows sndr and sndr_mismatch, whose model reads Ch/Ci1 from the extracted integrator1.
+   * - P5
+     - Integration settings accepted on a few runs can fail CI later. A setting that flips once in 2,000 cycles
+       passes four 204-cycle runs two times in three, and CI runs about 3,100 whole-circuit cycles with no code
+       fault allowed.
+     - serious
+     - A setting is accepted only on the whole CI set and on the four 204-cycle runs at 1.5 times its step limit.
+     - The placed breakpoints with the 20 ns limit held no code fault in the four runs, in the same runs at 30 ns
+       and in every whole-circuit run of the sign-off run of commit c3d5f69. The same breakpoints with a 100 ns
+       limit passed its four runs, their margin runs and a whole sign-off, and then failed ``make offsets`` once
+       (design notes, Integration settings placed on the clock generator's own edges).
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and

@@ -113,7 +113,7 @@ were also run at six crossings of those ranges outside CI (doc/crossings.md).
 | signoff/ | the sign-off configurations (mash, integrator1), the locked limits and the list of open items |
 | crossings/ | a configuration of the block benches at the crossings of the supply, temperature and process ranges, run outside CI |
 | tests/ | unit tests of the measurement code, and planted faults |
-| doc/ | datasheet and its plots (doc/plots.py makes them), design notes, design review, crossings, layout of integrator1, and doc/cpu_table.py, which tabulates the CPU time of a sign-off run's benches |
+| doc/ | datasheet and its plots (doc/plots.py makes them), design notes, design review, crossings, layout of integrator1, doc/cpu_table.py, which tabulates the CPU time of a sign-off run's benches, and its table of the run of the results (cpu_time.md) |
 
 ## Running
 

@@ -567,14 +567,18 @@ model at tt read Ch/Ci1 = 0.066 and sndr_db = 36.1 dB, against the 50 dB of row 
 The clean-clone run of commit c3d5f69 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores) passed in
 26.8 minutes, with 8226 s of user and 67 s of system time, 138.2 CPU minutes in all. The run of commit fb241ac took
 117 minutes and about 540 CPU minutes. signoff started top_tone 9.3 minutes into the run, it ended at 21.9 minutes,
-and the planted faults took the last 4.9 minutes. Every top_dc and top_tone run of it holds no code fault. The run of
-commit db838e2, with a step limit of 100 ns in the clocked decks, had taken 23.0 minutes and 118.5 CPU minutes, and
-its rows held too, but that limit was dropped (Integration settings placed on the clock generator's own edges).
+and the planted faults took the last 4.9 minutes. Every top_dc and top_tone run of it holds no code fault. The run
+of commit db838e2, with a step limit of 100 ns in the clocked decks, had taken 23.0 minutes and 118.5 CPU minutes,
+and its rows held too, but that limit was dropped (Integration settings placed on the clock generator's own edges).
+A second clean-clone run, on commit 7682c1c, whose benches and configuration are those of c3d5f69, gave the same
+table to the last digit in 28.2 minutes and 142.3 CPU minutes, so the runs repeat exactly and their load does not
+move them.
 
 The table sums the runs of each bench (doc/cpu_table.py on build/signoff/mash and build/signoff/integrator1 of that
-run). A run's seconds go from the start of its tool to the end of its log. Each tool runs on one core, so they stand
-for CPU seconds with the load of the other jobs in them, and they add up to 8480 s against the 8293 s that `time`
-measured for the whole run, which also holds the extraction, DRC and LVS.
+run, whose output for every run and fault is doc/cpu_time.md). A run's seconds go from the start of its tool to the
+end of its log. Each tool runs on one core, so they stand for CPU seconds with the load of the other jobs in them,
+and they add up to 8480 s, against 8293 s of CPU that `time` measured for the whole run with the extraction, DRC
+and LVS, so the wall time of a run overstates its CPU by a few percent.
 
 | Bench | Runs | Seconds in all | Seconds a run | In the run of commit fb241ac |
 |---|---|---|---|---|
