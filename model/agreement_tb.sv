@@ -52,7 +52,7 @@ module agreement_tb;
     start = v1;
     foreach (codes[cycle]) begin
       start = slewed(start, v1, ota1_slew, 2.0 * HALF_PERIOD);
-      v1 = transfer(v1, cs1 * (vin - codes[cycle] * vref) - ch * v2, cs1 + ch, ota1_gain_at(v1), ota1_offset);
+      v1 = integrate1(v1, vin, codes[cycle], v2);
       $fdisplay(fd, "%.9e", slewed(start, v1, ota1_slew, HALF_PERIOD));
     end
     $fclose(fd);

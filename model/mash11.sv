@@ -27,9 +27,19 @@ package mash11_params;
 
   // QUANTIZER THRESHOLDS
   // Each comparator steps up at its rise threshold and back down at its fall threshold. Stage 1 reads v1 in
-  // volts, stage 2 reads q2 = 4 v1 / vref - 2 y1 + 2 v2 / vref.
+  // volts, stage 2 reads q2 = 4 v1 / vref - 2 y1 + 2 v2 / vref. The adder's network moves the stage-2 thresholds
+  // with y1, so stage 2 has one set for each y1, indexed by y1 + 1.
   real q1_up_rise = 0.25, q1_up_fall = 0.25, q1_down_rise = -0.25, q1_down_fall = -0.25;
-  real q2_up_rise = 0.5, q2_up_fall = 0.5, q2_down_rise = -0.5, q2_down_fall = -0.5;
+  real q2_up_rise [0:2] = '{0.5, 0.5, 0.5};
+  real q2_up_fall [0:2] = '{0.5, 0.5, 0.5};
+  real q2_down_rise [0:2] = '{-0.5, -0.5, -0.5};
+  real q2_down_fall [0:2] = '{-0.5, -0.5, -0.5};
+
+  // OUTPUT SWING
+  // V, differential. A transfer that would drive an OTA beyond its swing leaves the rest of its charge on the
+  // sampling capacitors, which the next phase 1 discharges.
+  real ota1_swing_low = -1e9, ota1_swing_high = 1e9;
+  real ota2_swing_low = -1e9, ota2_swing_high = 1e9;
 
   function automatic real ota1_gain_at(input real out);
     return interpolate(out, 1);
@@ -81,14 +91,28 @@ package mash11_params;
       else if (name == "q1_up_fall") q1_up_fall = value;
       else if (name == "q1_down_rise") q1_down_rise = value;
       else if (name == "q1_down_fall") q1_down_fall = value;
-      else if (name == "q2_up_rise") q2_up_rise = value;
-      else if (name == "q2_up_fall") q2_up_fall = value;
-      else if (name == "q2_down_rise") q2_down_rise = value;
-      else if (name == "q2_down_fall") q2_down_fall = value;
-      else $fatal(1, "unknown model parameter %s in %s", name, path);
+      else if (name == "ota1_swing_low") ota1_swing_low = value;
+      else if (name == "ota1_swing_high") ota1_swing_high = value;
+      else if (name == "ota2_swing_low") ota2_swing_low = value;
+      else if (name == "ota2_swing_high") ota2_swing_high = value;
+      else if (!stage2_threshold(name, value)) $fatal(1, "unknown model parameter %s in %s", name, path);
     end
     $fclose(fd);
   endtask
+
+  // A stage-2 threshold by name: q2_up_rise sets all three sets, q2_up_rise_plus only the set of y1 = +1.
+  function automatic bit stage2_threshold(input string name, input real value);
+    bit found = 1'b0;
+    for (int set = 0; set < 3; set++) begin
+      string suffix;
+      suffix = set == 0 ? "_minus" : set == 1 ? "_zero" : "_plus";
+      if (name == "q2_up_rise" || name == {"q2_up_rise", suffix}) begin q2_up_rise[set] = value; found = 1'b1; end
+      if (name == "q2_up_fall" || name == {"q2_up_fall", suffix}) begin q2_up_fall[set] = value; found = 1'b1; end
+      if (name == "q2_down_rise" || name == {"q2_down_rise", suffix}) begin q2_down_rise[set] = value; found = 1'b1; end
+      if (name == "q2_down_fall" || name == {"q2_down_fall", suffix}) begin q2_down_fall[set] = value; found = 1'b1; end
+    end
+    return found;
+  endfunction
 
   // SWITCHED-CAPACITOR TRANSFER
   // Charge on the summing node is kept over one transfer, with the summing node at offset - out / gain at the end
@@ -126,6 +150,41 @@ package mash11_params;
     return high && !low ? 1 : low && !high ? -1 : 0;
   endfunction
 
+  // ONE CYCLE OF EACH STAGE
+  // The modulator and the replay of transistor records both step through these.
+  function automatic real clip(input real value, input real low, input real high);
+    return value < low ? low : value > high ? high : value;
+  endfunction
+
+  task automatic decide_stage1(input real v1_read, inout logic high, inout logic low);
+    decide(v1_read, q1_up_rise, q1_up_fall, q1_down_rise, q1_down_fall, high, low);
+  endtask
+
+  function automatic real stage2_input(input real v1_held, input int y1, input real v2);
+    return 4.0 * v1_held / vref - 2.0 * y1 + 2.0 * v2 / vref;
+  endfunction
+
+  task automatic decide_stage2(input real q2, input int y1, inout logic high, inout logic low);
+    int set;
+    set = y1 + 1;
+    decide(q2, q2_up_rise[set], q2_up_fall[set], q2_down_rise[set], q2_down_fall[set], high, low);
+  endtask
+
+  // Settled outputs after the transfer of phase 2. The h branch samples the opposite side of v2, so its charge
+  // enters with a minus sign.
+  function automatic real integrate1(input real v1, input real sampled_in, input int y1, input real v2);
+    real charge;
+    charge = cs1 * (sampled_in - y1 * vref) - ch * v2;
+    return clip(transfer(v1, charge, cs1 + ch, ota1_gain_at(v1), ota1_offset), ota1_swing_low, ota1_swing_high);
+  endfunction
+
+  function automatic real integrate2(input real v2, input real v1_held, input int y1, input int y2);
+    real charge;
+    charge = cs2x * v1_held - cd1 * y1 * vref - cd2 * y2 * vref;
+    return clip(transfer(v2, charge, cs2x + cd1 + cd2, ota2_gain_at(v2), ota2_offset), ota2_swing_low,
+                ota2_swing_high);
+  endfunction
+
 endpackage
 
 
@@ -149,7 +208,7 @@ module mash11 (
 
   logic high1, low1, high2, low2;
   int y1, y2, y2_last;
-  real sampled_in, q2, charge1, charge2, v1_start, v1_held;
+  real sampled_in, q2, v1_start, v1_held;
   integer seed;
 
   initial begin
@@ -170,33 +229,29 @@ module mash11 (
 
   // STAGE 1, START OF PHASE 1
   always @(posedge clk) begin
-    decide(slewed(v1_start, v1, ota1_slew, HALF_PERIOD), q1_up_rise, q1_up_fall, q1_down_rise, q1_down_fall,
-           high1, low1);
+    decide_stage1(slewed(v1_start, v1, ota1_slew, HALF_PERIOD), high1, low1);
     y1 = level(high1, low1);
     {y1p, y1m} <= #1 {high1, low1};
   end
 
   // STAGE 2 AND THE TRANSFERS, START OF PHASE 2
-  // Cs1 samples vin at the end of phase 1. The h branch samples the opposite side of v2, so its charge enters with
-  // a minus sign.
+  // Cs1 samples vin at the end of phase 1.
   always @(negedge clk) begin
     sampled_in = vin + noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
     v1_held = slewed(v1_start, v1, ota1_slew, 2.0 * HALF_PERIOD);
-    q2 = 4.0 * v1_held / vref - 2.0 * y1 + 2.0 * v2 / vref;
-    decide(q2, q2_up_rise, q2_up_fall, q2_down_rise, q2_down_fall, high2, low2);
+    q2 = stage2_input(v1_held, y1, v2);
+    decide_stage2(q2, y1, high2, low2);
     y2 = level(high2, low2);
     {y2p, y2m} <= #1 {high2, low2};
 
-    charge1 = cs1 * (sampled_in - y1 * vref) - ch * v2;
-    charge2 = cs2x * v1_held - cd1 * y1 * vref - cd2 * y2 * vref;
     if (rst) begin
       v1 <= #2 0.0;
       v1_start <= #2 0.0;
       v2 <= #2 0.0;
     end else begin
       v1_start <= #2 v1_held;
-      v1 <= #2 transfer(v1, charge1, cs1 + ch, ota1_gain_at(v1), ota1_offset);
-      v2 <= #2 transfer(v2, charge2, cs2x + cd1 + cd2, ota2_gain_at(v2), ota2_offset);
+      v1 <= #2 integrate1(v1, sampled_in, y1, v2);
+      v2 <= #2 integrate2(v2, v1_held, y1, y2);
     end
 
     // own combination, 2Y = 2 y1 + y2 - y2'
