@@ -240,6 +240,28 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+BLOCK_RUNS = (("ota1", first_stage), ("ota1_slew", first_stage_slew), ("ota2", second_stage),
+              ("quantizer1", lambda folder: quantizer(1, folder)), ("quantizer2", lambda folder: quantizer(2, folder)),
+              ("noise", noise))
+
+
+def block_parameters(folder, skip=()):
+    """Every model parameter from the block runs at this corner and sample, each run in its own subfolder of folder.
+
+    Returns the parameters and a report of the figures and CPU seconds of each run. Runs named in skip are left out.
+    """
+    parameters, report = {}, {}
+    for name, step in BLOCK_RUNS:
+        if name in skip:
+            continue
+        start = children_cpu()
+        values, notes = step(os.path.join(folder, name))
+        parameters.update(values)
+        report.update(notes)
+        report[f"{name}_cpu_s"] = children_cpu() - start
+    return parameters, report
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
@@ -248,14 +270,7 @@ def main():
     if not folder:
         raise blocks.RunError("no run folder: give --folder or set SIGNOFF_DIR")
 
-    parameters, report = {}, {}
-    for step, name in ((first_stage, "ota1"), (first_stage_slew, "ota1_slew"), (second_stage, "ota2"), (lambda f: quantizer(1, f), "quantizer1"),
-                       (lambda f: quantizer(2, f), "quantizer2"), (noise, "noise")):
-        start = children_cpu()
-        values, notes = step(os.path.join(folder, name))
-        parameters.update(values)
-        report.update(notes)
-        report[f"{name}_cpu_s"] = children_cpu() - start
+    parameters, report = block_parameters(folder)
     parameters["noise_seed"] = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     parameters_path = os.path.join(folder, "model_params.txt")
