@@ -21,7 +21,6 @@ PERIOD = 1 / 256e3
 FULL_SCALE = 1.0
 DECK = os.path.join(ROOT, "benches/agreement.sp")
 PATTERN = os.path.join(ROOT, "tests/cases/agreement_pattern.txt")
-MODEL_SOURCES = ["model/mash11.sv", "model/agreement_tb.sv"]
 CYCLES = 64
 
 # Bench inputs, differential volts, handed to both the deck and the model.
@@ -159,11 +158,7 @@ def remove_stale(path):
 
 
 def model_run(folder, parameters_path, pattern_path, start):
-    binary = os.path.join(folder, "agreement_tb.vvp")
-    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
-    result = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise blocks.RunError(f"iverilog failed on the model: {result.stderr.strip()}")
+    binary = model.compile_model(folder, "model/agreement_tb.sv")
     record = os.path.join(folder, "model_v1.txt")
     remove_stale(record)
     arguments = ["vvp", "-n", binary, f"+model_params={parameters_path}", f"+pattern={pattern_path}",

@@ -19,7 +19,7 @@ OSR = 16
 PERIOD = 1 / 256e3
 OTA1_POINTS = [-0.8, -0.6, -0.4, -0.2, 0.0, 0.2, 0.4, 0.6, 0.8]
 OTA2_POINTS = [-0.5, -0.375, -0.25, -0.125, 0.0, 0.125, 0.25, 0.375, 0.5]
-MODEL_SOURCES = ["model/mash11.sv", "model/mash11_tb.sv"]
+MODEL_PACKAGE = "model/mash11.sv"
 
 # Capacitors as pairs of nets inside each integrator, one pair a side.
 FIRST_STAGE = {
@@ -179,9 +179,10 @@ def write_parameters(path, parameters):
             handle.write(f"{name} {value:.9e}\n")
 
 
-def compile_model(folder):
-    binary = os.path.join(folder, "mash11_tb.vvp")
-    sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+def compile_model(folder, testbench="model/mash11_tb.sv"):
+    """The model's package with one of its testbenches, compiled into folder."""
+    binary = os.path.join(folder, os.path.basename(testbench).replace(".sv", ".vvp"))
+    sources = [os.path.join(ROOT, source) for source in (MODEL_PACKAGE, testbench)]
     result = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise blocks.RunError(f"iverilog failed on the model: {result.stderr.strip()}")
