@@ -73,6 +73,9 @@ def stage_run(deck, folder, cell, table, integrating, ota, points, curves):
         parameters[f"{ota}_gain_{index}"] = gain
     report = {f"{name}_pf": value * 1e12 for name, value in means.items()}
     report[f"{ota}_gain_db_min"] = float(20 * np.log10(min(gains)))
+    if "vout_cm" not in found or not 0.5 < found["vout_cm"] < 1.3:
+        raise blocks.RunError(f"{os.path.basename(deck)} printed no output common mode within 0.5 to 1.3 V")
+    report[f"{ota}_vout_cm"] = found["vout_cm"]
     return parameters, report
 
 
@@ -241,9 +244,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-BLOCK_RUNS = (("ota1", first_stage), ("ota1_slew", first_stage_slew), ("ota2", second_stage),
-              ("quantizer1", lambda folder: quantizer(1, folder)), ("quantizer2", lambda folder: quantizer(2, folder)),
-              ("noise", noise))
+# Each block run gets its folder and the report of the runs before it.
+BLOCK_RUNS = (("ota1", lambda folder, known: first_stage(folder)),
+              ("ota1_slew", lambda folder, known: first_stage_slew(folder)),
+              ("ota2", lambda folder, known: second_stage(folder)),
+              ("quantizer1", lambda folder, known: quantizer(1, folder)),
+              ("quantizer2", lambda folder, known: quantizer(2, folder)),
+              ("noise", lambda folder, known: noise(folder)))
 
 
 def block_parameters(folder, skip=()):
@@ -256,7 +263,7 @@ def block_parameters(folder, skip=()):
         if name in skip:
             continue
         start = children_cpu()
-        values, notes = step(os.path.join(folder, name))
+        values, notes = step(os.path.join(folder, name), dict(report))
         parameters.update(values)
         report.update(notes)
         report[f"{name}_cpu_s"] = children_cpu() - start
