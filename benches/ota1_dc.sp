@@ -138,7 +138,20 @@ wrdata dc_curve.txt voutd vind
 echo "gain_db = $&gain_db"
 echo "vout_cm = $&op1.vout_cm"
 echo "vout_cm_clocked = $&tran1.vocm"
-echo "swing_hi = $&reach_hi"
-echo "swing_lo = $&reach_lo"
+echo "reach_hi = $&reach_hi"
+echo "reach_lo = $&reach_lo"
+
+* OUTPUT SWING
+* Two ramps on from the ends of the gain ramp towards the rails, for the swing of the model. The gain ramp stays
+* as it was, so its figure does not depend on them. A point of these sweeps costs about 0.3 s, so the ramps take
+* steps of 20 mV and stop at 1.5 V, past where the gain falls.
+dc vdif 0.86 1.5 0.02
+let vind = v(xint.sm)-v(xint.sp)
+let voutd = v(v1p)-v(v1m)
+wrdata swing_up.txt voutd vind
+dc vdif -0.86 -1.5 -0.02
+let vind = v(xint.sm)-v(xint.sp)
+let voutd = v(v1p)-v(v1m)
+wrdata swing_down.txt voutd vind
 .endc
 .end

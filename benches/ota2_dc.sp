@@ -119,6 +119,13 @@ let coarse = v(v2p)-v(v2m)
 let reach_hi = vecmax(coarse)
 let reach_lo = vecmin(coarse)
 
+* whole swing for the model, beyond the fine steps below
+set wr_singlescale
+set wr_vecnames
+let voutd = coarse
+let vind = v(xint.sm)-v(xint.sp)
+wrdata swing_curve.txt voutd vind
+
 * fine steps only where the coarse sweep has the output within 0.6 V of zero, on the same grid
 let first = vecmax(v(dif)*(coarse lt -0.6)-15e-3*(coarse ge -0.6))
 let last = vecmin(v(dif)*(coarse gt 0.6)+15e-3*(coarse le 0.6))
@@ -143,14 +150,12 @@ if reach_lo > -0.5
 end
 
 * curve for the gain and offset of the model
-set wr_singlescale
-set wr_vecnames
 wrdata dc_curve.txt voutd vind
 
 echo "gain_db = $&gain_db"
 echo "vout_cm = $&op1.vout_cm"
 echo "vout_cm_clocked = $&tran1.vocm"
-echo "swing_hi = $&reach_hi"
-echo "swing_lo = $&reach_lo"
+echo "reach_hi = $&reach_hi"
+echo "reach_lo = $&reach_lo"
 .endc
 .end

@@ -8,9 +8,13 @@ xvcm vrefp vrefn vcm 0 vcm
 
 * INPUT, OTA1 OUTPUTS
 * 20 kOhm and 1 pF stand for the closed-loop output of OTA1 with Ci1 and the stage-2 sampling capacitors on it
-* The deck that includes this drives srcp and srcm.
-rip srcp v1p 20k
-rim srcm v1m 20k
+* The deck that includes this drives srcp and srcm about 0.9 V. vshiftp and vshiftm move that common mode to
+* v1_cm, OTA1's output common mode as ota1_dc measures it at tt.
+.param v1_cm=0.874
+vshiftp srcp shiftp {0.9-v1_cm}
+vshiftm srcm shiftm {0.9-v1_cm}
+rip shiftp v1p 20k
+rim shiftm v1m 20k
 cip v1p 0 1p
 cim v1m 0 1p
 

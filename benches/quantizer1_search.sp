@@ -2,16 +2,21 @@ quantizer 1 thresholds for the model: a search on v1 with short ramps over each 
 .include ../cells/quantizer1.sp
 .include quantizer1_fixture.inc
 
+* OTA1's output common mode, which the model bench sets at each corner. ngspice keeps the last definition of a
+* parameter, so this overrides the fixture's.
+.param v1_cm=0.874
+
 * SEARCH
 * The circuit is that of the block bench, and only the input differs: v1 is a dc source that the control block sets
 * between decisions. A comparator's first crossing is found by halving an interval of v1 down to span, then by a
 * ramp of step a cycle from its near end, so it is read as the block bench reads its slow parts. The ramp of its
-* second crossing, the other way, starts back from the first.
+* second crossing, the other way, starts back from the first, half a step off the first ramp's grid, so a hysteresis
+* below one step still reads.
 .param period=3.90625u
 .param full=0.6
 .param step=0.002
 .param span=0.016
-.param back=0.006
+.param back=0.007
 .param lead=2
 .param cycles=60
 .param tstop={(cycles+1)*period}

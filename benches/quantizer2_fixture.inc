@@ -6,18 +6,25 @@ rrp vrp_src vrefp 50
 rrn vrn_src vrefn 50
 xvcm vrefp vrefn vcm 0 vcm
 
+* SETTING OF STAGE 1
+* v1 is held at v1_held (differential) on OTA1's output common mode v1_cm, as ota1_dc measures it at tt. y1_code
+* is the stage-1 code.
+.param v1_cm=0.874 v1_held=0 y1_code=0
+
 * FIRST INPUT, OTA1 OUTPUTS AT REST
 * 20 kOhm and 1 pF stand for the closed-loop output of OTA1 with Ci1 and the stage-2 sampling capacitors on it
-vhold hold 0 0.9
-rhp hold v1p 20k
-rhm hold v1m 20k
+vholdp holdp 0 {v1_cm+v1_held/2}
+vholdm holdm 0 {v1_cm-v1_held/2}
+rhp holdp v1p 20k
+rhm holdm v1m 20k
 chp v1p 0 1p
 chm v1m 0 1p
 
-* STAGE-1 CODE 0, THROUGH THE OUTPUT BUFFERS OF QUANTIZER 1
-vy1 y1_src 0 0
-ry1p y1_src y1p 1k
-ry1m y1_src y1m 1k
+* STAGE-1 CODE, THROUGH THE OUTPUT BUFFERS OF QUANTIZER 1
+vy1p y1p_src 0 {y1_code > 0 ? vdd : 0}
+vy1m y1m_src 0 {y1_code < 0 ? vdd : 0}
+ry1p y1p_src y1p 1k
+ry1m y1m_src y1m 1k
 cy1p y1p 0 15f
 cy1m y1m 0 15f
 

@@ -9,7 +9,7 @@
 * the strobe of each quantizer (decision and release of the latch), and the start of the next phase, whose early
 * and main clocks must reach the strobe gates in order. This source drives only its own resistor. Its corners are
 * breakpoints, and ngspice starts each step after a breakpoint at a tenth of the gap, so the steps stay short
-* just before and after each event. The control block below runs three cycles first, measures when the events
+* just before and after each event. The control block below runs the first 2.75 cycles, measures when the events
 * fall in this corner and sample, and moves the corners onto them.
 .param e1={period/4} e2={3*period/4}
 .param strobe_rise=0.8n release_rise=7.9n phase_rise=25.5n strobe_fall=0.8n release_fall=7.8n phase_fall=25.4n
@@ -46,6 +46,14 @@ let placement_step = comb_period/8
 let placement_stop = fall_edge + 100n
 tran $&placement_step $&placement_stop 0 20n
 
+* A measure that finds nothing prints an error, leaves its vector as it was and lets the run go on. Every time
+* starts at -1, which no edge can take, and is checked below before the comb moves.
+let strobe_rise_at = -1
+let release_rise_at = -1
+let phase_rise_at = -1
+let strobe_fall_at = -1
+let release_fall_at = -1
+let phase_fall_at = -1
 if comb_probe = 1
   meas tran strobe_rise_at when v(xdut.xq1.clk)=$&comb_mid rise=1 td=$&rise_from > /dev/null
   meas tran release_rise_at when v(xdut.xq1.clk)=$&comb_mid fall=1 td=$&rise_from > /dev/null
@@ -66,7 +74,36 @@ if comb_probe = 3
   meas tran release_fall_at when v(xdut.clk)=$&comb_mid fall=1 td=$&fall_from > /dev/null
 end
 
-* A measure that finds nothing leaves no vector, so the lines below stop the run with an error.
+* CHECKS
+* Each event must come between 5 ns before and 100 ns after its clock edge, and the strobe, its release and the
+* next phase in that order, apart by the width of their groups of corners, so the corners of the comb stay in
+* rising order. ngspice takes a PWL source whose times fall without a word. A missing or misplaced event ends the
+* run with an error.
+let placement_faults = 0
+if phase_rise_at < rise_from or phase_rise_at > rise_edge + 100n
+  echo "Error: comb placement: the early clock of phase 1 did not rise within 100 ns of the clock edge"
+  let placement_faults = placement_faults + 1
+end
+if phase_fall_at < fall_from or phase_fall_at > fall_edge + 100n
+  echo "Error: comb placement: the early clock of phase 2 did not rise within 100 ns of the clock edge"
+  let placement_faults = placement_faults + 1
+end
+if comb_probe <> 3
+  if strobe_rise_at < rise_from or release_rise_at < strobe_rise_at + 4.4n or phase_rise_at < release_rise_at + 3.8n
+    echo "Error: comb placement: stage-1 strobe, its release or phase 1 missing or out of order"
+    let placement_faults = placement_faults + 1
+  end
+end
+if comb_probe <> 2
+  if strobe_fall_at < fall_from or release_fall_at < strobe_fall_at + 4.4n or phase_fall_at < release_fall_at + 3.8n
+    echo "Error: comb placement: stage-2 strobe, its release or phase 2 missing or out of order"
+    let placement_faults = placement_faults + 1
+  end
+end
+if placement_faults > 0
+  quit 1
+end
+
 let shift = phase_rise_at - rise_edge
 alterparam phase_rise = $&shift
 echo "comb phase_rise $&shift"

@@ -50,15 +50,40 @@ cy2p y2p 0 5f
 cy2m y2m 0 5f
 
 .save v(y1p) v(y1m) v(y2p) v(y2m) v(xdut.xq1.clk) v(xdut.xq2.clk) v(xdut.p1e) v(xdut.p2e)
++ v(xdut.v1p) v(xdut.v1m) v(xdut.v2p) v(xdut.v2m) v(vinp) v(vinn)
 .tran {period/8} {period/4+(settle+length)*period} 0 20n
+
+* STATE READS
+* The integrator outputs and the input are read 5 ns before each clock edge, twice a cycle from the first rising
+* edge. The clock source starts to move 1 ns before its edge, so nothing has switched yet, and each quantizer, Cs1 and
+* Cs2x still track what they sample. Their switches open 6 to 11 ns after the edge, and over those 16 ns at most v1
+* moves by under 4 mV even while OTA1 slews at ss_cold (0.2 V/us). A read on the grid of eighths would fall on the
+* edge itself.
+.csparam first_read={period/4-5n}
+.csparam read_step={period/2}
+.csparam reads={2*(settle+length)}
 
 .control
 set num_threads=1
 run
+set transient = "$curplot"
+let v1 = v(xdut.v1p) - v(xdut.v1m)
+let v2 = v(xdut.v2p) - v(xdut.v2m)
+let vin = v(vinp) - v(vinn)
 linearize v(y1p) v(y1m) v(y2p) v(y2m)
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(y1p) v(y1m) v(y2p) v(y2m)
+
+* states at the reads, interpolated on the simulator's own points
+setplot new
+let time = first_read + vector(reads) * read_step
+setscale time
+set polydegree=1
+let v1 = interpolate({$transient}.v1)
+let v2 = interpolate({$transient}.v2)
+let vin = interpolate({$transient}.vin)
+wrdata states.txt v1 v2 vin
 rusage all
 .endc
 .end

@@ -4,8 +4,6 @@ import argparse
 import os
 import shlex
 import sys
-import tempfile
-import time
 import tomllib
 
 import numpy as np
@@ -20,8 +18,7 @@ RATE = 256e3
 BAND = 8e3
 D = dcf.D
 NOMINAL = {"cs1": 78.0 / 156.0, "ch": 1.0 / 156.0, "cd1": 1.0}  # nominal ratios of the model
-# Steps of 3 dB through the -6.02 dBFS tone (amplitude 0.5) of the model bench, so that point repeats its record.
-LEVELS_DBFS = 20 * np.log10(model.AMPLITUDE) + 3.0 * np.arange(-18, 3)
+LEVEL_CORNERS = ("tt", "ss_cold", "ff_hot")
 LIMITS = os.path.join(ROOT, "signoff", "mash.limits.toml")
 CONFIG = os.path.join(ROOT, "signoff", "mash.toml")
 PLOTS = ("spectrum_model", "spectrum_transistors", "sndr_vs_level", "ntf")
@@ -105,7 +102,7 @@ def ratios(run, corner):
 
 
 def tone_settings():
-    """Options of the top_tone post script and the logic level of each corner, from the sign-off configuration."""
+    """Options of meas.tone in the top_tone bench and the logic level of each corner, from the sign-off configuration."""
     try:
         with open(CONFIG, "rb") as handle:
             config = tomllib.load(handle)
@@ -113,9 +110,11 @@ def tone_settings():
             limits = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise PlotError(f"cannot read the sign-off configuration: {error}") from error
-    posts = [entry.get("post", "") for entry in config.get("bench", []) if entry.get("name") == "top_tone"]
+    # meas.tone runs as the bench's post script or as its command
+    posts = [entry.get("post") or entry.get("command", "") for entry in config.get("bench", [])
+             if entry.get("name") == "top_tone"]
     if len(posts) != 1 or "meas.tone" not in posts[0]:
-        raise PlotError(f"{CONFIG} has no single top_tone bench with a meas.tone post script")
+        raise PlotError(f"{CONFIG} has no single top_tone bench that runs meas.tone")
     words = shlex.split(posts[0])
     parser = argparse.ArgumentParser(add_help=False)
     parser.add_argument("--first-edge", type=float, required=True)
@@ -203,39 +202,47 @@ def spectrum_transistors(run, out, corner):
     print(f"spectrum_transistors sndr_db = {sndr:.3f}")
 
 
-def sndr_vs_level(run, out, corner):
-    parameters = os.path.join(run, "model", corner, "model_params.txt")
-    read_parameters(parameters)
-    h = resonance(ratios(run, corner)[0])
-    start, children = time.monotonic(), sum(os.times()[2:4])
-    with_h, without_h = [], []
-    with tempfile.TemporaryDirectory() as folder:
+def level_curves(run, corners=LEVEL_CORNERS):
+    """{corner: (path, curve)} of the level tables that the model bench wrote at each corner of a run."""
+    curves = {}
+    for corner in corners:
+        path = os.path.join(run, "model", corner, model.LEVEL_TABLE)
         try:
-            binary = model.compile_model(folder)
-            for level in LEVELS_DBFS:
-                amplitude = float(10 ** (level / 20))
-                y1, y2, _, _ = model.run_model(binary, folder, parameters, "level", amplitude=amplitude)
-                with_h.append(model.record_sndr(y1, y2))
-                y1, y2, _, _ = model.run_model(binary, folder, parameters, "level", amplitude=amplitude, extra=("+no_h",))
-                without_h.append(model.record_sndr(y1, y2))
+            curves[corner] = path, model.read_level_curve(path)
         except RunError as error:
             raise PlotError(str(error)) from error
-    seconds, cpu = time.monotonic() - start, sum(os.times()[2:4]) - children
+    return curves
+
+
+def sndr_vs_level(run, out, corners=LEVEL_CORNERS):
+    curves = level_curves(run, corners)
+    figures = {}
+    for corner, (path, curve) in curves.items():
+        try:
+            peak, peak_level = model.peak_sndr(curve["level_dbfs"], curve["sndr_db"])
+            span = model.dynamic_range(curve["level_dbfs"], curve["sndr_db"])
+        except RunError as error:
+            raise PlotError(f"{path}: {error}") from error
+        figures[corner] = peak, peak_level, span
 
     tone_hz = model.TONE_BIN * RATE / model.LENGTH
-    fig, axes = figure(f"SNDR against input level, model at {corner}, {tone_hz / 1e3:.2f} kHz tone\n{parameters}",
-                       "input level (dBFS)", "SNDR (dB)")
-    axes.plot(LEVELS_DBFS, with_h, marker="o", markersize=3, label=f"h = {h:.5f}")
-    axes.plot(LEVELS_DBFS, without_h, marker="s", markersize=3, label="h = 0")
-    axes.set_xlim(LEVELS_DBFS[0] - 2, 2)
+    fig, axes = figure(f"SNDR against input level, model, {tone_hz / 1e3:.2f} kHz tone, {model.LENGTH} cycles\n"
+                       f"{os.path.join(run, 'model', '*', model.LEVEL_TABLE)}", "input level (dBFS)", "SNDR (dB)")
+    for (corner, (_, curve)), marker in zip(curves.items(), "os^v"):
+        peak, _, span = figures[corner]
+        axes.plot(curve["level_dbfs"], curve["sndr_db"], marker=marker, markersize=3,
+                  label=f"{corner}: peak {peak:.1f} dB, range {span:.1f} dB")
+    axes.axhline(0, color="black", linewidth=0.6)
+    axes.set_xlim(min(curve["level_dbfs"][0] for _, curve in curves.values()) - 2, 2)
     axes.legend(loc="upper left", fontsize=8)
     save(fig, os.path.join(out, "sndr_vs_level.png"))
 
-    for level, first, second in zip(LEVELS_DBFS, with_h, without_h):
-        print(f"sndr_vs_level {level:+.2f} dBFS: sndr_db = {first:.3f}, sndr_no_h_db = {second:.3f}")
-    best = int(np.argmax(with_h))
-    print(f"sndr_vs_level peak_sndr_db = {with_h[best]:.3f} at {LEVELS_DBFS[best]:+.2f} dBFS")
-    print(f"sndr_vs_level wall_s = {seconds:.1f}, model_cpu_s = {cpu:.1f} for {2 * len(LEVELS_DBFS)} model runs")
+    for corner, (path, curve) in curves.items():
+        for level, sndr in zip(curve["level_dbfs"], curve["sndr_db"]):
+            print(f"sndr_vs_level {corner} {level:+.2f} dBFS: sndr_db = {sndr:.3f}")
+        peak, peak_level, span = figures[corner]
+        print(f"sndr_vs_level {corner} peak_sndr_db = {peak:.3f} at {peak_level:+.2f} dBFS")
+        print(f"sndr_vs_level {corner} dynamic_range_db = {span:.2f}")
 
 
 def ntf_plot(run, out, corner):
@@ -275,7 +282,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="spec folder of a sign-off run, one folder per bench and corner")
     parser.add_argument("out", help="folder of the PNG files")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", help="corner of the spectra and the NTF (default: tt); the SNDR "
+                        "against level is drawn at tt, ss_cold and ff_hot")
     parser.add_argument("--tone-run", help="spec folder that holds top_tone (default: the run folder)")
     parser.add_argument("--only", nargs="+", choices=PLOTS, help="plots to make (default: all)")
     given = parser.parse_args()
@@ -287,7 +295,7 @@ def main():
     steps = {
         "spectrum_model": lambda: spectrum_model(given.run, given.out, given.corner),
         "spectrum_transistors": lambda: spectrum_transistors(given.tone_run or given.run, given.out, given.corner),
-        "sndr_vs_level": lambda: sndr_vs_level(given.run, given.out, given.corner),
+        "sndr_vs_level": lambda: sndr_vs_level(given.run, given.out),
         "ntf": lambda: ntf_plot(given.run, given.out, given.corner),
     }
     failed = []

@@ -1,6 +1,8 @@
 """Command bench of the real-number model: block runs at this corner and sample, then tone runs of the model.
 
-python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db and every parameter that the model used.
+python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db and every parameter that the model used,
+and at a corner peak_sndr_db and dynamic_range_db of the tone from -80 to 0 dBFS, whose curve it writes to the run
+folder.
 """
 
 import argparse
@@ -12,7 +14,7 @@ import sys
 import numpy as np
 
 from . import blocks, codes, dcf, spectrum
-from .quantizer import CROSSINGS, STAGES, on_grid, search_thresholds
+from .quantizer import CROSSINGS, STAGES, on_grid, search_thresholds, threshold_error
 
 ROOT = blocks.ROOT
 OSR = 16
@@ -34,11 +36,20 @@ SECOND_STAGE = {
     "cd2": [("tp", "ep"), ("tm", "em")],
 }
 
-# Tone of the sndr rows: -6 dBFS, 67 periods in 8192 cycles (2.09 kHz), band edge at 8 kHz.
+# Tone of the sndr rows: -6 dBFS, 537 periods in 65536 cycles (2.10 kHz), band edge at 8 kHz. An odd bin shares no
+# factor with the length, so every cycle of the record meets the tone at another phase.
 AMPLITUDE = 0.5
-TONE_BIN = 67
-LENGTH = 8192
+TONE_BIN = 537
+LENGTH = 65536
 SETTLE = 64
+
+# The same tone from -80 to 0 dBFS, at the corners only
+LEVELS_DBFS = tuple(range(-80, 1, 5))
+LEVEL_TABLE = "sndr_vs_level.txt"
+LEVEL_COLUMNS = ("level_dbfs", "sndr_db", "v1_peak_v", "v2_peak_v")
+
+# The swing ends where the incremental gain of an OTA falls below this share of its gain at zero output.
+SWING_FRACTION = 0.1
 
 
 # CAPACITOR RATIOS
@@ -54,8 +65,9 @@ def side_ratios(values, devices, table, integrating):
     return ratios, {name: float(np.mean(sides)) for name, sides in totals.items()}
 
 
-def stage_run(deck, folder, cell, table, integrating, ota, points, curves):
-    """One integrator deck: its OTA's DC curve, and every capacitor of the integrator as ngspice sampled it."""
+def stage_run(deck, folder, cell, table, integrating, ota, points, curves, swing_curves):
+    """One integrator deck: its OTA's DC curve and output swing, and every capacitor of the integrator as ngspice
+    sampled it."""
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist_cells = set(blocks.subcircuits(handle.read()))
     with open(deck) as handle:
@@ -67,10 +79,14 @@ def stage_run(deck, folder, cell, table, integrating, ota, points, curves):
     ratios, means = side_ratios(values, devices, table, integrating)
     output, differential_input = joined_curves([blocks.read_curve(os.path.join(folder, name)) for name in curves])
     gains, offset = blocks.gain_curve(output, differential_input, points)
+    low, high = ota_swing((output, differential_input),
+                          [blocks.read_curve(os.path.join(folder, name)) for name in swing_curves], points, ota)
     parameters = dict(ratios)
     parameters[f"{ota}_offset"] = offset
     for index, gain in enumerate(gains):
         parameters[f"{ota}_gain_{index}"] = gain
+    parameters[f"{ota}_swing_low"] = low
+    parameters[f"{ota}_swing_high"] = high
     report = {f"{name}_pf": value * 1e12 for name, value in means.items()}
     report[f"{ota}_gain_db_min"] = float(20 * np.log10(min(gains)))
     if "vout_cm" not in found or not 0.5 < found["vout_cm"] < 1.3:
@@ -80,25 +96,91 @@ def stage_run(deck, folder, cell, table, integrating, ota, points, curves):
 
 
 def joined_curves(curves):
-    """One curve, in rising order of the output, from sweeps that run either way out from a common start."""
+    """One curve, in rising order of the output, from sweeps that run either way out from a common start.
+
+    Samples within 1 uV of the output before them are dropped, so the common start counts once.
+    """
     output = np.concatenate([curve["voutd"] for curve in curves])
     differential_input = np.concatenate([curve["vind"] for curve in curves])
     order = np.argsort(output, kind="stable")
     output, differential_input = output[order], differential_input[order]
-    keep = np.concatenate([[True], np.diff(output) > 0])
+    keep = np.concatenate([[True], np.diff(output) > 1e-6])
     return output[keep], differential_input[keep]
 
 
+def output_swing(output, differential_input, fraction=SWING_FRACTION):
+    """Lowest and highest output of an OTA's DC curve at which its incremental gain is still fraction of its gain
+    at zero output.
+
+    The incremental gain of two neighbouring samples is their slope, taken at their mean output. Going outwards from
+    zero on each side, the swing ends where that gain first falls below the limit, interpolated between the two
+    slopes around it. A step on which the input does not rise counts as no gain.
+    """
+    output = np.asarray(output, dtype=float)
+    differential_input = np.asarray(differential_input, dtype=float)
+    if len(output) != len(differential_input) or len(output) < 5:
+        raise blocks.RunError("the swing curve needs equal columns of five samples at least")
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(differential_input)):
+        raise blocks.RunError("the swing curve holds a value that is not finite")
+    if not np.all(np.diff(output) > 0):
+        raise blocks.RunError("the output of the swing curve is not in rising order")
+    if not 0 < fraction < 1:
+        raise blocks.RunError(f"a swing fraction of {fraction:g} is not between 0 and 1")
+    reference = blocks.gain_curve(output, differential_input, [0.0])[0][0]
+    limit = fraction * reference
+    steps = np.diff(differential_input)
+    gain = np.where(steps > 0, np.diff(output) / np.where(steps > 0, steps, 1.0), 0.0)
+    middle = (output[:-1] + output[1:]) / 2
+
+    def edge(order):
+        inside = None
+        for index in order:
+            if gain[index] >= limit:
+                inside = index
+                continue
+            if inside is None:
+                raise blocks.RunError("the incremental gain next to zero output is already below the swing limit")
+            share = (gain[inside] - limit) / (gain[inside] - gain[index])
+            return float(middle[inside] + share * (middle[index] - middle[inside]))
+        raise blocks.RunError(f"the gain never falls to {fraction:g} of its value at zero output, so the curve "
+                              f"does not reach the end of the swing")
+
+    upward = [index for index in range(len(middle)) if middle[index] > 0]
+    downward = [index for index in reversed(range(len(middle))) if middle[index] < 0]
+    return edge(downward), edge(upward)
+
+
+def extended_curve(inner, outer):
+    """The inner curve, as output and input arrays, with the samples of the outer one that lie beyond its ends."""
+    inner_output, inner_input = (np.asarray(values, dtype=float) for values in inner)
+    outer_output, outer_input = (np.asarray(values, dtype=float) for values in outer)
+    beyond = (outer_output < inner_output.min()) | (outer_output > inner_output.max())
+    output = np.concatenate([inner_output, outer_output[beyond]])
+    differential_input = np.concatenate([inner_input, outer_input[beyond]])
+    order = np.argsort(output, kind="stable")
+    return output[order], differential_input[order]
+
+
+def ota_swing(gain_curve, swing_curves, points, ota):
+    """Swing of an OTA from the curve of its gain points, extended by the curves that reach on to its rails; its
+    gain points must lie inside the swing."""
+    low, high = output_swing(*extended_curve(gain_curve, joined_curves(swing_curves)))
+    if not (low < min(points) and max(points) < high):
+        raise blocks.RunError(f"{ota.upper()} swings over {low:.3f} to {high:.3f} V only, so its gain points "
+                              f"{min(points):g} and {max(points):g} V lie outside the swing")
+    return low, high
+
+
 def first_stage(folder):
-    """Cs1 / Ci1, Ch / Ci1 and OTA1's gain curve and offset, from the ota1_dc deck on integrator1."""
+    """Cs1 / Ci1, Ch / Ci1 and OTA1's gain curve, offset and swing, from the ota1_dc deck on integrator1."""
     return stage_run(os.path.join(ROOT, "benches/ota1_dc.sp"), folder, "integrator1", FIRST_STAGE, "ci1", "ota1", OTA1_POINTS,
-                     ["dc_curve.txt"])
+                     ["dc_curve.txt"], ["swing_up.txt", "swing_down.txt"])
 
 
 def second_stage(folder):
-    """Cs2x, Cd1 and Cd2 over Ci2 and OTA2's gain curve and offset, from the ota2_dc deck on integrator2."""
+    """Cs2x, Cd1 and Cd2 over Ci2 and OTA2's gain curve, offset and swing, from the ota2_dc deck on integrator2."""
     return stage_run(os.path.join(ROOT, "benches/ota2_dc.sp"), folder, "integrator2", SECOND_STAGE, "ci2", "ota2", OTA2_POINTS,
-                     ["dc_curve.txt"])
+                     ["dc_curve.txt"], ["swing_curve.txt"])
 
 
 # SLEWING OF OTA1
@@ -145,25 +227,56 @@ def first_stage_slew(folder):
 
 
 # QUANTIZERS AND NOISE
-def quantizer(stage, folder):
-    """The four thresholds of one quantizer from its search deck, each read as the block bench reads a slow ramp."""
-    names = [f"cycle_{name}" for name, _, _ in CROSSINGS]
-    record = os.path.join(folder, "search.txt")
-    if os.path.exists(record):
-        os.remove(record)
-    found = blocks.run_deck(os.path.join(ROOT, f"benches/quantizer{stage}_search.sp"), folder,
-                            needs=(*names, "ramp_step", "search_cycles"))
+def quantizer(stage, folder, common_mode):
+    """The thresholds of one quantizer from its search deck, each read as the block bench reads a slow ramp.
+
+    v1 sits on OTA1's output common mode, common_mode. Stage 2 is searched once for each y1 and gives one set of
+    four thresholds for each (q2_up_rise_minus and so on), and quantizer2_threshold_error, the worst of the twelve
+    against +/-0.5 of q2.
+    """
+    if common_mode is None or not 0.5 < common_mode < 1.3:
+        raise blocks.RunError("the threshold searches need OTA1's output common mode from the ota1 run")
     vdd = float(os.environ.get("SIGNOFF_VDD") or 0)
     if vdd <= 0:
         raise blocks.RunError("no logic level: SIGNOFF_VDD is not set")
-    cycles = {name: found[f"cycle_{name}"] for name, _, _ in CROSSINGS}
+
+    def search(run_folder, params):
+        names = [f"cycle_{name}" for name, _, _ in CROSSINGS]
+        record = os.path.join(run_folder, "search.txt")
+        if os.path.exists(record):
+            os.remove(record)
+        found = blocks.run_deck(os.path.join(ROOT, f"benches/quantizer{stage}_search.sp"), run_folder, params=params,
+                                needs=(*names, "ramp_step", "search_cycles"))
+        cycles = {name: found[f"cycle_{name}"] for name, _, _ in CROSSINGS}
+        try:
+            table = on_grid(codes.read_table(record), PERIOD / codes.READS)
+            thresholds = search_thresholds(table, STAGES[stage], PERIOD, vdd, cycles, found["ramp_step"])
+        except codes.RecordError as error:
+            raise blocks.RunError(f"the stage-{stage} threshold search in {run_folder}: {error}") from error
+        return thresholds, found["search_cycles"]
+
+    if stage == 1:
+        thresholds, cycles = search(folder, {"v1_cm": common_mode})
+        return {f"q1_{name}": value for name, value in thresholds.items()}, {"q1_search_cycles": cycles}
+
+    # The thresholds move with v1 as well as with y1, so each comparator is searched at the v1 where it decides: the
+    # mean v1 of the cycles with that y1 and q2 within 0.1 of that threshold, in the model's own 8192-cycle record
+    # at -6 dBFS and tt (-0.384 and -0.516 V at y1 = -1, +0.124 and -0.112 V at 0, +0.518 and +0.377 V at +1),
+    # rounded and made symmetric. y1, v1 of the upper comparator, v1 of the lower one:
+    settings = {"minus": (-1, -0.38, -0.52), "zero": (0, 0.12, -0.12), "plus": (1, 0.52, 0.38)}
+    parameters, report, found = {}, {}, {}
+    for suffix, (code, upper, lower) in settings.items():
+        params = {"v1_cm": common_mode, "y1_code": code, "v1_upper": upper, "v1_lower": lower}
+        thresholds, cycles = search(os.path.join(folder, suffix), params)
+        for name, value in thresholds.items():
+            parameters[f"q2_{name}_{suffix}"] = value
+            found[f"{name}_{suffix}"] = value
+        report[f"q2_search_cycles_{suffix}"] = cycles
     try:
-        table = on_grid(codes.read_table(record), PERIOD / codes.READS)
-        thresholds = search_thresholds(table, STAGES[stage], PERIOD, vdd, cycles, found["ramp_step"])
+        report["quantizer2_threshold_error"] = threshold_error(found, STAGES[2].nominal)
     except codes.RecordError as error:
-        raise blocks.RunError(f"the stage-{stage} threshold search: {error}") from error
-    parameters = {f"q{stage}_{name}": value for name, value in thresholds.items()}
-    return parameters, {f"q{stage}_search_cycles": found["search_cycles"]}
+        raise blocks.RunError(f"the stage-2 thresholds: {error}") from error
+    return parameters, report
 
 
 def noise(folder):
@@ -192,16 +305,17 @@ def compile_model(folder, testbench="model/mash11_tb.sv"):
     return binary
 
 
-def run_model(binary, folder, parameters_path, name, amplitude=AMPLITUDE, extra=()):
-    """Codes of one tone run of the model, after its settling cycles, as arrays y1 and y2."""
+def run_model(binary, folder, parameters_path, name, amplitude=AMPLITUDE, extra=(), length=LENGTH, tone_bin=TONE_BIN):
+    """Codes and integrator outputs of one tone run of the model, after its settling cycles, as arrays y1, y2, v1
+    and v2."""
     record = os.path.join(folder, f"{name}.txt")
     arguments = ["vvp", "-n", binary, f"+model_params={parameters_path}", f"+record={record}",
-                 f"+amplitude={amplitude}", f"+bin={TONE_BIN}", f"+length={LENGTH}", f"+settle={SETTLE}", *extra]
+                 f"+amplitude={amplitude}", f"+bin={tone_bin}", f"+length={length}", f"+settle={SETTLE}", *extra]
     result = subprocess.run(arguments, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "model_cycles" not in result.stdout or "ERROR" in output or "FATAL" in output:
         raise blocks.RunError(f"the model run {name} failed: {output.strip()[-300:]}")
-    return read_record(record, SETTLE + LENGTH)
+    return read_record(record, SETTLE + length)
 
 
 def read_record(path, cycles):
@@ -238,6 +352,89 @@ def record_sndr(y1, y2, settle=SETTLE, length=LENGTH, tone_bin=TONE_BIN):
     return spectrum.sndr_db(combined[settle - 1:settle - 1 + length], tone_bin, length // (2 * OSR))
 
 
+# SNDR AGAINST INPUT LEVEL
+def level_curve(binary, folder, parameters_path, levels=LEVELS_DBFS):
+    """One row for each level in dBFS: the level, the SNDR of the tone with h, and the peaks of v1 and v2."""
+    rows = []
+    for level in levels:
+        y1, y2, v1, v2 = run_model(binary, folder, parameters_path, "level", amplitude=10 ** (level / 20))
+        rows.append((float(level), record_sndr(y1, y2), float(np.max(np.abs(v1))), float(np.max(np.abs(v2)))))
+    os.remove(os.path.join(folder, "level.txt"))
+    return rows
+
+
+def write_level_curve(path, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(LEVEL_COLUMNS) + "\n")
+        for level, sndr, v1_peak, v2_peak in sorted(rows):
+            handle.write(f"{level:.2f} {sndr:.3f} {v1_peak:.4f} {v2_peak:.4f}\n")
+
+
+def read_level_curve(path):
+    """The columns of a level table as {name: array}, in rising order of the level."""
+    if not os.path.exists(path):
+        raise blocks.RunError(f"the level table {path} is missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or tuple(lines[0]) != LEVEL_COLUMNS:
+        raise blocks.RunError(f"the level table {path} does not begin with the columns {' '.join(LEVEL_COLUMNS)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise blocks.RunError(f"{path}:{number}: {error}") from error
+        if len(values) != len(LEVEL_COLUMNS) or not np.all(np.isfinite(values)):
+            raise blocks.RunError(f"{path}:{number}: expected {len(LEVEL_COLUMNS)} finite values")
+        rows.append(values)
+    if len(rows) < 2:
+        raise blocks.RunError(f"the level table {path} holds fewer than two levels")
+    data = np.array(sorted(rows))
+    if not np.all(np.diff(data[:, 0]) > 0):
+        raise blocks.RunError(f"the level table {path} gives a level twice")
+    return {name: data[:, index] for index, name in enumerate(LEVEL_COLUMNS)}
+
+
+def _curve(levels, sndr):
+    levels = np.asarray(levels, dtype=float)
+    sndr = np.asarray(sndr, dtype=float)
+    if levels.ndim != 1 or levels.shape != sndr.shape or len(levels) < 2:
+        raise blocks.RunError("an SNDR curve needs equal columns of two levels at least")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(sndr)):
+        raise blocks.RunError("the SNDR curve holds a value that is not finite")
+    order = np.argsort(levels)
+    levels, sndr = levels[order], sndr[order]
+    if not np.all(np.diff(levels) > 0):
+        raise blocks.RunError("the SNDR curve gives a level twice")
+    return levels, sndr
+
+
+def peak_sndr(levels, sndr):
+    """Highest SNDR of the curve and the level where it is read."""
+    levels, sndr = _curve(levels, sndr)
+    best = int(np.argmax(sndr))
+    return float(sndr[best]), float(levels[best])
+
+
+def dynamic_range(levels, sndr):
+    """Level range in dB from full scale down to where the SNDR crosses 0 dB.
+
+    The crossing is the first one below the peak, going down in level, interpolated on a straight line between the
+    two levels around it, so an SNDR that scatters about 0 dB further down does not widen the range.
+    """
+    levels, sndr = _curve(levels, sndr)
+    best = int(np.argmax(sndr))
+    if not sndr[best] > 0:
+        raise blocks.RunError(f"the SNDR never rises above 0 dB (peak {sndr[best]:.2f} dB)")
+    for index in range(best - 1, -1, -1):
+        if sndr[index] <= 0:
+            low, high = index, index + 1
+            crossing = levels[low] + (levels[high] - levels[low]) * (0 - sndr[low]) / (sndr[high] - sndr[low])
+            return float(-crossing)
+    raise blocks.RunError(f"the SNDR does not fall to 0 dB down to {levels[0]:g} dBFS, so the curve shows no "
+                          f"dynamic range")
+
+
 def children_cpu():
     """CPU seconds of every finished child process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -248,8 +445,8 @@ def children_cpu():
 BLOCK_RUNS = (("ota1", lambda folder, known: first_stage(folder)),
               ("ota1_slew", lambda folder, known: first_stage_slew(folder)),
               ("ota2", lambda folder, known: second_stage(folder)),
-              ("quantizer1", lambda folder, known: quantizer(1, folder)),
-              ("quantizer2", lambda folder, known: quantizer(2, folder)),
+              ("quantizer1", lambda folder, known: quantizer(1, folder, known.get("ota1_vout_cm"))),
+              ("quantizer2", lambda folder, known: quantizer(2, folder, known.get("ota1_vout_cm"))),
               ("noise", lambda folder, known: noise(folder)))
 
 
@@ -277,10 +474,13 @@ def main():
     folder = given.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise blocks.RunError("no run folder: give --folder or set SIGNOFF_DIR")
+    seed = (os.environ.get("SIGNOFF_SEED") or "").strip()
 
     parameters, report = block_parameters(folder)
-    parameters["noise_seed"] = int(os.environ.get("SIGNOFF_SEED") or 1)
+    parameters["noise_seed"] = int(seed or 1)
 
+    # TONE RUNS
+    start = children_cpu()
     parameters_path = os.path.join(folder, "model_params.txt")
     write_parameters(parameters_path, parameters)
     binary = compile_model(folder)
@@ -288,6 +488,7 @@ def main():
     with_h = record_sndr(y1, y2)
     y1_plain, y2_plain, _, _ = run_model(binary, folder, parameters_path, "tone_no_h", extra=("+no_h",))
     without_h = record_sndr(y1_plain, y2_plain)
+    report["tone_cpu_s"] = children_cpu() - start
 
     for name, value in {**parameters, **report}.items():
         print(f"{name} = {value:.6g}")
@@ -297,6 +498,22 @@ def main():
     print(f"sndr_no_h_db = {without_h:.3f}")
     print(f"sndr_gain_db = {with_h - without_h:.3f}")
     print(f"sndr_db = {with_h:.3f}")
+
+    # SNDR AGAINST LEVEL
+    # A mismatch sample runs the tone only; the curve is drawn at the corners.
+    if seed:
+        return
+    start = children_cpu()
+    rows = level_curve(binary, folder, parameters_path)
+    rows.append((float(20 * np.log10(AMPLITUDE)), with_h, float(np.max(np.abs(v1))), float(np.max(np.abs(v2)))))
+    path = os.path.join(folder, LEVEL_TABLE)
+    write_level_curve(path, rows)
+    curve = read_level_curve(path)
+    print(f"level_cpu_s = {children_cpu() - start:.6g}")
+    peak, peak_level = peak_sndr(curve["level_dbfs"], curve["sndr_db"])
+    print(f"peak_sndr_level_dbfs = {peak_level:.2f}")
+    print(f"peak_sndr_db = {peak:.3f}")
+    print(f"dynamic_range_db = {dynamic_range(curve['level_dbfs'], curve['sndr_db']):.2f}")
 
 
 if __name__ == "__main__":

@@ -49,26 +49,49 @@ def decision_inputs(table, name, period, decision, cycles):
     return values[picks]
 
 
+REVERSAL_SPAN = 2  # decisions
+
+
 def crossings(levels, inputs, boundary):
-    """Input estimates of each step of the code across boundary, split by direction.
+    """Input estimates of each crossing of boundary, split by direction, and the count of reversals.
 
     A code is above the boundary when it is at least boundary (1 for the upper threshold, 0 for the lower). Each
-    estimate is the middle of the inputs at the two decisions around the step.
+    estimate is the middle of the inputs at the two decisions around the first step of the crossing.
+
+    A comparator whose threshold moves against its last decision can step back against a slow input right after a
+    crossing, and cross again with it. Such a reversal must follow a crossing within REVERSAL_SPAN decisions and be
+    undone within as many; it is counted, and the crossing keeps its first step. Any other step against the input is
+    refused.
     """
     above = np.asarray(levels) >= boundary
     rising, falling = [], []
+    reversals = 0
+    last = None  # decision and direction of the last step with the input
+    reversed_at = None
     for k in np.flatnonzero(above[1:] != above[:-1]) + 1:
         change = inputs[k] - inputs[k - 1]
         up = bool(above[k])
-        if change == 0 or (change > 0) != up:
+        if change != 0 and (change > 0) == up:
+            if reversed_at is not None:
+                if up != last[1] or k - reversed_at > REVERSAL_SPAN:
+                    raise codes.RecordError(f"the reversal at cycle {reversed_at} is not undone by cycle {k}")
+                reversed_at = None
+            else:
+                (rising if up else falling).append(0.5 * (inputs[k] + inputs[k - 1]))
+            last = (k, up)
+            continue
+        if last is None or reversed_at is not None or up == last[1] or k - last[0] > REVERSAL_SPAN:
             raise codes.RecordError(f"at cycle {k} the code steps {'up' if up else 'down'} against its input")
-        (rising if up else falling).append(0.5 * (inputs[k] + inputs[k - 1]))
-    return rising, falling
+        reversals += 1
+        reversed_at = k
+    if reversed_at is not None:
+        raise codes.RecordError(f"the reversal at cycle {reversed_at} is never undone")
+    return rising, falling, reversals
 
 
 def threshold(levels, inputs, boundary, name):
     """Mean of the crossings of one threshold, and the crossings, from a sweep with one crossing each way."""
-    rising, falling = crossings(levels, inputs, boundary)
+    rising, falling, _ = crossings(levels, inputs, boundary)
     if len(rising) > 1 or len(falling) > 1:
         raise codes.RecordError(f"the {name} threshold is crossed {len(rising)} times rising and {len(falling)} falling")
     if not rising and not falling:
@@ -124,6 +147,7 @@ def measure(table, stage, period, vdd):
     # Row 0 holds the power-up decision and is left out.
     levels = reads[1:, 0]
     inputs = decision_inputs(table, stage.column, period, stage.decision, len(reads))[1:]
+    yield "reversals", sum(crossings(levels, inputs, boundary)[2] for boundary in (1, 0))
     upper, upper_found = threshold(levels, inputs, 1, "upper")
     lower, lower_found = threshold(levels, inputs, 0, "lower")
     errors = [value - stage.nominal for value in upper_found] + [value + stage.nominal for value in lower_found]
@@ -132,7 +156,7 @@ def measure(table, stage, period, vdd):
 
     # each step on its own, for the model's comparators
     for name, boundary in (("up", 1), ("down", 0)):
-        rising, falling = crossings(levels, inputs, boundary)
+        rising, falling, _ = crossings(levels, inputs, boundary)
         for edge, found in (("rise", rising), ("fall", falling)):
             if found:
                 yield f"threshold_{name}_{edge}{stage.suffix}", found[0]
@@ -178,6 +202,23 @@ def search_thresholds(table, stage, period, vdd, cycles, step):
             raise codes.RecordError(f"the input before the {name} crossing is not one ramp step back")
         found[name] = 0.5 * (inputs[k] + inputs[k - 1])
     return found
+
+
+def threshold_error(thresholds, nominal):
+    """Worst error, with its sign, of thresholds {name: value} against +nominal (names up_...) or -nominal (down_...)."""
+    errors = []
+    for name, value in thresholds.items():
+        if not np.isfinite(value):
+            raise codes.RecordError(f"the {name} threshold is not a number")
+        if name.startswith("up_"):
+            errors.append(value - nominal)
+        elif name.startswith("down_"):
+            errors.append(value + nominal)
+        else:
+            raise codes.RecordError(f"{name} names neither an upper nor a lower threshold")
+    if not errors:
+        raise codes.RecordError("no threshold to judge")
+    return worst(errors)
 
 
 def main():

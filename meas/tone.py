@@ -1,22 +1,47 @@
-"""SNDR of the combined output of a tone bench: python3 -m meas.tone --first-edge T0 --settle N --bin J."""
+"""SNDR of the combined output of a tone bench: python3 -m meas.tone [--deck D] --first-edge T0 --settle N --bin J [--replay]."""
 
-from . import bench, spectrum
+import os
+
+from . import bench, blocks, codes, replay, spectrum
 
 
 def options(parser):
+    parser.add_argument("--deck", help="run this deck in the run folder first, on signoff's header and netlist")
     parser.add_argument("--length", type=int, default=512, help="cycles in the spectrum")
     parser.add_argument("--bin", type=int, required=True, help="FFT bin of the tone in a record of --length")
     parser.add_argument("--osr", type=int, default=16)
+    parser.add_argument("--replay", action="store_true",
+                        help="then replay the record's cycles after settling through the model at this corner")
 
 
 def main():
     given = bench.arguments(__doc__, options)
-    output, _ = bench.combined(given)
+    if given.deck:
+        folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise codes.RecordError("no run folder for the deck: give --record or set SIGNOFF_DIR")
+        for stale in ("codes.txt", "states.txt"):
+            if os.path.exists(os.path.join(folder, stale)):
+                os.remove(os.path.join(folder, stale))
+        try:
+            blocks.run_deck(given.deck, folder)
+        except blocks.RunError as error:
+            raise codes.RecordError(str(error)) from error
+    output, table = bench.combined(given)
     if len(output) < given.length:
         raise bench.codes.RecordError(f"the record has {len(output)} cycles after settling, {given.length} are needed")
     record = output[:given.length]
     print(f"sndr_db = {spectrum.sndr_db(record, given.bin, given.length // (2 * given.osr)):.3f}")
     print(f"cpu_s_per_cycle = {bench.cpu_per_cycle(given, given.cycles):.3f}")
+    if given.replay:
+        folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR", ".")
+        vdd = given.vdd or float(os.environ.get("SIGNOFF_VDD") or 0)
+        y1, y2, _ = codes.stage_codes(table, given.period, vdd, given.first_edge)
+        tone = (given.bin, given.length, given.osr)
+        try:
+            replay.run(folder, y1, y2, given.period, given.first_edge, given.settle, tone)
+        except blocks.RunError as error:
+            raise codes.RecordError(f"the replay: {error}") from error
 
 
 if __name__ == "__main__":

@@ -133,14 +133,15 @@ def write_model_record(path, y1, y2):
 
 
 def test_record_sndr_of_the_ideal_equations():
-    # The ideal MASH 1-1 reads about 59 dB at -6 dBFS, and a 4 times larger tone 12 dB higher than one at -18 dBFS.
+    # The ideal MASH 1-1 reads about 58.3 dB at -6 dBFS over 65536 cycles, and a 4 times larger tone 12 dB higher
+    # than one at -18 dBFS.
     count = model.SETTLE + model.LENGTH
     phase = np.arange(count) - model.SETTLE
     loud = 0.5 * np.sin(2 * np.pi * model.TONE_BIN * phase / model.LENGTH)
     y1, y2, _ = ideal_mash.simulate(loud)
-    assert model.record_sndr(y1, y2) == pytest.approx(59.5, abs=1.0)
+    assert model.record_sndr(y1, y2) == pytest.approx(58.3, abs=0.5)
     y1, y2, _ = ideal_mash.simulate(loud / 4)
-    assert model.record_sndr(y1, y2) == pytest.approx(59.5 - 12.0, abs=1.5)
+    assert model.record_sndr(y1, y2) == pytest.approx(58.3 - 12.0, abs=1.0)
 
 
 def test_read_record_checks_length_and_codes(tmp_path):
@@ -242,3 +243,142 @@ def test_stage2_input_pairs_each_code_with_the_outputs_before_it():
     v1 = np.array([0.1, 0.2, 0.3])
     v2 = np.array([0.05, -0.1, 0.0])
     assert list(model.stage2_input(y1, v1, v2)) == pytest.approx([0.4 - 2 + 0.1, 0.8 + 2 - 0.2])
+
+
+# OUTPUT SWING
+def tanh_curve(low_swing, high_swing, gain=2e4, count=801):
+    """A DC curve whose output saturates towards -low_swing and +high_swing; its incremental gain is
+    gain (1 - (output / swing)^2) on each side."""
+    output = np.linspace(-0.999 * low_swing, 0.999 * high_swing, count)
+    swing = np.where(output < 0, low_swing, high_swing)
+    differential_input = swing / gain * np.arctanh(output / swing)
+    return output, differential_input
+
+
+def test_swing_ends_where_the_gain_falls_to_its_share():
+    # gain (1 - (v / s)^2) falls to a share f at v = s sqrt(1 - f)
+    output, differential_input = tanh_curve(1.0, 1.4)
+    low, high = model.output_swing(output, differential_input)
+    assert low == pytest.approx(-np.sqrt(0.9), abs=2e-3)
+    assert high == pytest.approx(1.4 * np.sqrt(0.9), abs=2e-3)
+    low, high = model.output_swing(-output[::-1], -differential_input[::-1])
+    assert low == pytest.approx(-1.4 * np.sqrt(0.9), abs=2e-3)
+    assert high == pytest.approx(np.sqrt(0.9), abs=2e-3)
+    low, high = model.output_swing(output, differential_input, fraction=0.5)
+    assert high == pytest.approx(1.4 * np.sqrt(0.5), abs=2e-3)
+
+
+def test_swing_fails_on_a_curve_that_never_bends_or_is_garbled():
+    differential_input = np.linspace(-1e-4, 1e-4, 201)
+    with pytest.raises(blocks.RunError):
+        model.output_swing(1e4 * differential_input, differential_input)
+    output, differential_input = tanh_curve(1.0, 1.0)
+    broken = output.copy()
+    broken[300] = np.nan
+    with pytest.raises(blocks.RunError):
+        model.output_swing(broken, differential_input)
+    with pytest.raises(blocks.RunError):
+        model.output_swing(output[::-1], differential_input[::-1])
+    with pytest.raises(blocks.RunError):
+        model.output_swing(output[:4], differential_input[:4])
+    with pytest.raises(blocks.RunError):
+        model.output_swing(output, differential_input[:-1])
+
+
+def test_swing_ends_at_the_first_fall_going_outwards():
+    output, differential_input = tanh_curve(1.0, 1.0)
+    # one step at +0.3 V with a twentieth of the gain, then the full gain again
+    index = int(np.searchsorted(output, 0.3))
+    differential_input = differential_input.copy()
+    differential_input[index + 1:] += 19 * (differential_input[index + 1] - differential_input[index])
+    low, high = model.output_swing(output, differential_input)
+    assert low == pytest.approx(-np.sqrt(0.9), abs=2e-3)
+    assert output[index] < high < output[index + 1]
+
+
+def test_ota_swing_extends_the_gain_curve_and_holds_the_gain_points_inside():
+    output, differential_input = tanh_curve(1.2, 1.2)
+    inside = np.abs(output) < 0.85
+    up = {"voutd": output[output >= 0.85], "vind": differential_input[output >= 0.85]}
+    down = {"voutd": output[output <= -0.85][::-1], "vind": differential_input[output <= -0.85][::-1]}
+    inner = (output[inside], differential_input[inside])
+    low, high = model.ota_swing(inner, [up, down], [-0.8, 0.8], "ota1")
+    assert (low, high) == pytest.approx((-1.2 * np.sqrt(0.9), 1.2 * np.sqrt(0.9)), abs=2e-3)
+    with pytest.raises(blocks.RunError):
+        model.ota_swing(inner, [up, down], [-0.8, 1.2], "ota1")
+    with pytest.raises(blocks.RunError):
+        model.ota_swing(inner, [up, down], [-1.2, 0.8], "ota1")
+    # a coarse sweep over the whole swing adds only its samples beyond the gain curve
+    coarse = {"voutd": output[::40] + 1e-5, "vind": differential_input[::40]}
+    extended, _ = model.extended_curve(inner, model.joined_curves([coarse]))
+    assert np.all(np.diff(extended) > 0)
+    assert len(extended) == inside.sum() + np.sum(np.abs(output[::40] + 1e-5) >= 0.85)
+
+
+def test_joined_curves_count_the_common_start_once():
+    up = {"voutd": np.array([1e-9, 0.1, 0.2]), "vind": np.array([0.0, 1e-5, 2e-5])}
+    down = {"voutd": np.array([0.0, -0.1]), "vind": np.array([0.0, -1e-5])}
+    output, _ = model.joined_curves([up, down])
+    assert len(output) == 4 and np.all(np.diff(output) > 0)
+
+
+# SNDR AGAINST LEVEL
+LEVELS = np.arange(-80.0, 1.0, 10.0)
+# a curve that rises 1 dB a dB from -70 dBFS, peaks at -10 dBFS and falls at full scale
+SNDR = np.array([-10.0, 0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 45.0])
+
+
+def test_peak_and_dynamic_range_of_a_known_curve_in_either_order():
+    assert model.peak_sndr(LEVELS, SNDR) == (60.0, -10.0)
+    assert model.peak_sndr(LEVELS[::-1], SNDR[::-1]) == (60.0, -10.0)
+    assert model.dynamic_range(LEVELS, SNDR) == pytest.approx(70.0)
+    assert model.dynamic_range(LEVELS[::-1], SNDR[::-1]) == pytest.approx(70.0)
+    # crossing between two levels: -5 dB at -75 and +5 dB at -65 read -70
+    assert model.dynamic_range([-75.0, -65.0, -5.0], [-5.0, 5.0, 60.0]) == pytest.approx(70.0)
+    assert model.dynamic_range([-75.0, -65.0, -5.0], [-15.0, 5.0, 60.0]) == pytest.approx(65 + 10 * 5 / 20)
+
+
+def test_dynamic_range_takes_the_first_crossing_below_the_peak():
+    # above 0 dB again at -80 dBFS, which the range does not reach
+    sndr = SNDR.copy()
+    sndr[0] = 3.0
+    sndr[1] = -2.0
+    assert model.dynamic_range(LEVELS, sndr) == pytest.approx(70 - 10 * 2 / 12)
+    assert model.dynamic_range(LEVELS[::-1], sndr[::-1]) == pytest.approx(70 - 10 * 2 / 12)
+    # a second peak lower down does not move the peak
+    sndr[2] = 59.0
+    assert model.peak_sndr(LEVELS, sndr) == (60.0, -10.0)
+    assert model.peak_sndr(LEVELS[::-1], sndr[::-1]) == (60.0, -10.0)
+
+
+def test_dynamic_range_fails_without_a_crossing_or_on_a_broken_curve():
+    with pytest.raises(blocks.RunError):
+        model.dynamic_range(LEVELS, SNDR + 20)
+    with pytest.raises(blocks.RunError):
+        model.dynamic_range(LEVELS, SNDR - 70)
+    broken = SNDR.copy()
+    broken[4] = np.nan
+    for levels, sndr in ((LEVELS, broken), (LEVELS[:-1], SNDR), ([-10.0, -10.0, 0.0], [-1.0, 5.0, 10.0]), ([0.0], [5.0])):
+        with pytest.raises(blocks.RunError):
+            model.dynamic_range(levels, sndr)
+        with pytest.raises(blocks.RunError):
+            model.peak_sndr(levels, sndr)
+
+
+def test_level_table_round_trip_and_broken_tables(tmp_path):
+    path = tmp_path / model.LEVEL_TABLE
+    rows = [(0.0, 45.0, 1.2, 1.5), (-6.02, 57.2, 0.7, 0.9), (-80.0, -10.0, 0.3, 0.4)]
+    model.write_level_curve(str(path), rows)
+    curve = model.read_level_curve(str(path))
+    assert list(curve["level_dbfs"]) == [-80.0, -6.02, 0.0]
+    assert list(curve["sndr_db"]) == [-10.0, 57.2, 45.0]
+    assert list(curve["v2_peak_v"]) == [0.4, 0.9, 1.5]
+    with pytest.raises(blocks.RunError):
+        model.read_level_curve(str(tmp_path / "none.txt"))
+    header = " ".join(model.LEVEL_COLUMNS) + "\n"
+    for text in ("", "level sndr\n-80 1\n0 5\n", header + "-80 -10 0.3 0.4\n", header + "-80 -10 0.3 0.4\n0 x 1 1\n",
+                 header + "-80 -10 0.3\n0 45 1 1\n", header + "-80 -10 0.3 0.4\n-80 45 1 1\n",
+                 header + "-80 -10 0.3 0.4\n0 nan 1 1\n"):
+        path.write_text(text)
+        with pytest.raises(blocks.RunError):
+            model.read_level_curve(str(path))

@@ -98,7 +98,7 @@ def test_missing_records_fail(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.spectrum_transistors(str(tmp_path), str(tmp_path), "tt")
     with pytest.raises(plots.PlotError):
-        plots.sndr_vs_level(str(tmp_path), str(tmp_path), "tt")
+        plots.sndr_vs_level(str(tmp_path), str(tmp_path))
 
 
 def test_short_or_garbled_records_fail(tmp_path):
@@ -123,3 +123,38 @@ def test_tone_settings_follow_the_signoff_configuration():
     assert settings.first_edge == pytest.approx(0.9765625e-6)
     assert (settings.settle, settings.bin, settings.length) == (64, 5, 512)
     assert levels["tt"] == pytest.approx(1.8)
+
+
+# SNDR AGAINST LEVEL
+def write_level_tables(run, corners=plots.LEVEL_CORNERS):
+    for shift, corner in enumerate(corners):
+        folder = run / "model" / corner
+        folder.mkdir(parents=True)
+        rows = [(level, level + 70.0 - 5 * shift, 0.5, 0.6) for level in range(-80, 1, 10)]
+        plots.model.write_level_curve(str(folder / plots.model.LEVEL_TABLE), rows)
+
+
+def test_level_curves_are_read_at_each_corner(tmp_path):
+    write_level_tables(tmp_path)
+    curves = plots.level_curves(str(tmp_path))
+    assert list(curves) == ["tt", "ss_cold", "ff_hot"]
+    path, curve = curves["ss_cold"]
+    assert path.endswith("ss_cold/sndr_vs_level.txt")
+    assert curve["sndr_db"][0] == pytest.approx(-15.0)
+    assert plots.model.dynamic_range(curve["level_dbfs"], curve["sndr_db"]) == pytest.approx(65.0)
+
+
+def test_a_missing_broken_or_uncrossed_level_table_fails(tmp_path):
+    write_level_tables(tmp_path, ("tt", "ss_cold"))
+    with pytest.raises(plots.PlotError):
+        plots.level_curves(str(tmp_path))
+    folder = tmp_path / "model" / "ff_hot"
+    folder.mkdir(parents=True)
+    (folder / plots.model.LEVEL_TABLE).write_text("level_dbfs sndr_db v1_peak_v v2_peak_v\n-80 1 x 0.1\n0 60 1 1\n")
+    with pytest.raises(plots.PlotError):
+        plots.level_curves(str(tmp_path))
+    plots.model.write_level_curve(str(folder / plots.model.LEVEL_TABLE), [(-80.0, 5.0, 0.1, 0.1), (0.0, 60.0, 1.0, 1.0)])
+    assert len(plots.level_curves(str(tmp_path))) == 3
+    with pytest.raises(plots.PlotError):
+        plots.sndr_vs_level(str(tmp_path), str(tmp_path))
+    assert not list(tmp_path.glob("*.png"))

@@ -25,8 +25,13 @@ def ramp(*corners, step):
     return np.array(values)
 
 
-def record(inputs, upper, lower, stage=STAGE1, swap=False):
-    """Table of an ideal quantizer that decides on inputs[k] at decision k and holds the code up to the next one."""
+def record(inputs, upper, lower, stage=STAGE1, swap=False, levels=None):
+    """Table of an ideal quantizer that decides on inputs[k] at decision k and holds the code up to the next one.
+
+    levels, where given, are the codes of the decisions in place of those of the two thresholds.
+    """
+    if levels is None:
+        levels = [int(value > upper) - int(value < lower) for value in inputs]
     step = PERIOD / codes.READS
     first = int(round(stage.decision / step))
     size = first + codes.READS * len(inputs) + 1
@@ -35,7 +40,7 @@ def record(inputs, upper, lower, stage=STAGE1, swap=False):
     swept = np.full(size, inputs[0], dtype=float)
     for k, value in enumerate(inputs):
         start = first + codes.READS * k
-        level[start + 1:start + codes.READS + 1] = int(value > upper) - int(value < lower)
+        level[start + 1:start + codes.READS + 1] = levels[k]
         swept[start:start + codes.READS + 1] = value
     positive = np.where(level > 0, VDD, 0.0)
     negative = np.where(level < 0, VDD, 0.0)
@@ -56,6 +61,7 @@ UP_AND_DOWN = ramp(-0.6, -0.27, -0.23, 0.23, 0.27, 0.6, 0.27, 0.23, -0.23, -0.27
 def test_known_thresholds_read_back():
     found = figures(record(UP_AND_DOWN, 0.2537, -0.2461))
     assert found["code_faults"] == 0
+    assert found["reversals"] == 0
     assert abs(found["threshold_up_v"] - 0.2537) < 0.0006
     assert abs(found["threshold_down_v"] + 0.2461) < 0.0006
     assert abs(found["threshold_error_mv"] - 3.9) < 0.6
@@ -72,6 +78,49 @@ def test_stage_two_reads_in_steps_of_q2():
     assert abs(found["threshold_up"] - 0.521) < 0.0025
     assert abs(found["threshold_down"] + 0.489) < 0.0025
     assert abs(found["threshold_error"] - 0.021) < 0.0025
+
+
+def remembered(inputs, up_rise, up_fall, down_fall, down_rise):
+    """Codes of comparators that step up at their rise thresholds and back at their fall thresholds."""
+    high = low = False
+    levels = []
+    for value in inputs:
+        high = value > (up_fall if high else up_rise)
+        low = not value > (down_rise if low else down_fall)
+        levels.append(int(high) - int(low))
+    return levels
+
+
+SLOW = ramp(-0.6, -0.27, -0.23, 0.23, 0.27, 0.6, 0.27, 0.23, -0.23, -0.27, -0.6, step=0.002)
+
+
+def test_threshold_that_moves_against_the_last_decision_reads_at_the_first_step():
+    # each threshold 5 mV beyond the other one of its comparator, so a 2 mV ramp steps back after each crossing
+    levels = remembered(SLOW, 0.2511, 0.2561, -0.2489, -0.2539)
+    found = figures(record(SLOW, 0, 0, levels=levels))
+    assert found["reversals"] == 4
+    assert found["threshold_up_rise_v"] == pytest.approx(0.2511, abs=0.0011)
+    assert found["threshold_up_fall_v"] == pytest.approx(0.2561, abs=0.0011)
+    assert found["threshold_down_fall_v"] == pytest.approx(-0.2489, abs=0.0011)
+    assert found["threshold_down_rise_v"] == pytest.approx(-0.2539, abs=0.0011)
+    assert found["threshold_error_mv"] == pytest.approx(6.1, abs=1.1)
+
+
+def test_step_back_that_is_not_undone_soon_is_refused():
+    levels = remembered(SLOW, 0.2511, 0.2511, -0.2489, -0.2489)
+    first = levels.index(1)
+    levels[first + 1:first + 1 + quantizer.REVERSAL_SPAN + 1] = [0] * (quantizer.REVERSAL_SPAN + 1)
+    with pytest.raises(codes.RecordError, match="not undone"):
+        figures(record(SLOW, 0, 0, levels=levels))
+
+
+def test_step_back_long_after_a_crossing_is_refused():
+    levels = remembered(SLOW, 0.2511, 0.2511, -0.2489, -0.2489)
+    first = levels.index(1)
+    later = first + quantizer.REVERSAL_SPAN + 2
+    levels[later] = 0
+    with pytest.raises(codes.RecordError, match="against its input"):
+        figures(record(SLOW, 0, 0, levels=levels))
 
 
 def test_swapped_outputs_are_refused():
@@ -181,12 +230,15 @@ def searched(steps, upper, lower, stage=STAGE1):
     return record(inputs, upper, lower, stage), inputs
 
 
-def search_inputs(upper, lower, step=0.002):
-    """Inputs of a search like the decks': a ramp up and back over the upper threshold, then over the lower one."""
-    up = np.arange(0.29, upper + step, step)
-    down = np.arange(up[-1] + 3 * step, upper - step, -step)
-    low = np.arange(-0.29, lower - step, -step)
-    back = np.arange(low[-1] - 3 * step, lower + step, step)
+def search_inputs(upper, lower, step=0.002, near=0.29):
+    """Inputs of a search like the decks': a ramp up and back over the upper threshold, then over the lower one.
+
+    Each ramp back starts 3.5 steps beyond the first past input, as in the decks.
+    """
+    up = np.arange(near, upper + step, step)
+    down = np.arange(up[-1] + 3.5 * step, upper - step, -step)
+    low = np.arange(-near, lower - step, -step)
+    back = np.arange(low[-1] - 3.5 * step, lower + step, step)
     parts = [np.array([0.3, 0.15]), up, down, np.array([-0.3, -0.15]), low, back]
     cycles, count = {}, 2
     for name, part in zip(("up_rise", "up_fall", "down_fall", "down_rise"), (up, down, low, back)):
@@ -232,6 +284,96 @@ def test_search_with_a_code_fault_gives_no_threshold():
         quantizer.search_thresholds(table, STAGE1, PERIOD, VDD, cycles, 0.002)
 
 
+def test_search_reads_the_two_ways_half_a_step_apart():
+    steps, cycles = search_inputs(0.3011, -0.2953)
+    table, _ = searched(steps, 0.3011, -0.2953)
+    found = quantizer.search_thresholds(table, STAGE1, PERIOD, VDD, cycles, 0.002)
+    assert abs(found["up_fall"] - found["up_rise"]) == pytest.approx(0.001)
+    assert abs(found["down_rise"] - found["down_fall"]) == pytest.approx(0.001)
+
+
+# THRESHOLD ERROR
+def test_threshold_error_is_the_worst_with_its_sign():
+    thresholds = {"up_rise": 0.62, "up_fall": 0.58, "down_fall": -0.39, "down_rise": -0.45}
+    assert quantizer.threshold_error(thresholds, 0.5) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_threshold_error_picks_the_worst_in_either_order(order):
+    thresholds = dict(list({"up_rise_zero": 0.55, "down_fall_plus": -0.33, "up_fall_minus": 0.36}.items())[::order])
+    assert quantizer.threshold_error(thresholds, 0.5) == pytest.approx(0.17)
+
+
+@pytest.mark.parametrize("thresholds", [{}, {"up_rise": float("nan")}, {"middle_rise": 0.5}])
+def test_threshold_error_refuses_missing_or_garbled_thresholds(thresholds):
+    with pytest.raises(codes.RecordError):
+        quantizer.threshold_error(thresholds, 0.5)
+
+
+# MODEL BENCH
+# upper and lower threshold of the ideal quantizer 2 at each y1
+SETS = {-1: (0.3731, -0.6553), 0: (0.5669, -0.5611), 1: (0.6713, -0.3649)}
+
+
+def fake_search(calls):
+    """A stand-in for the deck run: writes the record of an ideal quantizer 2 searched at the given y1."""
+    def run_deck(deck, folder, params=None, extra_control=(), needs=()):
+        calls.append(dict(params))
+        upper, lower = SETS[params["y1_code"]]
+        steps, cycles = search_inputs(upper, lower, step=0.004, near=0.3)
+        table, _ = searched(steps, upper, lower, STAGE2)
+        os.makedirs(folder, exist_ok=True)
+        names = list(table)
+        rows = np.column_stack([table[name] for name in names])
+        np.savetxt(os.path.join(folder, "search.txt"), rows, header=" ".join(names), comments="")
+        found = {f"cycle_{name}": float(cycle) for name, cycle in cycles.items()}
+        return {**found, "ramp_step": 0.004, "search_cycles": float(len(steps) + 1)}
+    return run_deck
+
+
+def test_model_bench_reads_one_set_for_each_y1(tmp_path, monkeypatch):
+    from meas import blocks, model
+
+    calls = []
+    monkeypatch.setattr(blocks, "run_deck", fake_search(calls))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    parameters, report = model.quantizer(2, str(tmp_path), 0.8741)
+    assert sorted(call["y1_code"] for call in calls) == [-1, 0, 1]
+    assert all(call["v1_cm"] == 0.8741 for call in calls)
+    for suffix, code in (("minus", -1), ("zero", 0), ("plus", 1)):
+        upper, lower = SETS[code]
+        for edge in ("rise", "fall"):
+            assert parameters[f"q2_up_{edge}_{suffix}"] == pytest.approx(upper, abs=0.002)
+            assert parameters[f"q2_down_{edge}_{suffix}"] == pytest.approx(lower, abs=0.002)
+    assert len(parameters) == 12
+    assert report["quantizer2_threshold_error"] == pytest.approx(0.171, abs=0.002)
+
+
+def test_model_bench_refuses_a_search_without_the_common_mode(tmp_path, monkeypatch):
+    from meas import blocks, model
+
+    calls = []
+    monkeypatch.setattr(blocks, "run_deck", fake_search(calls))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    for stage in (1, 2):
+        with pytest.raises(blocks.RunError, match="common mode"):
+            model.quantizer(stage, str(tmp_path), None)
+    assert not calls
+
+
+def test_model_bench_refuses_a_search_record_that_is_missing(tmp_path, monkeypatch):
+    from meas import blocks, model
+
+    def run_deck(deck, folder, params=None, extra_control=(), needs=()):
+        found = {f"cycle_{name}": 10.0 for name, _, _ in quantizer.CROSSINGS}
+        return {**found, "ramp_step": 0.004, "search_cycles": 40.0}
+
+    monkeypatch.setattr(blocks, "run_deck", run_deck)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(blocks.RunError, match="search"):
+        model.quantizer(2, str(tmp_path), 0.874)
+
+
 def test_on_grid_resamples_like_linearize():
     time = np.array([0.0, 0.3e-6, 1.0e-6, 1.1e-6])
     table = {"time": time, "v(y1p)": np.array([0.0, 0.6, 2.0, 2.0])}
@@ -269,8 +411,39 @@ def test_deck_takes_its_circuit_from_the_fixture(stage, kind):
 @pytest.mark.parametrize("stage", [1, 2])
 def test_fixture_is_the_circuit_without_the_input(stage):
     lines = deck_lines(f"benches/quantizer{stage}_fixture.inc")
-    assert not [line for line in lines if line.startswith(".")]
-    assert not [line for line in lines if line[0] in "vViI" and set(line.split()[1:3]) & {"srcp", "srcm"}]
+    assert not [line for line in lines if line.startswith(".") and not line.lower().startswith(".param")]
+    sources = [line.split()[1:3] for line in lines if line[0] in "vViI"]
+    assert not [nodes for nodes in sources if set(nodes) & {"srcp", "srcm"} and "0" in nodes]
+
+
+def parameters(lines):
+    """Names of the .param lines among lines, in order."""
+    names = []
+    for line in lines:
+        if line.lower().startswith(".param"):
+            names += [word.split("=")[0] for word in line.split()[1:] if "=" in word]
+    return names
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_search_deck_sets_every_parameter_of_the_fixture_after_including_it(stage):
+    # ngspice keeps the last definition of a parameter, so the model bench's values must come after the fixture's
+    lines = deck_lines(f"benches/quantizer{stage}_search.sp")
+    after = lines[lines.index(f".include quantizer{stage}_fixture.inc") + 1:]
+    fixture = parameters(deck_lines(f"benches/quantizer{stage}_fixture.inc"))
+    assert fixture
+    assert set(fixture) <= set(parameters(after))
+
+
+@pytest.mark.parametrize("stage", [1, 2])
+def test_search_ramps_back_half_a_step_off_the_first_ramp(stage):
+    values = {}
+    for line in deck_lines(f"benches/quantizer{stage}_search.sp"):
+        if line.lower().startswith(".param"):
+            name, _, value = line.split()[1].partition("=")
+            values[name] = value
+    turns = float(values["back"]) / float(values["step"])
+    assert turns - np.floor(turns) == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("stage", [1, 2])
