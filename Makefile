@@ -2,7 +2,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff tone dc offsets crossings pending clean layout model plots
+.PHONY: test unit signoff tone dc offsets crossings pending clean layout model plots spread levels
 
 # unit tests of the measurement code, then every sign-off configuration
 test: unit layout signoff
@@ -39,9 +39,19 @@ dc:
 model:
 	signoff sim signoff/mash.toml model agreement --corner $(CORNER) --samples 0
 
-# datasheet plots from the last sign-off run (needs doc/requirements.txt)
+# datasheet plots from the last sign-off run, after make levels (needs doc/requirements.txt)
 plots:
 	python3 doc/plots.py build/signoff/mash/spec doc
+
+# SNDR against input level at the corners, on the model parameters of the last sign-off run
+MODEL_RUNS ?= build/signoff/mash/spec/model
+levels:
+	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; python3 -m meas.model --levels $(MODEL_RUNS)/$$corner || exit 1; done
+
+# the model's own 512-cycle records of the top_tone tone over 16 noise seeds, on the parameters of the last sign-off run
+TONE_RUNS ?= build/signoff/mash/spec/top_tone
+spread:
+	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; python3 -m meas.replay --spread $(TONE_RUNS)/$$corner || exit 1; done
 
 # DC error with 3-sigma offsets on OTA1 and the stage-2 comparators
 offsets:

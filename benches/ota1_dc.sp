@@ -4,6 +4,8 @@ OTA1 DC gain in the first integrator, phase 2 held after clocked settling
 .param hold1=0
 .param tstop={ncyc*tclk+10u}
 .param kservo=0.5
+.param swing=0
+.csparam swing={swing}
 
 .include ../cells/integrator1.sp
 
@@ -142,16 +144,18 @@ echo "reach_hi = $&reach_hi"
 echo "reach_lo = $&reach_lo"
 
 * OUTPUT SWING
-* Two ramps on from the ends of the gain ramp towards the rails, for the swing of the model. The gain ramp stays
-* as it was, so its figure does not depend on them. A point of these sweeps costs about 0.3 s, so the ramps take
-* steps of 20 mV and stop at 1.5 V, past where the gain falls.
-dc vdif 0.86 1.5 0.02
-let vind = v(xint.sm)-v(xint.sp)
-let voutd = v(v1p)-v(v1m)
-wrdata swing_up.txt voutd vind
-dc vdif -0.86 -1.5 -0.02
-let vind = v(xint.sm)-v(xint.sp)
-let voutd = v(v1p)-v(v1m)
-wrdata swing_down.txt voutd vind
+* With swing=1, two ramps on from the ends of the gain ramp towards the rails, for the swing of the model. The gain
+* ramp stays as it was, so its figure does not depend on them. A point of these sweeps costs about 0.3 s under
+* signoff's settings, so the ramps take steps of 20 mV and stop at 1.5 V, past where the gain falls.
+if swing > 0
+  dc vdif 0.86 1.5 0.02
+  let vind = v(xint.sm)-v(xint.sp)
+  let voutd = v(v1p)-v(v1m)
+  wrdata swing_up.txt voutd vind
+  dc vdif -0.86 -1.5 -0.02
+  let vind = v(xint.sm)-v(xint.sp)
+  let voutd = v(v1p)-v(v1m)
+  wrdata swing_down.txt voutd vind
+end
 .endc
 .end

@@ -77,7 +77,11 @@ def check_finished(out):
 
 
 def spec_run(folder, group):
-    logs = paired_logs(folder, TOOL_LOGS)
+    # A command bench that runs its own deck leaves that deck's run.log with no .cmd: its command's time holds it.
+    if (folder / "command.log.cmd").is_file():
+        logs = paired_logs(folder, ("command.log",))
+    else:
+        logs = paired_logs(folder, TOOL_LOGS)
     if not logs:
         raise TableError(f"{folder} holds no tool log")
     run = Run(group, folder.name, sum(tool_seconds(log) for log in logs))
@@ -87,7 +91,7 @@ def spec_run(folder, group):
     if deck.is_file():
         run.analysis, run.elapsed = figure(deck, ANALYSIS), figure(deck, ELAPSED)
     if folder.parent.name in CYCLE_BENCHES:
-        found = [value for log in logs if log.name in ("run.log", "post.log") and (value := figure(log, PER_CYCLE)) is not None]
+        found = [value for log in logs if (value := figure(log, PER_CYCLE)) is not None]
         if len(found) > 1:
             raise TableError(f"both logs of {folder} hold {PER_CYCLE}")
         run.per_cycle = found[0] if found else None

@@ -196,6 +196,63 @@ a run of the project. A finding whose cover is a part that is not built yet says
        and in every whole-circuit run of the sign-off run of commit c3d5f69. The same breakpoints with a 100 ns
        limit passed its four runs, their margin runs and a whole sign-off, and then failed ``make offsets`` once
        (design notes, Integration settings placed on the clock generator's own edges).
+   * - M1
+     - The stage-2 thresholds were read on one slice of q2. The search held v1 = 0 and y1 = 0 and the model applied
+       its four thresholds at every y1 and v1, while a copy of its fixture at tt put the upper threshold above 0.625
+       of q2 at y1 = +1 and below 0.475 at y1 = -1. A replay of a 128-cycle copy of top_tone through the model's
+       equations differed from the transistors in 9 of 113 stage-2 decisions at tt.
+     - serious
+     - quantizer2_search runs once for each y1, with each comparator at the v1 where the modulator decides, and the
+       model decides stage 2 with the set of the present y1. The falling ramp of each search lies half a step off
+       the rising one, and the fixtures hold v1 on OTA1's measured output common mode.
+     - Row quantizer2_threshold_error, now the worst of the twelve thresholds of the three searches
+       (model.quantizer2_threshold_error), and row replay_stage2_disagreement. Both still miss and stand in
+       ``signoff/pending``: in the loop the thresholds sit 0.03 to 0.1 of q2 from where the searches read them
+       (RUNREF).
+   * - M2
+     - The comb placement failed silently. A measure that found nothing left the previous event's time in place,
+       alterparam applied it and the deck exited with 0, so a renamed probe or a moved strobe misplaced the combs
+       without a word.
+     - serious
+     - Every measured time starts at -1 and is checked before use: each event within 100 ns of its clock edge, the
+       strobe, its release and the next phase in order. A fault prints an error and ends the run with exit code 1
+       after the 2.75 placing cycles.
+     - tests/test_steps.py runs a deck of known edges through benches/steps.inc in plain ngspice: the comb lands
+       within 0.1 ns, and a missing probe, a strobe that never rises, a release too close to its strobe and a late
+       phase each fail the run. signoff reports such a run as not measured, and meas.blocks.run_deck stops the
+       model bench on it.
+   * - M3
+     - The transistor tone figure was one draw of a wide spread. top_tone was one 512-cycle record at tt, and the
+       model's own 512-cycle records at tt spread by 1.0 dB sigma, so nothing on transistors checked the model at
+       ss_cold.
+     - serious
+     - top_tone runs at tt, ss_cold and ff_hot and saves v1, v2 and the input before every clock edge. The model is
+       stepped one cycle at a time from the transistors' own states and codes (model/replay_tb.sv, on the model's
+       own functions).
+     - Rows tone_sndr_corners, top_tone_code_faults at every corner, replay_v1_error, replay_v1_read_error,
+       replay_v2_error, replay_v1_inband, replay_stage1_disagreement and replay_stage2_disagreement. tone_sndr_corners
+       misses at ss_cold and replay_v1_inband at ss_cold and ff_hot, where OTA1 loses the charge of large steps,
+       which the model does not know (RUNREF, design notes, The model replayed on the transistors' own cycles).
+   * - M4
+     - The model's figures scattered more than their margins. One 8192-cycle record spread sndr_db by 0.3 to 0.7 dB
+       and sndr_gain_db by 0.6 to 1.0 dB over noise seeds.
+     - minor
+     - The model's tone records hold 65536 cycles (537 periods, 2.10 kHz).
+     - Rows sndr, sndr_mismatch and the stretch rows. Over eight noise seeds the 65536-cycle records spread sndr_db
+       by 0.07 to 0.22 dB and sndr_gain_db by 0.12 to 0.32 dB (design notes, Model records of 65536 cycles).
+   * - M5
+     - The quantizer thresholds cost most at small inputs, and the datasheet drew SNDR against level at tt only.
+     - minor
+     - The model bench draws SNDR against level from -80 to 0 dBFS at every corner and prints the peak SNDR and the
+       dynamic range. The threshold rows are the cover of the cause.
+     - The datasheet's curve and table (RUNREF). The thresholds themselves stay open under M1 and C5.
+   * - M6
+     - The model's integrators had no output limit. At ss_cold and -20 dBFS its v2 reached 2.2 V differential.
+     - minor
+     - The model clips v1 and v2 at the swing that the ota1_dc and ota2_dc sweeps measure at the corner, where the
+       incremental gain falls to a tenth of its value at zero output (about +/-1.0 to 1.2 V).
+     - The model bench, which fails when a swing cannot be read or does not hold the gain points. At ss_cold and
+       -20 dBFS v2 now touches its swing of 1.12 V in 8 of 65600 cycles.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and

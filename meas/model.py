@@ -1,8 +1,8 @@
 """Command bench of the real-number model: block runs at this corner and sample, then tone runs of the model.
 
-python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db and every parameter that the model used,
-and at a corner peak_sndr_db and dynamic_range_db of the tone from -80 to 0 dBFS, whose curve it writes to the run
-folder.
+python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db and every parameter that the model used.
+python3 -m meas.model --levels FOLDER runs the tone from -80 to 0 dBFS on the parameters of such a run, writes the
+curve to FOLDER and prints peak_sndr_db and dynamic_range_db.
 """
 
 import argparse
@@ -43,7 +43,7 @@ TONE_BIN = 537
 LENGTH = 65536
 SETTLE = 64
 
-# The same tone from -80 to 0 dBFS, at the corners only
+# The same tone from -80 to 0 dBFS, on the parameters of a run of the bench
 LEVELS_DBFS = tuple(range(-80, 1, 5))
 LEVEL_TABLE = "sndr_vs_level.txt"
 LEVEL_COLUMNS = ("level_dbfs", "sndr_db", "v1_peak_v", "v2_peak_v")
@@ -65,7 +65,7 @@ def side_ratios(values, devices, table, integrating):
     return ratios, {name: float(np.mean(sides)) for name, sides in totals.items()}
 
 
-def stage_run(deck, folder, cell, table, integrating, ota, points, curves, swing_curves):
+def stage_run(deck, folder, cell, table, integrating, ota, points, curves, swing_curves, params=None):
     """One integrator deck: its OTA's DC curve and output swing, and every capacitor of the integrator as ngspice
     sampled it."""
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
@@ -74,7 +74,10 @@ def stage_run(deck, folder, cell, table, integrating, ota, points, curves, swing
         text = blocks.assemble(deck, netlist_cells)
     cells = blocks.subcircuits(text + "\n" + open(os.environ["SIGNOFF_NETLIST"]).read())
     devices = blocks.capacitors(cells, cell, "xint")
-    found = blocks.run_deck(deck, folder, extra_control=blocks.capacitance_probes(devices), needs=("gain_db",))
+    for name in swing_curves:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    found = blocks.run_deck(deck, folder, params, extra_control=blocks.capacitance_probes(devices), needs=("gain_db",))
     values = blocks.capacitance_values(devices, found)
     ratios, means = side_ratios(values, devices, table, integrating)
     output, differential_input = joined_curves([blocks.read_curve(os.path.join(folder, name)) for name in curves])
@@ -174,7 +177,7 @@ def ota_swing(gain_curve, swing_curves, points, ota):
 def first_stage(folder):
     """Cs1 / Ci1, Ch / Ci1 and OTA1's gain curve, offset and swing, from the ota1_dc deck on integrator1."""
     return stage_run(os.path.join(ROOT, "benches/ota1_dc.sp"), folder, "integrator1", FIRST_STAGE, "ci1", "ota1", OTA1_POINTS,
-                     ["dc_curve.txt"], ["swing_up.txt", "swing_down.txt"])
+                     ["dc_curve.txt"], ["swing_up.txt", "swing_down.txt"], {"swing": 1})
 
 
 def second_stage(folder):
@@ -230,7 +233,7 @@ def first_stage_slew(folder):
 def quantizer(stage, folder, common_mode):
     """The thresholds of one quantizer from its search deck, each read as the block bench reads a slow ramp.
 
-    v1 sits on OTA1's output common mode, common_mode. Stage 2 is searched once for each y1 and gives one set of
+    v1 sits on OTA1's output common mode, common_mode. Stage 2 is searched at each y1 in one run and gives one set of
     four thresholds for each (q2_up_rise_minus and so on), and quantizer2_threshold_error, the worst of the twelve
     against +/-0.5 of q2.
     """
@@ -240,40 +243,38 @@ def quantizer(stage, folder, common_mode):
     if vdd <= 0:
         raise blocks.RunError("no logic level: SIGNOFF_VDD is not set")
 
-    def search(run_folder, params):
-        names = [f"cycle_{name}" for name, _, _ in CROSSINGS]
-        record = os.path.join(run_folder, "search.txt")
+    def search(params, suffixes):
+        names = [f"cycle_{name}{suffix}" for suffix in suffixes for name, _, _ in CROSSINGS]
+        record = os.path.join(folder, "search.txt")
         if os.path.exists(record):
             os.remove(record)
-        found = blocks.run_deck(os.path.join(ROOT, f"benches/quantizer{stage}_search.sp"), run_folder, params=params,
+        found = blocks.run_deck(os.path.join(ROOT, f"benches/quantizer{stage}_search.sp"), folder, params=params,
                                 needs=(*names, "ramp_step", "search_cycles"))
-        cycles = {name: found[f"cycle_{name}"] for name, _, _ in CROSSINGS}
         try:
             table = on_grid(codes.read_table(record), PERIOD / codes.READS)
-            thresholds = search_thresholds(table, STAGES[stage], PERIOD, vdd, cycles, found["ramp_step"])
+            sets = {}
+            for suffix in suffixes:
+                cycles = {name: found[f"cycle_{name}{suffix}"] for name, _, _ in CROSSINGS}
+                sets[suffix] = search_thresholds(table, STAGES[stage], PERIOD, vdd, cycles, found["ramp_step"])
         except codes.RecordError as error:
-            raise blocks.RunError(f"the stage-{stage} threshold search in {run_folder}: {error}") from error
-        return thresholds, found["search_cycles"]
+            raise blocks.RunError(f"the stage-{stage} threshold search in {folder}: {error}") from error
+        return sets, found
 
     if stage == 1:
-        thresholds, cycles = search(folder, {"v1_cm": common_mode})
-        return {f"q1_{name}": value for name, value in thresholds.items()}, {"q1_search_cycles": cycles}
+        sets, found = search({"v1_cm": common_mode}, [""])
+        return {f"q1_{name}": value for name, value in sets[""].items()}, {"q1_search_cycles": found["search_cycles"]}
 
-    # The thresholds move with v1 as well as with y1, so each comparator is searched at the v1 where it decides: the
-    # mean v1 of the cycles with that y1 and q2 within 0.1 of that threshold, in the model's own 8192-cycle record
-    # at -6 dBFS and tt (-0.384 and -0.516 V at y1 = -1, +0.124 and -0.112 V at 0, +0.518 and +0.377 V at +1),
-    # rounded and made symmetric. y1, v1 of the upper comparator, v1 of the lower one:
-    settings = {"minus": (-1, -0.38, -0.52), "zero": (0, 0.12, -0.12), "plus": (1, 0.52, 0.38)}
-    parameters, report, found = {}, {}, {}
-    for suffix, (code, upper, lower) in settings.items():
-        params = {"v1_cm": common_mode, "y1_code": code, "v1_upper": upper, "v1_lower": lower}
-        thresholds, cycles = search(os.path.join(folder, suffix), params)
-        for name, value in thresholds.items():
-            parameters[f"q2_{name}_{suffix}"] = value
-            found[f"{name}_{suffix}"] = value
-        report[f"q2_search_cycles_{suffix}"] = cycles
+    # One run searches at y1 = -1, 0 and +1 in turn, each comparator at the v1 where the modulator decides (the deck
+    # gives the values and their source).
+    suffixes = ["_minus", "_zero", "_plus"]
+    sets, found = search({"v1_cm": common_mode}, suffixes)
+    parameters, report, every = {}, {"q2_search_cycles": found["search_cycles"]}, {}
+    for suffix in suffixes:
+        for name, value in sets[suffix].items():
+            parameters[f"q2_{name}{suffix}"] = value
+            every[f"{name}{suffix}"] = value
     try:
-        report["quantizer2_threshold_error"] = threshold_error(found, STAGES[2].nominal)
+        report["quantizer2_threshold_error"] = threshold_error(every, STAGES[2].nominal)
     except codes.RecordError as error:
         raise blocks.RunError(f"the stage-2 thresholds: {error}") from error
     return parameters, report
@@ -467,10 +468,36 @@ def block_parameters(folder, skip=()):
     return parameters, report
 
 
+def levels(folder):
+    """SNDR against input level on the parameters of a model run folder: the curve to folder/sndr_vs_level.txt, then
+    the peak SNDR and the dynamic range."""
+    parameters_path = os.path.join(folder, "model_params.txt")
+    if not os.path.exists(parameters_path):
+        raise blocks.RunError(f"{parameters_path} is missing: give a run folder of the model bench")
+    start = children_cpu()
+    binary = compile_model(folder)
+    path = os.path.join(folder, LEVEL_TABLE)
+    if os.path.exists(path):
+        os.remove(path)
+    rows = level_curve(binary, folder, parameters_path, (*LEVELS_DBFS, 20 * np.log10(AMPLITUDE)))
+    write_level_curve(path, rows)
+    curve = read_level_curve(path)
+    peak, peak_level = peak_sndr(curve["level_dbfs"], curve["sndr_db"])
+    print(f"level_cpu_s = {children_cpu() - start:.6g}")
+    print(f"peak_sndr_level_dbfs = {peak_level:.2f}")
+    print(f"peak_sndr_db = {peak:.3f}")
+    print(f"dynamic_range_db = {dynamic_range(curve['level_dbfs'], curve['sndr_db']):.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--levels", metavar="FOLDER",
+                        help="only the SNDR against level, on the parameters that a run of the bench left in FOLDER")
     given = parser.parse_args()
+    if given.levels:
+        levels(given.levels)
+        return
     folder = given.folder or os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise blocks.RunError("no run folder: give --folder or set SIGNOFF_DIR")
@@ -480,14 +507,16 @@ def main():
     parameters["noise_seed"] = int(seed or 1)
 
     # TONE RUNS
+    # The gain of h is a row at the corners only, so a mismatch sample runs the tone with h alone.
     start = children_cpu()
     parameters_path = os.path.join(folder, "model_params.txt")
     write_parameters(parameters_path, parameters)
     binary = compile_model(folder)
     y1, y2, v1, v2 = run_model(binary, folder, parameters_path, "tone")
     with_h = record_sndr(y1, y2)
-    y1_plain, y2_plain, _, _ = run_model(binary, folder, parameters_path, "tone_no_h", extra=("+no_h",))
-    without_h = record_sndr(y1_plain, y2_plain)
+    if not seed:
+        y1_plain, y2_plain, _, _ = run_model(binary, folder, parameters_path, "tone_no_h", extra=("+no_h",))
+        without_h = record_sndr(y1_plain, y2_plain)
     report["tone_cpu_s"] = children_cpu() - start
 
     for name, value in {**parameters, **report}.items():
@@ -495,25 +524,10 @@ def main():
     print(f"v1_peak_v = {np.max(np.abs(v1)):.4f}")
     print(f"q2_peak = {np.max(np.abs(stage2_input(y1, v1, v2, parameters.get('vref', 1.0)))):.4f}")
     print(f"v2_peak_v = {np.max(np.abs(v2)):.4f}")
-    print(f"sndr_no_h_db = {without_h:.3f}")
-    print(f"sndr_gain_db = {with_h - without_h:.3f}")
+    if not seed:
+        print(f"sndr_no_h_db = {without_h:.3f}")
+        print(f"sndr_gain_db = {with_h - without_h:.3f}")
     print(f"sndr_db = {with_h:.3f}")
-
-    # SNDR AGAINST LEVEL
-    # A mismatch sample runs the tone only; the curve is drawn at the corners.
-    if seed:
-        return
-    start = children_cpu()
-    rows = level_curve(binary, folder, parameters_path)
-    rows.append((float(20 * np.log10(AMPLITUDE)), with_h, float(np.max(np.abs(v1))), float(np.max(np.abs(v2)))))
-    path = os.path.join(folder, LEVEL_TABLE)
-    write_level_curve(path, rows)
-    curve = read_level_curve(path)
-    print(f"level_cpu_s = {children_cpu() - start:.6g}")
-    peak, peak_level = peak_sndr(curve["level_dbfs"], curve["sndr_db"])
-    print(f"peak_sndr_level_dbfs = {peak_level:.2f}")
-    print(f"peak_sndr_db = {peak:.3f}")
-    print(f"dynamic_range_db = {dynamic_range(curve['level_dbfs'], curve['sndr_db']):.2f}")
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ STAGE2_RESOLUTION = 0.004  # of q2
 # The top_tone tone: 5 periods in 512 cycles, 0.5 V differential peak (-6 dBFS), after 64 settling cycles
 TONE_BIN = 5
 TONE_LENGTH = 512
-TONE_SETTLE = 64
+TONE_SETTLE = model.SETTLE
 TONE_AMPLITUDE = 0.5
 SPREAD_NOISE = 10e-6  # V, input-referred, per sample
 SPREAD_SEEDS = range(1, 17)
@@ -240,14 +240,8 @@ def tone_spread(folder, seeds=SPREAD_SEEDS, noise_rms=SPREAD_NOISE):
             parameters["noise_seed"] = seed
             path = os.path.join(work, f"seed_{seed}.txt")
             model.write_parameters(path, parameters)
-            record = os.path.join(work, f"tone_{seed}.txt")
-            result = subprocess.run(["vvp", "-n", binary, f"+model_params={path}", f"+record={record}",
-                                     f"+amplitude={TONE_AMPLITUDE}", f"+bin={TONE_BIN}", f"+length={TONE_LENGTH}",
-                                     f"+settle={TONE_SETTLE}"], capture_output=True, text=True)
-            output = result.stdout + result.stderr
-            if result.returncode != 0 or "model_cycles" not in result.stdout or "ERROR" in output or "FATAL" in output:
-                raise blocks.RunError(f"the model run of seed {seed} failed: {output.strip()[-300:]}")
-            y1, y2, _, _ = model.read_record(record, TONE_SETTLE + TONE_LENGTH)
+            y1, y2, _, _ = model.run_model(binary, work, path, f"tone_{seed}", amplitude=TONE_AMPLITUDE,
+                                           length=TONE_LENGTH, tone_bin=TONE_BIN)
             results.append(model.record_sndr(y1, y2, TONE_SETTLE, TONE_LENGTH, TONE_BIN))
     return np.array(results)
 

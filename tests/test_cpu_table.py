@@ -125,6 +125,16 @@ def test_nested_run_without_its_folder_fails(tmp_path):
         cpu_table.read([str(tmp_path)])
 
 
+def test_command_bench_with_its_own_deck_counts_the_command(tmp_path):
+    two_benches(tmp_path, 30.0, 10.0)
+    folder = tmp_path / "spec/top_tone/tt"
+    tool(folder, "command.log", 600.0, 700.0, "code_faults = 0\ncpu_s_per_cycle = 0.25\n", command="python3 -m meas.tone\n")
+    (folder / "run.log").write_text(deck_log(analysis=80.0, elapsed=81.0))
+    finish(tmp_path)
+    runs = {(run.group, run.name): run for run in cpu_table.read([str(tmp_path)])}
+    assert (runs["top_tone", "tt"].wall, runs["top_tone", "tt"].analysis, runs["top_tone", "tt"].per_cycle) == (100.0, 80.0, 0.25)
+
+
 # FAILURES
 def test_log_without_its_command_file_fails(tmp_path):
     two_benches(tmp_path, 30.0, 10.0)

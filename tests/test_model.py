@@ -382,3 +382,20 @@ def test_level_table_round_trip_and_broken_tables(tmp_path):
         path.write_text(text)
         with pytest.raises(blocks.RunError):
             model.read_level_curve(str(path))
+
+
+def test_levels_of_a_run_folder(tmp_path, monkeypatch, capsys):
+    # Nominal parameters, three levels: the ideal loop is far above 0 dB at full scale and below it at -80 dBFS.
+    (tmp_path / "model_params.txt").write_text("cs1 0.5\n")
+    monkeypatch.setattr(model, "LEVELS_DBFS", (-80, 0))
+    model.levels(str(tmp_path))
+    printed = blocks.figures(capsys.readouterr().out)
+    curve = model.read_level_curve(str(tmp_path / model.LEVEL_TABLE))
+    assert list(curve["level_dbfs"]) == [-80.0, -6.02, 0.0]
+    assert printed["peak_sndr_db"] == pytest.approx(max(curve["sndr_db"]))
+    assert 60 < printed["dynamic_range_db"] < 80
+
+
+def test_levels_without_model_parameters_fail(tmp_path):
+    with pytest.raises(blocks.RunError):
+        model.levels(str(tmp_path))

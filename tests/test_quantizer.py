@@ -316,18 +316,24 @@ SETS = {-1: (0.3731, -0.6553), 0: (0.5669, -0.5611), 1: (0.6713, -0.3649)}
 
 
 def fake_search(calls):
-    """A stand-in for the deck run: writes the record of an ideal quantizer 2 searched at the given y1."""
+    """A stand-in for the deck run: writes the record of an ideal quantizer 2 searched at y1 = -1, 0 and +1 in turn."""
     def run_deck(deck, folder, params=None, extra_control=(), needs=()):
         calls.append(dict(params))
-        upper, lower = SETS[params["y1_code"]]
-        steps, cycles = search_inputs(upper, lower, step=0.004, near=0.3)
-        table, _ = searched(steps, upper, lower, STAGE2)
+        inputs, levels, found, offset = [0.0, 0.0], [0, 0], {}, 2
+        for suffix, code in (("minus", -1), ("zero", 0), ("plus", 1)):
+            upper, lower = SETS[code]
+            steps, cycles = search_inputs(upper, lower, step=0.004, near=0.3)
+            inputs.extend(steps)
+            levels.extend(int(value > upper) - int(value < lower) for value in steps)
+            # search_inputs counts its two lead decisions, which the record holds once
+            found.update({f"cycle_{name}_{suffix}": float(cycle + offset - 2) for name, cycle in cycles.items()})
+            offset += len(steps)
+        table = record(np.array(inputs), 0, 0, STAGE2, levels=levels)
         os.makedirs(folder, exist_ok=True)
         names = list(table)
         rows = np.column_stack([table[name] for name in names])
         np.savetxt(os.path.join(folder, "search.txt"), rows, header=" ".join(names), comments="")
-        found = {f"cycle_{name}": float(cycle) for name, cycle in cycles.items()}
-        return {**found, "ramp_step": 0.004, "search_cycles": float(len(steps) + 1)}
+        return {**found, "ramp_step": 0.004, "search_cycles": float(offset)}
     return run_deck
 
 
@@ -338,8 +344,7 @@ def test_model_bench_reads_one_set_for_each_y1(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "run_deck", fake_search(calls))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     parameters, report = model.quantizer(2, str(tmp_path), 0.8741)
-    assert sorted(call["y1_code"] for call in calls) == [-1, 0, 1]
-    assert all(call["v1_cm"] == 0.8741 for call in calls)
+    assert calls == [{"v1_cm": 0.8741}]
     for suffix, code in (("minus", -1), ("zero", 0), ("plus", 1)):
         upper, lower = SETS[code]
         for edge in ("rise", "fall"):
@@ -365,7 +370,7 @@ def test_model_bench_refuses_a_search_record_that_is_missing(tmp_path, monkeypat
     from meas import blocks, model
 
     def run_deck(deck, folder, params=None, extra_control=(), needs=()):
-        found = {f"cycle_{name}": 10.0 for name, _, _ in quantizer.CROSSINGS}
+        found = {name: 10.0 for name in needs}
         return {**found, "ramp_step": 0.004, "search_cycles": 40.0}
 
     monkeypatch.setattr(blocks, "run_deck", run_deck)

@@ -106,8 +106,8 @@ were also run at six crossings of those ranges outside CI (doc/crossings.md).
 | cells/ | one SPICE subcircuit a block: ota1, ota2, integrator1, integrator2, comparator, quantizer1, quantizer2, dacdrv, tgate, bias, clockgen, vcm, mash11 |
 | layout/ | the Magic Tcl script that draws integrator1, and the script of its picture |
 | benches/ | ngspice decks, one for each bench of the specification and each block bench, the threshold searches that the model bench runs, and the integration settings of the clocked benches (steps.inc) |
-| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds, and the command benches of the model, the agreement and the logic |
-| model/ | the real-number SystemVerilog model of the modulator, its tone testbench and the agreement testbench |
+| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds, the replay of the model on the tone run's cycles, and the command benches of the tone run, the model, the agreement and the logic |
+| model/ | the real-number SystemVerilog model of the modulator, its tone testbench, the agreement testbench and the replay testbench |
 | rtl/ | the noise-cancellation filter in SystemVerilog, its self-checking testbench and its reset test |
 | flow/ | the OpenROAD flow configuration of the filter on sky130_fd_sc_hd |
 | signoff/ | the sign-off configurations (mash, integrator1), the locked limits and the list of open items |
@@ -133,7 +133,8 @@ All tests (the unit tests, the layout, then `signoff run` on each configuration 
     make test
 
 Other targets: `make model` runs the model and agreement benches at one corner (`CORNER=ss_cold`), `make plots`
-remakes the datasheet's plots from the last sign-off run, `make offsets` runs top_dc at tt with 3-sigma offsets on
+remakes the datasheet's plots from the last sign-off run, `make spread` runs the model's own 512-cycle records of the
+top_tone tone over 16 noise seeds on the parameters of the last sign-off run's tone runs, `make offsets` runs top_dc at tt with 3-sigma offsets on
 OTA1 and the stage-2 comparators, and `make crossings` runs the block benches at the crossings recorded in
 doc/crossings.md.
 

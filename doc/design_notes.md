@@ -405,8 +405,9 @@ The first agreement runs compared v1 at the end of each phase 2 with a model tha
 (`signoff sim` of the agreement bench, extracted integrator1): error_pct 0.23 % at tt and 0.44 % at ff_hot, and
 5.99 % at ss_cold, with the worst cycle 222 mV short. At ss_cold OTA1 slews through every full DAC step. With the
 bias block's current at ss_cold (0.68 uA against 1 uA at tt) a full-scale step of integrator1 moves at about
-0.2 V/us and is not finished at the end of phase 2. Its rest arrives in phase 1, so the charge is kept, but
-quantizer 1 reads v1 before it has settled. integrator1's own step bench did not show it, because it feeds OTA1 an
+0.2 V/us and is not finished at the end of phase 2. We took its rest to arrive in phase 1, with quantizer 1
+reading v1 before it has settled. The replay of top_tone at ss_cold later showed that steps over about 0.42 V of v1
+also lose part of their charge (The model replayed on the transistors' own cycles). integrator1's own step bench did not show it, because it feeds OTA1 an
 ideal 1 uA.
 
 The model now slews OTA1: quantizer 1 reads v1 half a period after the transfer starts and Cs2x a whole period
@@ -488,8 +489,8 @@ its main clock, because both drive the strobe gate of the quantizer that holds t
 two edges makes a short strobe. At ss_cold both outputs of a quantizer were high from the decision on, since the
 strobe lasts about 10 ns there and the latch can decide after a comb of 3 ns has ended.
 
-benches/steps.inc now places its breakpoints on the edges of the circuit itself. Its control block runs three
-cycles first, measures when each quantizer's strobe starts and ends and when the early clock of the next phase rises,
+benches/steps.inc now places its breakpoints on the edges of the circuit itself. Its control block runs the first
+2.75 cycles, measures when each quantizer's strobe starts and ends and when the early clock of the next phase rises,
 moves the comb's corners onto those times with alterparam, and resets, so that the recorded run starts from its own
 operating point with the same mismatch sample. Each edge gets 18 breakpoints: six from 1 ns before the strobe start
 to 3.2 ns after it, five from 1.2 ns before its end to 1.8 ns after it, and seven from 2 ns before the next phase's
@@ -524,8 +525,8 @@ quantizer1_search.sp and quantizer2_search.sp. Each holds the same circuit as it
 file of each stage that both decks include, with the input as a dc source that the control block sets a quarter
 period after each decision. For the first crossing of each comparator the search halves an interval from 0 to the
 full swing down to 16 mV of the swept input, then ramps by 2 mV a cycle from its near end, and the crossing is the
-middle of the two inputs around the step of the code. The crossing the other way starts its ramp 6 mV back from the
-first. The deck stops the transient at each quarter period (`stop when`, `alter`, `resume`), and meas.quantizer takes
+middle of the two inputs around the step of the code. The crossing the other way starts its ramp 3.5 ramp steps
+back from the first, so its inputs lie half a step off the first ramp's and a hysteresis of half a step is read. The deck stops the transient at each quarter period (`stop when`, `alter`, `resume`), and meas.quantizer takes
 the thresholds from the record after it has checked every code at its eight reads and that the two inputs of each
 crossing are one ramp step apart. A search takes 27 to 40 cycles, against 155 and 176.
 
@@ -557,7 +558,10 @@ those decks keep theirs. ota2_dc, which only the model runs, sweeps its input in
 where the output is within +/-0.6 V (41 points at tt instead of 6001); its gains moved by at most 0.06 %. Run on its
 own, the old sweep of ota2_dc fell back to gmin stepping at more than 1800 points and had not finished after 26
 minutes, while the same deck inside the model took 72 s. Why the order of the cells decides its convergence is not
-known.
+known. signoff's own ngspice settings may be the cause: with the `set ngbehavior=hsa` of its spinit the DC sweeps of
+these decks took about 25 times longer a point than with `set num_threads=1` alone (ota1_dc at tt 113 s against
+38 s, ota2_dc 196 s against 29 s, on the tree of commit 7535611), and the model bench runs its decks with the latter
+only.
 
 The planted fault ch_ten_units is still caught by the cheaper bench: on a copy with the patch and its layout, the
 model at tt read Ch/Ci1 = 0.066 and sndr_db = 36.1 dB, against the 50 dB of row sndr.
@@ -621,3 +625,562 @@ The rows of the run hold as in the run of commit fb241ac, with these differences
 The per-run time limits in signoff/mash.toml keep at least three times the longest run of each bench in that run:
 60 minutes for top_tone (12.6), 20 for top_dc (5.0), 15 for the model (2.6), 10 for the agreement (1.5) and 30 for
 the logic flow (1.1).
+
+## Stage-2 thresholds where the modulator decides
+
+The runs named in this section and the four after it were made on the tree that became commit 7535611, in run
+folders under build/ named in each place. The sign-off run of the same work is in the last section.
+
+Quantizer 2 forms q2 = 4 v1 - 2 y1 + 2 v2 on the bottom plates of its threshold networks, and its thresholds move
+with y1 and with v1. quantizer2_search.sp held v1 and y1 at 0, so the model applied the thresholds of that one
+setting at every y1. The search now runs at each y1 in turn, in one ngspice run of the model bench, and the model decides
+with the set of the present y1 (q2_up_rise_minus, _zero, _plus and so on). y1 reaches the quantizer on its code lines
+y1p and y1m, which the fixture drives at the logic levels of the code through the 1 kOhm and 15 fF of quantizer 1's
+output buffers. v1 is held through the same 20 kOhm and 1 pF as before, now on OTA1's output common mode.
+
+### Where v1 is held
+
+Within one y1 code the thresholds still move with v1, by more than the budget. The search deck run alone at tt
+(meas.blocks.run_deck on the header and netlist of the tt model run, v1 on 0.874 V) read at y1 = 0:
+
+| v1 | Upper threshold | Lower threshold |
+|---|---|---|
+| -0.13 V | +0.451 | -0.626 |
+| 0 | +0.565 | -0.565 |
+| +0.13 V | +0.626 | -0.451 |
+
+and at y1 = +1 the upper threshold read +0.656, +0.672 and +0.678 at v1 = +0.30, +0.40 and +0.50 V, the lower one
+-0.310, -0.368 and -0.445. A comparator's threshold matters only in the cycles where q2 comes near it, and there v1
+is not the mean of its code. In the model's own 8192-cycle record at -6 dBFS and tt (`signoff sim
+signoff/mash.toml model --corner tt --samples 0`, tone.txt, q2 of each cycle from y1 and the v1 and v2 of the cycle
+before), the v1 that quantizer 2 read was:
+
+| y1 | Cycles | Mean v1 | Mean v1 within 0.1 of the upper threshold | Mean v1 within 0.1 of the lower threshold |
+|---|---|---|---|---|
+| -1 | 1292 | -0.397 V | -0.384 V (228 cycles) | -0.516 V (21 cycles) |
+| 0 | 5690 | +0.007 V | +0.124 V (469 cycles) | -0.112 V (428 cycles) |
+| +1 | 1273 | +0.396 V | +0.518 V (15 cycles) | +0.377 V (236 cycles) |
+
+The means hardly move with the window (0.05 to 0.2 of q2). We search each comparator at the v1 where it decides,
+rounded and made symmetric: -0.38 and -0.52 V at y1 = -1, +0.12 and -0.12 V at y1 = 0, +0.52 and +0.38 V at y1 = +1
+(upper, lower). The deck holds v1 at the first value for the upper comparator's two crossings and moves it to the
+second for the lower one's, and writes q2 from all three sources. The values come from tt. At ss_cold the same
+means read +/-0.135 V at y1 = 0 and +0.518 and +0.416 V at y1 = +1, so the lower set of y1 = +1 is searched 36 mV of
+v1 away from where it decides there.
+
+The record of top_tone at tt (`signoff sim signoff/mash.toml top_tone --corner tt`, 513 cycles after settling)
+replayed through the model one cycle at a time (meas.replay, each variant with the same block parameters) shows what
+each choice is worth:
+
+| Stage-2 thresholds in the model | Stage-2 decisions unlike the transistors' | Largest distance of such a decision from its threshold |
+|---|---|---|
+| three sets, each comparator at the v1 where it decides | 10 (1.9 %) | 0.068 |
+| three sets, v1 at the mean of each code (-0.4, 0, +0.4 V) | 18 (3.5 %) | 0.048 |
+| the y1 = 0 set of the first line for every y1 | 33 (6.4 %) | 0.264 |
+| one set from the search at v1 = y1 = 0 and 0.9 V common mode (+/-0.5725) | 29 (5.7 %) | 0.212 |
+| nominal, +/-0.5 | 45 (8.8 %) | 0.139 |
+
+The remaining disagreements lie within 0.07 of q2 of a threshold, where the v1 of a cycle differs from the v1 of its
+set. A threshold that moves with v1 inside the model, from a search at two values of v1 for each comparator, would
+remove most of them. In the transistor record the v1 near each threshold agrees with the values above (+0.130 and
+-0.126 V at y1 = 0, +0.357 V for the lower comparator at y1 = +1, -0.366 V for the upper one at y1 = -1).
+
+At ss_cold (`signoff sim signoff/mash.toml top_tone --corner ss_cold`, whose post script ran the replay with the
+model bench's block runs) the model disagrees more:
+
+| Stage-2 thresholds in the model | Decisions unlike the transistors' | Largest distance from the threshold |
+|---|---|---|
+| three sets, each comparator at the v1 where it decides | 25 (4.9 %) | 0.097 |
+| the y1 = 0 set for every y1 | 36 (7.0 %) | 0.441 |
+| nominal, +/-0.5 | 68 (13.3 %) | 0.281 |
+
+16 of the 25 are at y1 = 0. There the whole circuit steps up at q2 of +0.65 to +0.70 and stays at 0 down to -0.78,
+while the search reads +0.749 and -0.745, so the whole circuit's window sits about 0.07 lower, which the fixture
+does not reproduce. It is not the common mode of v2: the same search with v2 on 0.915 V (OTA2's common mode) instead
+of 0.9 V read +0.725 and -0.725. The row replay_stage2_disagreement (at most 1 %) misses at tt (1.9 %) and ss_cold
+(4.9 %).
+
+### Results
+
+Each run was `signoff sim signoff/mash.toml model --corner C --samples 0 --out build/thresholds/model_C`. The
+stage-2 thresholds are in units of q2, read at 0.004 of q2.
+
+| Corner | y1 | Upper, rise | Upper, fall | Lower, fall | Lower, rise |
+|---|---|---|---|---|---|
+| tt | -1 | +0.3475 | +0.3495 | -0.6770 | -0.6750 |
+| tt | 0 | +0.6288 | +0.6268 | -0.6248 | -0.6268 |
+| tt | +1 | +0.6770 | +0.6750 | -0.3475 | -0.3495 |
+| ss_cold | -1 | +0.2711 | +0.2731 | -0.7333 | -0.7353 |
+| ss_cold | 0 | +0.7493 | +0.7473 | -0.7453 | -0.7473 |
+| ss_cold | +1 | +0.7333 | +0.7353 | -0.2711 | -0.2731 |
+| ff_hot | -1 | +0.4520 | +0.4540 | -0.5845 | -0.5865 |
+| ff_hot | 0 | +0.5243 | +0.5263 | -0.5243 | -0.5263 |
+| ff_hot | +1 | +0.5845 | +0.5865 | -0.4560 | -0.4540 |
+
+At ss_cold the upper threshold of y1 = 0 (+0.749, searched at v1 = +0.12 V) lies above that of y1 = +1 (+0.733, at
+v1 = +0.52 V).
+
+The model bench prints quantizer2_threshold_error, the worst of the twelve against +/-0.5, and the row
+quantizer2_threshold_error reads it (model.quantizer2_threshold_error).
+
+| Corner | quantizer2_threshold_error | Where | Before, on the block bench (commit c3d5f69) |
+|---|---|---|---|
+| tt | -0.177 | lower fall of y1 = -1 (+0.177 at the upper rise of y1 = +1) | +0.115 |
+| ss_cold | +0.249 | upper rise of y1 = 0 | -0.245 |
+| ff_hot | -0.0865 | lower rise of y1 = -1 (+0.0865 at the upper fall of y1 = +1) | +0.018 |
+
+The corners are alike on both sides, so the sets of y1 = -1 and +1 mirror each other, and where their errors tie
+the figure takes the sign of the first found. The row misses at all three corners against its +/-0.03.
+
+The stage-1 search now holds v1 on OTA1's common mode (0.8740, 0.8743 and 0.8756 V at tt, ss_cold and ff_hot,
+from the model bench's own ota1 run) instead of 0.9 V:
+
+| Corner | Upper, rise | Upper, fall | Lower, fall | Lower, rise |
+|---|---|---|---|---|
+| tt | +0.2936 V | +0.2926 V | -0.2936 V | -0.2926 V |
+| ss_cold | +0.3686 V | +0.3676 V | -0.3686 V | -0.3676 V |
+| ff_hot | +0.2581 V | +0.2611 V | -0.2581 V | -0.2611 V |
+
+At tt the search before these changes (0.9 V, both ramps on one grid) read +/-0.2976 V for all four.
+
+### Hysteresis
+
+The ramp of each second crossing now starts 3.5 steps back from the first, so it runs half a step off the first
+ramp's grid, and the two reads of a comparator differ by an odd multiple of half a step instead of by 0 or a whole
+step. We take the hysteresis as the threshold approached from the comparator's low side less the threshold
+approached from its high side (positive for an ordinary hysteresis). Each difference is known to one step either way.
+
+| Corner | Stage 1, upper and lower | Stage 2, every set |
+|---|---|---|
+| tt | +1 mV, +1 mV | +/-0.002 |
+| ss_cold | +1 mV, +1 mV | +/-0.002 |
+| ff_hot | -3 mV, -3 mV | +/-0.002 |
+
+Stage 2 shows no hysteresis beyond the half step. Stage 1 at ff_hot has a threshold that moves against its last
+decision by 1 to 5 mV. The block bench sees the same thing: with v1 on 0.874 V its 2 mV ramp rises through the
+lower threshold at ff_hot, steps to code 0, steps back to -1 on the next, higher input and crosses again one cycle
+later. meas.quantizer now counts such a step back (reversals) where it follows a crossing within two decisions and is
+undone within two, reads the threshold at the first step, and refuses every other step against the input. Before
+that, the post script refused the record, and both rows of the bench had no figure at ff_hot. The same bench with v1
+on 0.8756 or 0.9 V (`--at v1_cm=...`) had no reversal, so whether the ramp shows it depends on where its grid falls.
+
+### Block benches on OTA1's common mode
+
+The fixtures hold v1 on 0.874 V (the common mode that ota1_dc measures at tt) unless a deck sets v1_cm, as the
+search decks do from the model bench's ota1 run. `signoff sim signoff/mash.toml quantizerN_block --corner C`:
+
+| Corner | Stage | Code faults | Reversals | Upper threshold | Lower threshold | Worst error | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0 | 0 | +0.300 V | -0.293 V | -53.75 mV | 69.7 s |
+| ss_cold | 1 | 0 | 0 | +0.375 V | -0.368 V | -128.75 mV | 73.4 s |
+| ff_hot | 1 | 0 | 1 | +0.259 V | -0.261 V | -10.9 mV | 72.8 s |
+| tt | 2 | 0 | 0 | +0.569 | -0.574 | +0.0874 | 68.3 s |
+| ss_cold | 2 | 0 | 0 | +0.70 | -0.66 | +0.215 | 68.2 s |
+| ff_hot | 2 | 0 | 0 | +0.516 | -0.517 | +0.0178 | 62.9 s |
+
+quantizer1_threshold_error misses at every corner, as before (tt -56, ss_cold -106.25, ff_hot +12.3 mV at 0.9 V),
+and at ss_cold by more. A threshold outside the slow part of the sweep is still read to half a fast step (12.5 mV).
+
+### SNDR with three sets and with one
+
+The model's sndr_db with the three sets, and with the y1 = 0 set for all three in the same parameter file, over
+noise seeds 1 to 8 (mean and standard deviation), from each corner's model_params.txt. Records of 8192 cycles use
+tone bin 67 as the bench does; records of 65536 cycles use bin 537 (2.10 kHz), both at -6 dBFS after 64 settling
+cycles.
+
+| Corner | Length | Three sets | One set | Difference |
+|---|---|---|---|---|
+| tt | 8192 | 56.77 dB (0.41) | 55.62 dB (0.52) | +1.15 dB |
+| tt | 65536 | 56.82 dB (0.15) | 55.76 dB (0.14) | +1.06 dB |
+| ss_cold | 8192 | 54.29 dB (0.60) | 52.58 dB (0.39) | +1.71 dB |
+| ss_cold | 65536 | 54.32 dB (0.07) | 52.48 dB (0.15) | +1.84 dB |
+| ff_hot | 8192 | 57.35 dB (0.32) | 57.75 dB (0.39) | -0.40 dB |
+| ff_hot | 65536 | 57.43 dB (0.22) | 57.56 dB (0.22) | -0.13 dB |
+
+One 8192-cycle record scatters by 0.3 to 0.7 dB over the seeds, so only the 65536-cycle figures separate the two at
+tt and ss_cold; at ff_hot, where the three sets lie within 0.07 of each other, they do not. The bench's own figures
+(seed 1, 8192 cycles) were sndr_db 57.251, 54.142 and 57.092 dB, sndr_gain_db 5.004, 5.372 and 3.499 dB at tt,
+ss_cold and ff_hot. At tt, with the thresholds of the search at v1 = 0 and 0.9 V for every y1, the same parameter
+file gave 56.27 dB (8192) and 56.62 dB (65536). The model bench now runs 65536 cycles at bin 537, as the longer
+records above do; on that tree the model bench at tt (`--out build/thresholds/model_tt_final`) read the same twelve
+thresholds and quantizer2_threshold_error -0.177, with sndr_db 56.583 dB and sndr_gain_db 3.094 dB, in 233 s of CPU.
+
+### CPU time
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| stage-1 search (ngspice analysis) | 11.6 s | 11.6 s | 10.8 s |
+| stage-2 search, y1 = -1, 0, +1 (ngspice analysis) | 13.1, 13.2, 11.9 s | 12.5, 14.4, 12.5 s | 12.9, 13.7, 13.7 s |
+| quantizer1_cpu_s, with deck assembly | 14.8 s | 14.7 s | 13.5 s |
+| quantizer2_cpu_s, three searches | 47.6 s | 48.3 s | 49.3 s |
+| search cycles, stage 1; stage 2 for y1 = -1, 0, +1 | 29; 30, 31, 30 | 29; 30, 35, 30 | 27; 32, 35, 34 |
+| whole model bench (user time) | 174 s | 174 s | 171 s |
+
+The stage-2 search took 15.4 s and the model bench 134 s at tt before, so the three searches add about 35 s a run
+of the model bench.
+
+## The model replayed on the transistors' own cycles
+
+A chaotic loop cannot be compared with its model code for code over a record, but it can be compared one cycle at a
+time. top_tone now runs at tt, ss_cold and ff_hot, and besides the codes on the grid of eighths it writes
+states.txt: v1, v2 and the input (vinp - vinn behind the 1 kOhm sources) 5 ns before every clock edge, interpolated
+between ngspice's own points. The read before a rising edge is v1 as quantizer 1 decides on it. The read before a
+falling edge is v1, v2 and the input as quantizer 2 and Cs1 take them. At 5 ns the clock source has not started to
+move (it starts 1 ns before its edge), and the switches that hold these values open 6 to 11 ns after the edge (the
+strobe releases that the comb placement measures: 7.8 ns at tt, 11.1 ns at ss_cold, 5.9 ns at ff_hot). Over those
+16 ns at most v1 moves by under 4 mV even while OTA1 slews at ss_cold. A read on the grid of eighths would fall on
+the edge itself.
+
+The bench (`python3 -m meas.tone --deck benches/top_tone.sp ... --replay`) keeps printing code_faults, sndr_db and cpu_s_per_cycle. It
+then runs the model's block runs at the same corner (block_parameters without the noise run, each in
+blocks/NAME), writes model_params.txt into the run folder and steps model/replay_tb.sv once for every cycle from
+cycle 64 on. Those 64 cycles, from power-up on, are the settling cycles that the SNDR also leaves out, so 513 cycles
+are replayed. Each cycle starts from the transistors' v1, v2 and input at the falling edge, with the transistors'
+y1 and y2. integrate1, with OTA1 slewing from the transistors' v1 as the model has it, gives v1 at quantizer 1's next
+read and at the next falling edge, and integrate2 gives v2 at the next falling edge. The model's quantizers decide on
+the transistors' own v1 (rising edge) and q2 (v1, v2 and y1 at the falling edge), each comparator pair in the state
+of the transistors' previous code of its stage. A record with a code fault gives no figure, and a missing or garbled
+states file, block run or replay record stops the bench with an error.
+
+top_tone is a command bench. meas.tone runs benches/top_tone.sp itself, through meas/blocks.run_deck on the header
+and netlist that signoff writes for the corner, and then the replay's block runs on the same files. signoff writes
+that header for command benches only, and the block runs need it. The same deck run by signoff as a deck bench and
+run through meas/blocks.run_deck gives different records at tt (53.831 and 55.241 dB, both without a code fault),
+because ngspice reads a different text of the same circuit and settings and the loop is chaotic.
+
+| Figure | Meaning |
+|---|---|
+| replay_v1_rms_pct, _worst_pct, _worst_cycle | v1 at the next falling edge, transistors minus model, in % of 1.0 V |
+| replay_v1_read_rms_pct, _worst_pct, _worst_cycle | v1 at quantizer 1's next read, half a period into the transfer |
+| replay_v2_rms_pct, _worst_pct, _worst_cycle | v2 at the next falling edge |
+| replay_stage1_disagree_count, _pct | stage-1 decisions on which the model's quantizer gives another code |
+| replay_stage2_disagree_count, _pct | the same for stage 2 |
+| replay_stage1_disagree_margin_mv, replay_stage2_disagree_margin_q2 | largest distance from the threshold in use among those decisions |
+| replay_stage1_near_count, replay_stage2_near_count | decisions within 2 mV of v1 or 0.004 of q2 of a threshold in use |
+| replay_v1_inband_uv | in-band RMS of the v1 error over the first 512 replayed cycles, divided by Cs1/Ci1 (input-referred), with the window and bins of the SNDR |
+
+A worst cycle is counted from the first rising edge and names the cycle whose transfer is compared. The rows of the
+project's own, at every corner: top_tone_code_faults (0), tone_sndr_corners (top_tone.sndr_db, at least 50 dB),
+replay_v1_error, replay_v1_read_error and replay_v2_error (at most 0.5 %), replay_v1_inband (at most 354 uV),
+replay_stage1_disagreement and replay_stage2_disagreement (at most 1 %). The locked row tone_sndr stays at tt.
+
+### What makes one step differ
+
+- Gain of the step. For steps under 0.4 V the transistors move v1 0.33 % (tt), 0.49 % (ss_cold) and 0.42 %
+  (ff_hot) further than the model, and by +0.18, +0.08 and -0.09 mV a cycle besides (a straight line through the
+  v1 error against the model's step, over the 513 cycles of each record). The agreement bench sees the same excess
+  at tt, and its source is not known. Charge injection of the switches is small beside it: sampling is bottom-plate,
+  so the channel charge of the p1e and p2e switches (about 0.7 fC a side by estimate) is common mode, and only its
+  mismatch, under 0.1 mV on Ci1, reaches v1.
+- OTA gain. The model carries each OTA's gain over the swing. The whole correction is (1 + load)/A of the step,
+  about 26 uV for a full step of OTA1 (A near 2.9e4 at ss_cold) and 0.6 mV for a 1 V step of OTA2 (A near 8e3), so
+  what the curve leaves out is a small part of that.
+- Slewing. The model slews OTA1 at one rate from ota1_slew (0.44, 0.21 and 0.88 V/us at tt, ss_cold and ff_hot),
+  and assumes that every charge arrives in the end. At ss_cold a step above 0.40 V has not finished at quantizer
+  1's read. Steps over 0.42 V also lose charge: the 10 such steps of the ss_cold record end 11.4 mV short on
+  average at the next falling edge (worst 18.5 mV short on a 0.481 V step, cycle 100), and the cycle after does not
+  make it up but ends another 2 to 6 mV short. At tt and ff_hot the 5 steps over 0.42 V end 2 mV long, like the rest.
+- Read resolution of the thresholds. The searches read each threshold to 2 mV of v1 and 0.004 of q2. A decision
+  that close to a threshold can go either way.
+
+Decisions within a distance of a threshold in use, of 513 (build/replay/final):
+
+| Corner | Stage 1: 2 / 5 / 10 mV | Stage 2: 0.004 / 0.03 / 0.1 of q2 |
+|---|---|---|
+| tt | 2 / 9 / 17 | 1 / 26 / 86 |
+| ss_cold | 4 / 8 / 21 | 7 / 21 / 74 |
+| ff_hot | 4 / 9 / 16 | 1 / 24 / 98 |
+
+The limit of 0.5 % (5 mV) on a one-step error is the stage-1 threshold budget (5 mV of v1, the offset sigma of the
+plan). A model whose step is off by that much moves the stage-1 decisions as far as a threshold at the edge of its
+budget would, and moves q2 (4 v1) by 0.02, inside the stage-2 budget of 0.03. For v2, 0.5 % is 0.01 of q2. With
+thresholds right to their read resolution and one-step errors of a few tenths of a mV, a decision goes the other way
+only if its input lies within about the resolution of a threshold. The records hold 2 to 4 stage-1 and 1 to 7 stage-2
+decisions of 513 that close, about half of which would go either way, so resolution alone gives 0.2 to 0.7 %, under
+the 1 % (5 decisions) of the rows. A higher share means that the thresholds the loop meets differ from the searched
+ones by more than their read resolution.
+
+The RMS limit does not see what costs SNDR. At ss_cold the v1 error is 0.24 % RMS and meets its row, but it sits
+in few cycles, follows the signal, and its in-band part costs about 7 dB (below). The row replay_v1_inband
+holds the in-band part at most 354 uV, 10 dB below the 1.12 mV of in-band noise and distortion that 50 dB leaves at
+-6 dBFS, so an error that the model does not know moves its SNDR by at most 0.4 dB at the limit.
+
+### Figures of the first runs
+
+These runs used top_tone as a deck bench with the replay in its post script, on the tree of commit 7535611
+less the change to a command bench. The deck ran in `signoff sim signoff/mash.toml top_tone --corner tt,ss_cold,ff_hot -j 3 --out build/replay/full`.
+The block runs of the model bench were being changed during that run, and the post script at tt stopped in one of
+them, so we reran all three post scripts on copies of each run's records (codes.txt, states.txt, run.log, run.sp,
+cells.spice) in build/replay/final/CORNER: `python3 -m meas.tone --first-edge 0.9765625e-6 --settle 64 --bin 5
+--replay`, with the SIGNOFF_ variables of the corner. Their block runs read the stage-2 thresholds for each y1
+(q2_*_minus, _zero and _plus). At ss_cold and ff_hot every figure that the signoff run printed is the same to the
+last digit.
+
+| Figure | tt | ss_cold | ff_hot | Row |
+|---|---|---|---|---|
+| code_faults | 0 | 0 | 0 | at most 0 |
+| sndr_db | 53.831 | 43.345 | 52.474 | at least 50 |
+| replay_v1_rms_pct (worst %, cycle) | 0.0910 (+0.258, 122) | 0.2394 (-1.850, 100) | 0.1093 (-0.277, 455) | at most 0.5 |
+| replay_v1_read_rms_pct (worst %, cycle) | 0.0544 (+0.179, 98) | 0.4333 (+2.157, 250) | 0.0639 (+0.168, 316) | at most 0.5 |
+| replay_v2_rms_pct (worst %, cycle) | 0.0592 (-0.190, 79) | 0.1002 (-0.523, 203) | 0.0745 (-0.255, 502) | at most 0.5 |
+| replay_stage1_disagree_pct (count, largest margin) | 0.780 (4, 3.2 mV) | 0.780 (4, 2.3 mV) | 1.560 (8, 3.6 mV) | at most 1 |
+| replay_stage2_disagree_pct (count, largest margin) | 1.949 (10, 0.068) | 4.873 (25, 0.097) | 1.365 (7, 0.030) | at most 1 |
+| replay_v1_inband_uv | 243 | 1696 | 440 | |
+
+The same records with the block runs of commit a36cfc3, whose searches give one stage-2 threshold set for every y1
+(build/replay/head/CORNER, the same command), give the same one-step errors and these decisions:
+
+| Corner | Stage 1 (count, largest margin) | Stage 2 (count, largest margin) |
+|---|---|---|
+| tt | 1.170 % (6, 7.2 mV) | 5.653 % (29, 0.212) |
+| ss_cold | 3.119 % (16, 13.7 mV) | 5.458 % (28, 0.389) |
+| ff_hot | 0.975 % (5, 8.6 mV) | 3.509 % (18, 0.070) |
+
+The thresholds for each y1 take the stage-2 disagreements from 29, 28 and 18 to 10, 25 and 7, but not under 1 %.
+The decisions that still differ are not near a threshold by the read resolution. At ss_cold with y1 = 0 the
+transistors step up at q2 down to 0.652, where the model's set steps up at 0.749, and stay at 0 down to -0.781
+against -0.745. With y1 = +1 they stay at 0 down to -0.365 against -0.271, and step up at 0.643 against 0.733. In
+the loop, then, the thresholds of these sets lie 0.03 to 0.1 of q2 lower than the search reads them. At tt they lie
+up to 0.07 away, in either direction. In stage 1 every disagreement at tt is the lower comparator deciding -1 at
+v1 = -0.290 to -0.293 V, against a searched threshold of -0.2936 V, so in the loop it sits about 3 mV nearer zero. At
+ss_cold the lower threshold sits up to 2.3 mV further out. At ff_hot the upper one scatters by about 3 mV either way
+(the transistors decide +1 at 0.255 V and 0 at 0.261 V).
+
+### SNDR of the transistors against the model's own records
+
+The model's records are 512 cycles of the top_tone tone: 5 periods, 0.5 V differential peak (the deck's 0.25 V on
+each side, -6 dBFS), 64 settling cycles, model/mash11_tb.sv with the model_params.txt that the replay wrote at that
+corner, noise_rms = 10e-6 and noise seeds 1 to 16. The command is an option of meas/replay.py and runs on any
+top_tone run folder that holds model_params.txt, for example build/signoff/mash/spec/top_tone/ss_cold:
+
+    python3 -m meas.replay --spread FOLDER
+
+| Corner | Transistors (dB) | Model mean (dB) | Standard deviation | Range | Block runs of a36cfc3: mean, sd, range |
+|---|---|---|---|---|---|
+| tt | 53.83 | 58.56 | 1.45 | 57.16 to 62.12 | 57.03, 1.06, 53.52 to 58.35 |
+| ss_cold | 43.35 | 50.43 | 0.63 | 49.53 to 51.52 | 51.94, 1.57, 49.50 to 55.14 |
+| ff_hot | 52.47 | 59.34 | 1.66 | 56.86 to 61.75 | 58.99, 2.06, 54.19 to 62.64 |
+
+The transistors lie below every model record at ss_cold (by 6.2 dB) and at ff_hot (by 4.4 dB), and 3.3 dB below
+the lowest at tt. The model's own ss_cold records sit at 49.5 to 51.5 dB, on the limit of 50 dB.
+
+The difference is distortion. In the transistors' 512-cycle spectra (Hann window) the third harmonic (bin 15, just
+inside the band) reads -57.2, -44.8 and -54.9 dBc at tt, ss_cold and ff_hot, and the second (bin 10) -66.1, -62.2
+and -64.1 dBc. The input as Cs1 takes it is clean (both harmonics below -118 dBc at the same reads), so they arise
+in the modulator. The replay's v1 error, referred to the input, carries the same components. At bin 10 it holds
+239, 391 and 265 uV against 247, 386 and 311 uV in the output. At bin 15 it holds 2.03 of the output's 2.86 mV at
+ss_cold, 0.44 of 0.90 mV at ff_hot and 0.06 of 0.69 mV at tt. At ss_cold the charge lost on steps over 0.42 V
+therefore sets the SNDR: the in-band part of the v1 error (1.70 mV RMS, input-referred) stands against the
+transistors' 2.41 mV of in-band noise and distortion and the model's own 1.07 mV. At tt the replay accounts for
+243 uV of the transistors' 0.72 mV, and the rest, most of it at bin 15, is not seen as a one-step difference of v1.
+An error of v2 reaches the output only through the first difference of y2, so the 0.06 % of v2 at tt counts for
+less still.
+
+### CPU time
+
+The three decks ran side by side, with a load average of 5 to 7 on the 8 cores. The deck's time is ngspice's total
+analysis time and the post script's time is its user time (`/usr/bin/time -v`).
+
+| Run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| top_tone deck, 578 cycles | 664 s (1.150 s a cycle) | 704 s (1.221 s) | 670 s (1.161 s) |
+| post script: block runs and replay | 137 s | 144 s | 139 s |
+| post script with the block runs of a36cfc3 | 106 s | 109 s | 108 s |
+| model records, 16 seeds (--spread) | 1.3 s | 1.3 s | 1.2 s |
+| top_tone deck, 128 cycles (`--at length=64`) | 154 s | 159 s | 152 s |
+
+A whole run took 14.3 minutes (ss_cold: 11.8 minutes of deck, 2.5 of post script). The tt run of the signoff run
+took 17.3 minutes, with 6 minutes of post script before it stopped. The limit of 60 minutes for top_tone keeps more
+than three times the longest run.
+
+## Model records of 65536 cycles
+
+The model's tone runs now hold 65536 cycles after their 64 settling cycles. The tone keeps its -6.02 dBFS
+(amplitude 0.5) and moves from 67 periods in 8192 cycles to 537 periods in 65536 cycles, 2.098 kHz against
+2.094 kHz. The bin is odd, so it shares no factor with the length. The band edge is bin 2048.
+
+We ran the same parameter files with both lengths. Each corner's file is the one that the model bench wrote in
+`signoff sim signoff/mash.toml model --corner tt,ss_cold,ff_hot --samples 0 --out build/records/model_b -j 1`. The
+records were made with `model.run_model` and `model.record_sndr` on those files, once with the bench's noise seed 1
+and then with seeds 1 to 8. The 65536-cycle figures of seed 1 are the bench's own.
+
+| Corner | 8192 cycles, seed 1: sndr_db, sndr_gain_db | 65536 cycles, seed 1: sndr_db, sndr_gain_db | 8192 cycles, seeds 1 to 8: sndr_db mean and sd, sndr_gain_db mean and sd | 65536 cycles, seeds 1 to 8: sndr_db mean and sd, sndr_gain_db mean and sd |
+|---|---|---|---|---|
+| tt | 57.251, 5.004 dB | 56.583, 3.094 dB | 56.77, 0.41; 3.42, 0.73 dB | 56.82, 0.15; 3.21, 0.32 dB |
+| ss_cold | 54.142, 5.372 dB | 54.445, 5.349 dB | 54.29, 0.60; 5.16, 0.54 dB | 54.32, 0.07; 5.20, 0.12 dB |
+| ff_hot | 57.092, 3.499 dB | 57.815, 2.871 dB | 57.35, 0.32; 2.95, 0.74 dB | 57.43, 0.22; 2.61, 0.22 dB |
+
+The longer record cuts the spread of sndr_db to 0.07 to 0.22 dB and that of the h gain to 0.12 to 0.32 dB. The gain
+still scatters more than the SNDR, because it is the difference of two records. At ff_hot the eight seeds give an h
+gain of 2.28 to 2.89 dB, and two of them (2.419 and 2.278 dB) lie below the 2.5 dB of the stretch row
+sndr_gain_stretch, which seed 1 meets with 2.871 dB. At ss_cold every seed lies between 54.24 and 54.45 dB, above
+the 54 dB of sndr_stretch.
+
+The two tone runs of 65536 cycles take 6.2 to 6.9 s of CPU a corner (tone_cpu_s), against 0.8 to 1.1 s for two runs
+of 8192 cycles.
+
+## Output swing of the OTAs in the model
+
+The model clips v1 and v2 at the output swing of OTA1 and OTA2 at the corner. The swing ends where the incremental
+gain of the OTA's DC curve falls to a tenth of its gain at zero output. The incremental gain of two neighbouring
+samples is their slope, taken at their mean output. Going outwards from zero on each side, the edge is the first
+place where that gain falls below the limit, interpolated between the two slopes around it
+(`meas.model.output_swing`, fraction `SWING_FRACTION`). The model bench fails if the gain never falls that far
+within the sweep, or if the gain points (OTA1 at +/-0.8 V, OTA2 at +/-0.5 V) do not lie inside the swing.
+
+ota1_dc keeps its gain ramp of -0.85 to +0.85 V in 20 mV steps, from which ota1_gain is read, and then ramps the
+servos on from +/-0.86 V to +/-1.5 V in 20 mV steps. The ota1_gain figure did not move: 88.192, 86.491 and 87.316
+dB at tt, ss_cold and ff_hot before and after (`signoff sim signoff/mash.toml ota1_dc --corner tt,ss_cold,ff_hot
+--samples 0`, build/records/base_dc and build/records/ota1_dc_c). ota2_dc's open-loop sweep of +/-15 mV in 100 uV
+steps already crosses the whole swing, and the deck now writes it. Its samples beyond the fine curve extend that
+curve for the rule.
+
+| Corner | OTA1 swing (V) | OTA2 swing (V) |
+|---|---|---|
+| tt | -1.1462, +1.1463 | -1.1756, +1.1756 |
+| ss_cold | -1.1812, +1.1812 | -1.1158, +1.1158 |
+| ff_hot | -1.0340, +1.0339 | -1.1020, +1.1020 |
+
+The figures are the parameters ota1_swing_low/high and ota2_swing_low/high of build/records/model_b, which the
+model bench prints. The gain points lie inside the swing at every corner.
+
+The edge moves little with the fraction, because the gain falls steeply there. On the ota1_dc ramps in 10 mV steps
+(build/records/ota1_dc_b) OTA1's edge lies at 0.983, 1.146 and 1.320 V for a half, a tenth and a hundredth of the
+gain at zero at tt, at 0.981, 1.183 and 1.298 V at ss_cold, and at 0.885, 1.032 and 1.226 V at ff_hot. Steps of 20
+mV move the tenth by 0.3 mV at most.
+
+The coarse sweep of OTA2 moves the output by 0.4 V a step near the edge, so we checked it against a closed-servo
+ramp of OTA2 in 10 mV steps at tt, run once by hand: the edge read 1.170 V there against 1.176 V from the coarse
+sweep. The closed ramp is not used, because at 72 of its points every DC method failed and ngspice fell back to a
+transient operating point, and it had not finished after several minutes.
+
+ota1_dc and ota2_dc run slower under signoff's ngspice settings than in the model bench. The ota1_dc deck at tt
+(a copy of its run.sp, ramps in 10 mV steps) took 113 s with the spinit that signoff writes and 38 s with the same
+spinit less `set ngbehavior=hsa`. Its gain ramp of 86 points took 22.7 s against 0.9 s, and each new ramp about 23
+s against 1 s (`rusage time` between the analyses). The model bench runs its decks through meas/blocks.run_deck,
+whose spinit sets only num_threads, so the new ramps cost it little. ota2_dc shows the same: 196 s at tt under
+signoff (build/records/base_dc) and 29 s for its run.sp with `set num_threads=1` alone. This may also be why
+ota2_dc on its own once took more than 26 minutes and 72 s inside the model (Threshold searches for the model),
+rather than the order of the cells.
+
+| Run | CPU before | CPU after |
+|---|---|---|
+| ota1_dc bench, tt, ss_cold, ff_hot (seconds a run, signoff's settings) | 58, 77, 56 s | 91, 128, 75 s, of which the new ramps 22, 39, 16 s |
+| ota1 block run of the model bench (ota1_cpu_s) | 30.3 s at tt | 32.2, 36.9, 34.7 s |
+| ota2 block run of the model bench (ota2_cpu_s) | 29.2 s at tt | 29.8, 35.9, 28.8 s |
+
+The "before" figures of the bench are from build/records/base_dc, run beside other jobs, and those of the block
+runs from one model run at tt on the previous commit, so they compare only roughly.
+
+### Stage-2 overload at ss_cold
+
+With the swing in place the model limits v2 at ss_cold at 1.116 V. On the ss_cold parameter file of
+build/records/model_b, with and without the four swing parameters (65536 cycles, seed 1):
+
+| Level | v1 peak | v2 peak, clipped | Cycles with v2 at its swing, of 65600 | SNDR, clipped | v2 peak without the limit | SNDR without the limit |
+|---|---|---|---|---|---|---|
+| -30 dBFS | 0.375 V | 1.116 V | 14887 | 10.22 dB | 3.612 V | 5.31 dB |
+| -20 dBFS | 0.417 V | 1.116 V | 8 | 38.04 dB | 2.067 V | 37.77 dB |
+| -12.04 dBFS | 0.494 V | 0.722 V | 0 | 48.19 dB | 0.722 V | 48.19 dB |
+| -6.02 dBFS | 0.618 V | 0.712 V | 0 | 54.48 dB | 0.712 V | 54.48 dB |
+| 0 dBFS | 0.867 V | 1.116 V | 214 | 56.48 dB | 1.780 V | 55.21 dB |
+
+At -20 dBFS v2 now stays within its swing and touches it in 8 cycles; at -12.04 dBFS it stays 0.39 V inside it.
+v1 stays well inside OTA1's swing at every level and corner (0.867 V at 0 dBFS, ss_cold).
+
+Between -33 and -27 dBFS at ss_cold stage 2 runs away for long stretches of the record: v2 sits at its swing in
+9386 cycles at -31 dBFS and 14887 at -30 dBFS, and the SNDR falls to 16.2 and 10.2 dB there (27.8 dB at -32 dBFS,
+28.2 dB at -28 dBFS). Without the limit the same levels read lower still (5.3 dB at -30 dBFS with v2 at 3.6 V), so
+the runaway is the model's stage 2 with the measured thresholds of ss_cold, and the limit only bounds it. v1 peaks
+at 0.37 to 0.39 V at those levels, near the stage-1 thresholds of ss_cold. tt and ff_hot show no such dip.
+
+## SNDR against input level
+
+`python3 -m meas.model --levels FOLDER` runs the tone from -80 to 0 dBFS in steps of 5 dB, with h, in records of
+65536 cycles, on the model_params.txt of a run folder of the model bench, and writes the curve to sndr_vs_level.txt
+there, with the -6.02 dBFS tone of the sndr rows as one more row. `make levels` does it for the three corners of
+the last sign-off run. It prints peak_sndr_db, the highest SNDR of the curve, and dynamic_range_db, the level range
+from full scale down to the first crossing of 0 dB below the peak, interpolated between the two levels around it,
+and fails if the curve never crosses 0 dB. The curve first ran inside the model bench at each corner, where it cost
+about a minute a run (the table below), and it was moved out of the sign-off to keep that within its CPU budget
+(Sign-off run with the tone runs at every corner). The figures below are of that first form, on the same
+parameters.
+
+| Level (dBFS) | tt (dB) | ss_cold (dB) | ff_hot (dB) |
+|---|---|---|---|
+| -80 | -28.06 | -32.84 | -6.86 |
+| -75 | -25.39 | -27.40 | -6.48 |
+| -70 | -19.39 | -21.91 | -3.47 |
+| -65 | -5.34 | -17.11 | 0.29 |
+| -60 | 2.72 | -10.78 | 3.23 |
+| -55 | 5.09 | 1.71 | 5.63 |
+| -50 | 8.39 | 7.76 | 8.05 |
+| -45 | 16.42 | 15.76 | 16.48 |
+| -40 | 23.32 | 21.55 | 24.24 |
+| -35 | 28.88 | 27.20 | 29.19 |
+| -30 | 29.83 | 10.22 | 32.86 |
+| -25 | 35.86 | 32.25 | 37.88 |
+| -20 | 42.18 | 38.04 | 43.39 |
+| -15 | 46.83 | 44.67 | 48.60 |
+| -10 | 51.95 | 49.94 | 53.29 |
+| -6.02 | 56.58 | 54.45 | 57.82 |
+| -5 | 57.40 | 55.83 | 58.53 |
+| 0 | 62.04 | 56.48 | 63.48 |
+| peak_sndr_db | 62.035 at 0 dBFS | 56.482 at 0 dBFS | 63.475 at 0 dBFS |
+| dynamic_range_db | 61.69 | 55.68 | 65.38 |
+| level_cpu_s | 53.6 s | 54.3 s | 57.9 s |
+
+The figures are those of build/records/model_b (and identical in build/records/model_a, an earlier run of the same
+code at 0.01 V steps of the OTA1 ramps). At -55 dBFS and below v1 peaks at 0.02 to 0.06 V, well under the stage-1
+thresholds that the searches read (0.294, 0.369 and 0.258 V at tt, ss_cold and ff_hot), so stage 1 holds code 0
+and the SNDR falls faster than the level. That sets the dynamic range, not the input noise (61 to 82 uVrms in
+band). The SNDR still rises at 0 dBFS at every corner.
+
+doc/plots.py draws the three curves from build/signoff/mash/spec/model/CORNER/sndr_vs_level.txt and no longer runs
+the model. Its title names the folder.
+
+## Comb placement that fails loudly
+
+benches/steps.inc now sets each of the six measured times to -1 before its measure and checks it before the comb
+moves. Each event must fall within 100 ns after its clock edge, and the strobe, its release and the next phase's
+early clock must come in that order, at least 4.4 ns and 3.8 ns apart, which keeps the corners of the comb in rising
+order. ngspice takes a PWL source whose times do not rise without a word, so the order is checked too. A missing
+or misplaced event prints "Error: comb placement: ..." and ends the run with `quit 1`, after the 2.75 placing cycles.
+
+tests/test_steps.py runs tests/cases/comb_placement.sp, a deck of pulse sources with known edges that includes
+benches/steps.inc, with plain `ngspice -b`. The comb lands on the known edges within 0.1 ns, and a renamed early
+clock, a strobe that never rises, a strobe released 3 ns after it rises and an early clock 200 ns late each end the
+run with exit code 1.
+
+How signoff and the model bench treat it, on a copy of the last commit in /tmp with the new steps.inc
+(`signoff sim signoff/mash.toml quantizer1_block --corner tt`, and model for the last row):
+
+| Fault in the copy | Old steps.inc | New steps.inc |
+|---|---|---|
+| net p2e renamed in quantizer1_fixture.inc | full run (75 s), exit 0; signoff reports the run as not measured on ngspice's "Error: measure phase_fall_at ... no such vector"; the comb of phase 2 sat on the shift of phase 1 | stops after 2.75 cycles (2.5 s), exit 1; signoff reports "not measured" with "Error: comb placement: the early clock of phase 2 did not rise within 100 ns of the clock edge" |
+| nets p1e and p2e swapped | full run (56 s); signoff reports "the measure phase_fall_at found nothing"; the comb of phase 1 had moved by 1.979 us | stops after 2.75 cycles (2.9 s), exit 1, with both phase errors |
+| net p2e renamed, model bench | | the bench stops at its quantizer1 run, "ngspice failed on quantizer1_search.sp" (meas/blocks.run_deck sees the exit code and the "Error" line), and every model row is not measured |
+
+signoff already refused a run with a measure that found nothing, from ngspice's own error line, but only after the
+whole run. A measure that finds the wrong edge prints no error, and only the new window and order checks catch it.
+
+The placed events at the corners keep clear of the limits. In short top_dc runs (`signoff sim signoff/mash.toml
+top_dc --corner tt,ss_cold,ff_hot --samples 0 --at dcsign=1 --at length=2 --at settle=1 --at displace=1`) the
+stage-1 strobe lasts 7.2, 10.0 and 5.2 ns at tt, ss_cold and ff_hot, and the next phase follows its release by 17.5,
+25.2 and 12.6 ns. The 5.2 ns at ff_hot leaves 0.8 ns over the 4.4 ns that the comb's corners need, so a faster
+corner or crossing may stop on the check, which then means the comb did not fit.
+
+### CPU of the model bench
+
+`signoff sim signoff/mash.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 1` took 725 s of user time for
+the three corners (build/records/model_b). The block runs and model runs of each corner:
+
+| Corner | ota1 | ota1_slew | ota2 | quantizer1 | quantizer2 | noise | tone runs | level curve | Sum |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 32.2 | 15.0 | 29.8 | 15.4 | 45.8 | 28.2 | 6.3 | 53.6 | 226 s |
+| ss_cold | 36.9 | 16.7 | 35.9 | 18.2 | 51.3 | 30.4 | 6.2 | 54.3 | 250 s |
+| ff_hot | 34.7 | 16.4 | 28.8 | 16.0 | 58.0 | 31.9 | 6.9 | 57.9 | 251 s |
+
+A corner run grew by about 65 s (level curve and longer tone records) and a mismatch sample by about 5 s. The
+quantizer2 column includes the three stage-2 searches, one for each y1, which changed at the same time, each then a
+run of its own. The sign-off run of the last section measures what the whole change costs.
