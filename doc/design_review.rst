@@ -202,13 +202,13 @@ a run of the project. A finding whose cover is a part that is not built yet says
        of q2 at y1 = +1 and below 0.475 at y1 = -1. A replay of a 128-cycle copy of top_tone through the model's
        equations differed from the transistors in 9 of 113 stage-2 decisions at tt.
      - serious
-     - quantizer2_search runs once for each y1, with each comparator at the v1 where the modulator decides, and the
-       model decides stage 2 with the set of the present y1. The falling ramp of each search lies half a step off
+     - quantizer2_search searches at y1 = -1, 0 and +1 in one run, each comparator at the v1 where the modulator
+       decides, and the model decides stage 2 with the set of the present y1. The falling ramp of each search lies half a step off
        the rising one, and the fixtures hold v1 on OTA1's measured output common mode.
      - Row quantizer2_threshold_error, now the worst of the twelve thresholds of the three searches
        (model.quantizer2_threshold_error), and row replay_stage2_disagreement. Both still miss and stand in
        ``signoff/pending``: in the loop the thresholds sit 0.03 to 0.1 of q2 from where the searches read them
-       (RUNREF).
+       (sign-off run of commit 74fc6ef).
    * - M2
      - The comb placement failed silently. A measure that found nothing left the previous event's time in place,
        alterparam applied it and the deck exited with 0, so a renamed probe or a moved strobe misplaced the combs
@@ -232,7 +232,8 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - Rows tone_sndr_corners, top_tone_code_faults at every corner, replay_v1_error, replay_v1_read_error,
        replay_v2_error, replay_v1_inband, replay_stage1_disagreement and replay_stage2_disagreement. tone_sndr_corners
        misses at ss_cold and replay_v1_inband at ss_cold and ff_hot, where OTA1 loses the charge of large steps,
-       which the model does not know (RUNREF, design notes, The model replayed on the transistors' own cycles).
+       which the model does not know (sign-off run of commit 74fc6ef, design notes, The model replayed on the
+       transistors' own cycles).
    * - M4
      - The model's figures scattered more than their margins. One 8192-cycle record spread sndr_db by 0.3 to 0.7 dB
        and sndr_gain_db by 0.6 to 1.0 dB over noise seeds.
@@ -243,9 +244,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
    * - M5
      - The quantizer thresholds cost most at small inputs, and the datasheet drew SNDR against level at tt only.
      - minor
-     - The model bench draws SNDR against level from -80 to 0 dBFS at every corner and prints the peak SNDR and the
-       dynamic range. The threshold rows are the cover of the cause.
-     - The datasheet's curve and table (RUNREF). The thresholds themselves stay open under M1 and C5.
+     - ``make levels`` runs the model from -80 to 0 dBFS on the parameters of a sign-off run's model bench at each
+       corner and prints the peak SNDR and the dynamic range. The threshold rows are the cover of the cause.
+     - The datasheet's curve and table (``make levels`` on the sign-off run of commit 74fc6ef). The thresholds
+       themselves stay open under M1 and C5.
    * - M6
      - The model's integrators had no output limit. At ss_cold and -20 dBFS its v2 reached 2.2 V differential.
      - minor

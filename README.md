@@ -23,25 +23,24 @@ transfer function from DC to 4.6 kHz while the digital noise-cancellation filter
 
 ## Results
 
-The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit c3d5f69 on a clean
-clone (`bash .ci/run`, 27 minutes on 8 cores, verdict SIGNOFF OPEN with only the two quantizer threshold rows open).
-Worst is the worst corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its
-extracted netlist; every other block is simulated from its schematic with estimated wire loads (the DAC decoder,
-which integrator1 draws, has none in its schematic). signoff's status column says "on the schematic" for every row
-of this configuration. The model rows come from the real-number model (model/mash11.sv), whose command bench takes
-every parameter from block runs at the same corner and mismatch sample (doc/design_notes.md, Real-number model and
-its parameters).
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 74fc6ef on a clean
+clone (`bash .ci/run`, 40 minutes and 198 CPU minutes on 8 cores, verdict SIGNOFF OPEN). Worst is the worst corner or
+sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every other
+block is simulated from its schematic with estimated wire loads (the DAC decoder, which integrator1 draws, has none
+in its schematic). signoff's status column says "on the schematic" for every row of this configuration. The model
+rows come from the real-number model (model/mash11.sv), whose command bench takes every parameter from block runs at
+the same corner and mismatch sample (doc/design_notes.md, Real-number model and its parameters).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 | 52.374 | dB | ss_cold | 52.374 | 57.207 | met on the schematic |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 52.662 | dB | tt sample 1 | 52.662 | 57.114 | met on the schematic |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 52.374 | dB | ss_cold | 52.374 | 57.207 | missed on the schematic (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.056 | dB | ss_cold | 2.056 | 2.894 | missed on the schematic (stretch) |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 54.662 | dB | ss_cold | 54.662 | 57.539 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 53.627 | dB | tt sample 1 | 53.627 | 57.176 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 54.662 | dB | ss_cold | 54.662 | 57.539 | met on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.603 | dB | ff_hot | 2.603 | 5.549 | met on the schematic (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 2.2856 | % | ss_cold | 1.1773 | 2.2856 | met on the schematic |
 | combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2163 | % | ss_cold dcsign=-1 | 0 | 0.2163 | met on the schematic |
 | combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0 | 0.2524 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 53.831 | dB | tt | 53.831 | 53.831 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 55.241 | dB | tt | 55.241 | 55.241 | met on the schematic |
 | modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.598 | uW | tt | 24.598 | 24.598 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.491 | dB | ss_cold | 86.491 | 88.192 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
@@ -56,28 +55,43 @@ its parameters).
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 1169.8 | ns | tt | 1169.8 | 1169.8 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
+| codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 44.233 | dB | ss_cold | 44.233 | 55.241 | missed on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.2484 | % | ss_cold | 0.0922 | 0.2484 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.4043 | % | ss_cold | 0.055 | 0.4043 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1016 | % | ss_cold | 0.06 | 0.1016 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1702.4 | uV | ss_cold | 206.28 | 1702.4 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 1.5595 | % | ff_hot | 0.5848 | 1.5595 | missed on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 5.4581 | % | ss_cold | 1.5595 | 5.4581 | missed on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -106.25 | mV | ss_cold | -106.25 | 12.3 | missed on the schematic |
-| worst error of a stage-2 threshold against +/-0.5 of q2, either sweep direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.245 |  | ss_cold | -0.245 | 0.115 | missed on the schematic |
+| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -128.75 | mV | ss_cold | -128.75 | -10.9 | missed on the schematic |
+| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.24925 |  | ss_cold | -0.24925 | -0.0865 | missed on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
-| codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87403 | V | tt | 0.87403 | 0.87501 | met on the schematic |
 | OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt phase=2 | 0.87435 | 0.8801 | met on the schematic |
 | OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92494 | V | ff_hot phase=1 | 0.91388 | 0.92494 | met on the schematic |
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-Every whole-circuit record of the run holds no code that changes between decisions or reads both-high, at every
-corner and mismatch sample. The two quantizer threshold rows are the project's own and are missed: the thresholds of
-both quantizers sit outside their budgets at tt and ss_cold, although the whole circuit and the model meet their
-rows with them (design notes, Quantizer thresholds lie outside their budgets). Two stretch rows, which gate nothing,
-are missed: sndr_stretch at ss_cold (52.4 dB against 54 dB), where OTA1 slews through full DAC steps, and
-sndr_gain_stretch at ss_cold and ff_hot (2.06 and 2.43 dB against 2.5 dB), which moved with the finer threshold
-reads of the model bench (design notes, Sign-off CPU time). Every binding row that is not met is listed in
-`signoff/pending`. Each planted fault (the bias start-up device left open, Ch drawn as ten units, the filter taking
-y2 a cycle late) turns its row from passing to failing in the same run.
+Every binding row of the specification is met. Every whole-circuit record of the run holds no code that changes
+between decisions or reads both-high, at every corner and mismatch sample. Six rows of the project's own are missed
+and listed in `signoff/pending`:
+
+- the two quantizer threshold rows: the thresholds of both quantizers sit outside their budgets (design notes,
+  Quantizer thresholds lie outside their budgets, and Stage-2 thresholds where the modulator decides);
+- tone_sndr_corners at ss_cold (44.2 dB against 50 dB) and replay_v1_inband at ss_cold and ff_hot: OTA1 loses part
+  of the charge of steps over about 0.42 V of v1 at ss_cold, which the model does not know (design notes, The model
+  replayed on the transistors' own cycles);
+- the two replay disagreement rows: in the loop the thresholds sit further from the searched ones than the searches
+  resolve.
+
+The tone run is one 512-cycle record a corner. The model's own 512-cycle records of the same tone, on the
+parameters that the replay used, read 58.6 +/- 1.4 dB at tt, 50.3 +/- 1.0 dB at ss_cold and 60.1 +/- 1.7 dB at
+ff_hot over 16 noise seeds (`make spread` on that run), so the transistors lie below the model at every corner, by
+2.3, 5.9 and 3.4 standard deviations. Each planted fault (the bias start-up device left open, Ch drawn as ten
+units, the filter taking y2 a cycle late) turns its row from passing to failing in the same run.
 
 integrator1 on its own (signoff/integrator1.toml) passes DRC in KLayout and Magic, LVS (567 devices) and
 extraction in the same run, with a core of 222.6 x 207.1 um, SIGNOFF PASS (doc/integrator1_layout.md).
@@ -132,22 +146,30 @@ All tests (the unit tests, the layout, then `signoff run` on each configuration 
 
     make test
 
-Other targets: `make model` runs the model and agreement benches at one corner (`CORNER=ss_cold`), `make plots`
-remakes the datasheet's plots from the last sign-off run, `make spread` runs the model's own 512-cycle records of the
-top_tone tone over 16 noise seeds on the parameters of the last sign-off run's tone runs, `make offsets` runs top_dc at tt with 3-sigma offsets on
-OTA1 and the stage-2 comparators, and `make crossings` runs the block benches at the crossings recorded in
-doc/crossings.md.
+Other targets: `make model` runs the model and agreement benches at one corner (`CORNER=ss_cold`), `make levels`
+runs the model from -80 to 0 dBFS on the parameters of the last sign-off run's model bench at each corner, `make
+plots` then remakes the datasheet's plots from that run, `make spread` runs the model's own 512-cycle records of the
+top_tone tone over 16 noise seeds on the parameters of the last sign-off run's tone runs, `make offsets` runs top_dc
+at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and `make crossings` runs the block benches at the
+crossings recorded in doc/crossings.md.
 
-Each took this long on 8 cores, on commit c3d5f69. `make test` is the clean-clone run of the results. `make tone`,
-`make dc`, `make model` and `make crossings` ran side by side, and `make offsets` beside eight other ngspice runs.
+Each took this long on 8 cores. `make test` is the clean-clone run of the results (commit 74fc6ef), `make tone` is
+the tt run of top_tone inside it, beside the other jobs, and `make levels` and `make spread` ran on its folders. `make
+model` ran on the same commit with the machine otherwise nearly idle. The other rows are from commit c3d5f69, where
+`make dc` and `make crossings` ran beside other jobs and `make offsets` beside eight other ngspice runs.
 
 | Command | Wall time | CPU time |
 |---|---|---|
 | `make layout` | 1.4 s | 1.3 s |
-| `make tone` | 11.7 minutes | 11.7 minutes |
+| `make tone` (tt, with the replay) | 16.6 minutes | 16.6 minutes |
 | `make dc` | 3.6 minutes | 7.0 minutes |
-| `make test` | 26.8 minutes | 138 minutes |
-| `make model` | 2.5 minutes | 3.8 minutes |
-| `make plots` | 17 s | 17 s |
+| `make test` | 40.0 minutes | 198 minutes |
+| `make model` | 3.2 minutes | 4.7 minutes |
+| `make levels` | 2.8 minutes | 2.8 minutes |
+| `make spread` | 3.6 s | 5.9 s |
+| `make plots` | 2 s | 2 s |
 | `make offsets` | 5.1 minutes | 7.7 minutes |
 | `make crossings` | 15.0 minutes | 44 minutes |
+
+`make tone` and `make model` end with an error while a row that they print is missed (replay_stage2_disagreement,
+quantizer2_threshold_error); their figures are printed all the same.
