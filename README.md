@@ -24,8 +24,9 @@ transfer function from DC to 4.6 kHz while the digital noise-cancellation filter
 ## Results
 
 The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 74fc6ef on a clean
-clone (`bash .ci/run`, 40 minutes and 198 CPU minutes on 8 cores, verdict SIGNOFF OPEN). Worst is the worst corner or
-sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every other
+clone (`bash .ci/run`, 40 minutes and 198 CPU minutes on 8 cores, verdict SIGNOFF OPEN); a second clean-clone run,
+of commit 95c42b4 with the same benches, gave the same table in 37 minutes and 181 CPU minutes. Worst is the worst
+corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every other
 block is simulated from its schematic with estimated wire loads (the DAC decoder, which integrator1 draws, has none
 in its schematic). signoff's status column says "on the schematic" for every row of this configuration. The model
 rows come from the real-number model (model/mash11.sv), whose command bench takes every parameter from block runs at

@@ -831,8 +831,8 @@ strobe releases that the comb placement measures: 7.8 ns at tt, 11.1 ns at ss_co
 16 ns at most v1 moves by under 4 mV even while OTA1 slews at ss_cold. A read on the grid of eighths would fall on
 the edge itself.
 
-The bench (`python3 -m meas.tone --deck benches/top_tone.sp ... --replay`) keeps printing code_faults, sndr_db and cpu_s_per_cycle. It
-then runs the model's block runs at the same corner (block_parameters without the noise run, each in
+The bench (`python3 -m meas.tone --deck benches/top_tone.sp ... --replay`) keeps printing code_faults, sndr_db and
+cpu_s_per_cycle. It then runs the model's block runs at the same corner (block_parameters without the noise run, each in
 blocks/NAME), writes model_params.txt into the run folder and steps model/replay_tb.sv once for every cycle from
 cycle 64 on. Those 64 cycles, from power-up on, are the settling cycles that the SNDR also leaves out, so 513 cycles
 are replayed. Each cycle starts from the transistors' v1, v2 and input at the falling edge, with the transistors'
@@ -845,8 +845,10 @@ states file, block run or replay record stops the bench with an error.
 top_tone is a command bench. meas.tone runs benches/top_tone.sp itself, through meas/blocks.run_deck on the header
 and netlist that signoff writes for the corner, and then the replay's block runs on the same files. signoff writes
 that header for command benches only, and the block runs need it. The same deck run by signoff as a deck bench and
-run through meas/blocks.run_deck gives different records at tt (53.831 and 55.241 dB, both without a code fault),
-because ngspice reads a different text of the same circuit and settings and the loop is chaotic.
+run through meas/blocks.run_deck gives different records at tt (53.831 and 55.241 dB, both without a code fault).
+The two texts that ngspice reads are laid out differently (signoff's deck against the one that meas/blocks.assemble
+writes), and in a chaotic loop a difference in the last digits parts the records; we have not traced where they
+part.
 
 | Figure | Meaning |
 |---|---|
@@ -1218,7 +1220,10 @@ The clean-clone run of commit 74fc6ef then passed with SIGNOFF OPEN in 40.0 minu
 of system time, 198 CPU minutes on 8 cores. The model bench took 198 to 207 s at a corner (302 s before), the
 planted fault 574 s (812 s), and the tone runs started 16.8 minutes in and ended by 34 minutes. The budget is
 nearly spent: the three tone runs take 2966 s of it, of which the replay's own block runs take 447 s, and any
-bench added later needs a saving of its own. doc/cpu_time.md is doc/cpu_table.py's table of this run.
+bench added later needs a saving of its own. doc/cpu_time.md is doc/cpu_table.py's table of this run. A second
+clean-clone run, of commit 95c42b4, whose benches and configuration are those of 74fc6ef, gave the same table to the
+last digit in 37.4 minutes and 181 CPU minutes (10766 s of user and 91 s of system time), so the loaded CPU of one
+run moves by about 10 % with the load of the machine.
 
 Every row of the specification is met in it, and the figures of the project's own rows are these:
 
@@ -1235,9 +1240,11 @@ Every row of the specification is met in it, and the figures of the project's ow
 | quantizer2_threshold_error | -0.177 | -0.249 | -0.087 | +/-0.03 |
 | quantizer1_threshold_error | -53.75 mV | -128.75 mV | -10.9 mV | +/-5 mV |
 
-The tone runs give 55.241 dB at tt where the same deck read 53.831 dB as a deck bench of signoff; the replay's
-one-step errors at tt are those of the earlier run of the same record through the command (build/lead/tone, the
-same figures to the last digit), so the two records differ in the trajectory, not in the reading. With the three
+The tone run at tt gives 55.241 dB, against 53.831 dB for the same deck as a deck bench of signoff (The model
+replayed on the transistors' own cycles). Run as the command, it repeats: an earlier run at tt on the tree that became commit
+7535611 (`signoff sim signoff/mash.toml top_tone --corner tt` in a folder of its own, its replay run again on the
+same records after a fix of the check of the read times) read the same SNDR and every replay figure of the table
+below to the last digit. With the three
 stage-2 searches in one run the model's thresholds moved by at most one read step at ss_cold and ff_hot, and sndr
 reads 56.583, 54.662 and 57.539 dB at tt, ss_cold and ff_hot against 56.583, 54.445 and 57.815 dB in the run of
 commit 7535611, within the 0.07 to 0.22 dB by which one such record spreads over noise seeds.
