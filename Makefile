@@ -53,9 +53,14 @@ TONE_RUNS ?= build/signoff/mash/spec/top_tone
 spread:
 	@for corner in tt ss_cold ff_hot; do echo "$$corner:"; python3 -m meas.replay --spread $(TONE_RUNS)/$$corner || exit 1; done
 
-# DC error with 3-sigma offsets on OTA1 and the stage-2 comparators
+# DC error with 3-sigma offsets on OTA1 and the stage-2 comparators, OTA1's sigma from its own mismatch samples
+OFFSET_RUNS ?= build/offsets
 offsets:
-	signoff sim signoff/mash.toml top_dc --corner tt --samples 0 --at dcsign=1,-1 --at offsets=1 --schematic
+	signoff sim signoff/mash.toml ota1_dc --corner tt --samples 8 --schematic -j 3 --out $(OFFSET_RUNS)/ota1_dc
+	python3 -m meas.offsets $(OFFSET_RUNS)/ota1_dc
+	shift=$$(python3 -m meas.offsets --shift $(OFFSET_RUNS)/ota1_dc) && \
+	signoff sim signoff/mash.toml top_dc --corner tt --samples 0 --at dcsign=1,-1 --at offsets=1 \
+	  --at ota1_offset=$$shift --schematic --out $(OFFSET_RUNS)/top_dc
 
 # block benches at the crossings of the specification's ranges that the locked corners leave out
 CROSSING_BENCHES := ota1_dc ota1_ac ota2_ac noise bias_start clockgen_block dacdrv_block quantizer1_block quantizer2_block

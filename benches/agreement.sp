@@ -45,22 +45,9 @@ vv2m v2ms 0 {0.9-v2d/2}
 rv2p v2ps v2p 1k
 rv2m v2ms v2m 1k
 
-* DAC PATTERN, THE CODES OF tests/cases/agreement_pattern.txt
-vy1p y1ps 0 pwl(
-+ 0 0 {tc+5*period} 0 {tc+5*period+2n} {vdd} {tc+6*period} {vdd} {tc+6*period+2n} 0
-+ {tc+10*period} 0 {tc+10*period+2n} {vdd} {tc+11*period} {vdd} {tc+11*period+2n} 0
-+ {tc+15*period} 0 {tc+15*period+2n} {vdd} {tc+16*period} {vdd} {tc+16*period+2n} 0
-+ {tc+25*period} 0 {tc+25*period+2n} {vdd} {tc+27*period} {vdd} {tc+27*period+2n} 0
-+ {tc+35*period} 0 {tc+35*period+2n} {vdd} {tc+36*period} {vdd} {tc+36*period+2n} 0
-+ {tc+43*period} 0 {tc+43*period+2n} {vdd} {tc+44*period} {vdd} {tc+44*period+2n} 0
-+ {tc+45*period} 0 {tc+45*period+2n} {vdd} {tc+46*period} {vdd} {tc+46*period+2n} 0
-+ {tc+52*period} 0 {tc+52*period+2n} {vdd} {tc+53*period} {vdd} {tc+53*period+2n} 0
-+ {tc+55*period} 0 {tc+55*period+2n} {vdd} {tc+56*period} {vdd} {tc+56*period+2n} 0)
-vy1m y1ms 0 pwl(
-+ 0 0 {tc+9*period} 0 {tc+9*period+2n} {vdd} {tc+10*period} {vdd} {tc+10*period+2n} 0
-+ {tc+27*period} 0 {tc+27*period+2n} {vdd} {tc+28*period} {vdd} {tc+28*period+2n} 0
-+ {tc+42*period} 0 {tc+42*period+2n} {vdd} {tc+43*period} {vdd} {tc+43*period+2n} 0
-+ {tc+53*period} 0 {tc+53*period+2n} {vdd} {tc+54*period} {vdd} {tc+54*period+2n} 0)
+* DAC PATTERN
+* vy1p and vy1m come from meas.agreement, which writes the codes of a pattern file as two PWL sources that change
+* at tc + j*period for pattern cycle j.
 ry1p y1ps y1p 1k
 ry1m y1ms y1m 1k
 

@@ -132,12 +132,24 @@ if reach_lo > -0.8
   let gain_db = 0
 end
 
+* INPUT OFFSET
+* The input at zero output, as the model reads it from the curve. A measure that finds nothing keeps the start
+* value of 1 V, which no offset can take, so the run ends with an error.
+let offset_v = 1
+meas dc offset_v find vind when voutd=0 > /dev/null
+if abs(offset_v) ge 0.1
+  echo "Error: the ramp crosses no zero output, so OTA1's offset is unknown"
+  quit 1
+end
+let offset_mv = offset_v*1e3
+
 * curve for the gain and offset of the model
 set wr_singlescale
 set wr_vecnames
 wrdata dc_curve.txt voutd vind
 
 echo "gain_db = $&gain_db"
+echo "offset_mv = $&offset_mv"
 echo "vout_cm = $&op1.vout_cm"
 echo "vout_cm_clocked = $&tran1.vocm"
 echo "reach_hi = $&reach_hi"

@@ -1,13 +1,32 @@
-OTA1 slewing in the first integrator, one full-scale output step after reset
+OTA1 slewing in the first integrator, eight steps after reset, each size up and back down
 .param period=3.90625u
 .param nreset=12
-.param vind=1.0
+* differential input and DAC code of each step cycle, set by meas.slew
+.param step1=0.1
+.param code1=0
+.param step2=-0.1
+.param code2=0
+.param step3=0.5
+.param code3=1
+.param step4=-0.5
+.param code4=-1
+.param step5=0
+.param code5=-1
+.param step6=0
+.param code6=1
+.param step7=-0.5
+.param code7=1
+.param step8=0.5
+.param code8=-1
 
-* Rising clock edges at period/4 + k*period. Reset is released in the phase 1 of cycle nreset, the input steps
-* in that phase, and the phase 2 that follows moves v1 by vind/2.
+* Rising clock edges at period/4 + k*period. Reset is released in the phase 1 of cycle nreset. Step j (from 0)
+* is transferred in the phase 2 of cycle nreset+j and moves v1 by about (step - code)/2. Its input changes in the
+* middle of the phase 2 before, so Cs1 samples it over a whole phase 1, and its code 20 ns after the cycle's rising
+* edge, as the quantizer's would.
 .param trelease={period/4+nreset*period+period/8}
-.param tstep={period/4+nreset*period+period/4}
-.param tstop={period/4+(nreset+1.5)*period}
+.param tfirst={nreset*period}
+.param tcode={period/4+nreset*period+20n}
+.param tstop={period/4+(nreset+8.5)*period}
 
 .include ../cells/integrator1.sp
 
@@ -31,17 +50,47 @@ xclk clk p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clockgen
 vrst rsts 0 pwl(0 {vdd} {trelease} {vdd} {trelease+2n} 0)
 rrst rsts rst 1k
 
-* INPUTS, 1 KOHM SOURCES, DAC AT LEVEL 0
-vinp vinps 0 pwl(0 0.9 {tstep} 0.9 {tstep+2n} {0.9+vind/2})
-vinm vinms 0 pwl(0 0.9 {tstep} 0.9 {tstep+2n} {0.9-vind/2})
+* INPUTS AND DAC CODES, 1 KOHM SOURCES
+vinp vinps 0 pwl(0 0.9 {tfirst} 0.9
++ {tfirst+2n} {0.9+step1/2} {tfirst+period} {0.9+step1/2} {tfirst+period+2n} {0.9+step2/2}
++ {tfirst+2*period} {0.9+step2/2} {tfirst+2*period+2n} {0.9+step3/2}
++ {tfirst+3*period} {0.9+step3/2} {tfirst+3*period+2n} {0.9+step4/2}
++ {tfirst+4*period} {0.9+step4/2} {tfirst+4*period+2n} {0.9+step5/2}
++ {tfirst+5*period} {0.9+step5/2} {tfirst+5*period+2n} {0.9+step6/2}
++ {tfirst+6*period} {0.9+step6/2} {tfirst+6*period+2n} {0.9+step7/2}
++ {tfirst+7*period} {0.9+step7/2} {tfirst+7*period+2n} {0.9+step8/2})
+vinm vinms 0 pwl(0 0.9 {tfirst} 0.9
++ {tfirst+2n} {0.9-step1/2} {tfirst+period} {0.9-step1/2} {tfirst+period+2n} {0.9-step2/2}
++ {tfirst+2*period} {0.9-step2/2} {tfirst+2*period+2n} {0.9-step3/2}
++ {tfirst+3*period} {0.9-step3/2} {tfirst+3*period+2n} {0.9-step4/2}
++ {tfirst+4*period} {0.9-step4/2} {tfirst+4*period+2n} {0.9-step5/2}
++ {tfirst+5*period} {0.9-step5/2} {tfirst+5*period+2n} {0.9-step6/2}
++ {tfirst+6*period} {0.9-step6/2} {tfirst+6*period+2n} {0.9-step7/2}
++ {tfirst+7*period} {0.9-step7/2} {tfirst+7*period+2n} {0.9-step8/2})
 rinp vinps vinp 1k
 rinm vinms vinm 1k
 vv2p v2ps 0 0.9
 vv2m v2ms 0 0.9
 rv2p v2ps v2p 1k
 rv2m v2ms v2m 1k
-vy1p y1ps 0 0
-vy1m y1ms 0 0
+vy1p y1ps 0 pwl(0 0 {tcode} 0
++ {tcode+2n} {code1 == 1 ? vdd : 0}
++ {tcode+1*period} {code1 == 1 ? vdd : 0} {tcode+1*period+2n} {code2 == 1 ? vdd : 0}
++ {tcode+2*period} {code2 == 1 ? vdd : 0} {tcode+2*period+2n} {code3 == 1 ? vdd : 0}
++ {tcode+3*period} {code3 == 1 ? vdd : 0} {tcode+3*period+2n} {code4 == 1 ? vdd : 0}
++ {tcode+4*period} {code4 == 1 ? vdd : 0} {tcode+4*period+2n} {code5 == 1 ? vdd : 0}
++ {tcode+5*period} {code5 == 1 ? vdd : 0} {tcode+5*period+2n} {code6 == 1 ? vdd : 0}
++ {tcode+6*period} {code6 == 1 ? vdd : 0} {tcode+6*period+2n} {code7 == 1 ? vdd : 0}
++ {tcode+7*period} {code7 == 1 ? vdd : 0} {tcode+7*period+2n} {code8 == 1 ? vdd : 0})
+vy1m y1ms 0 pwl(0 0 {tcode} 0
++ {tcode+2n} {code1 == -1 ? vdd : 0}
++ {tcode+1*period} {code1 == -1 ? vdd : 0} {tcode+1*period+2n} {code2 == -1 ? vdd : 0}
++ {tcode+2*period} {code2 == -1 ? vdd : 0} {tcode+2*period+2n} {code3 == -1 ? vdd : 0}
++ {tcode+3*period} {code3 == -1 ? vdd : 0} {tcode+3*period+2n} {code4 == -1 ? vdd : 0}
++ {tcode+4*period} {code4 == -1 ? vdd : 0} {tcode+4*period+2n} {code5 == -1 ? vdd : 0}
++ {tcode+5*period} {code5 == -1 ? vdd : 0} {tcode+5*period+2n} {code6 == -1 ? vdd : 0}
++ {tcode+6*period} {code6 == -1 ? vdd : 0} {tcode+6*period+2n} {code7 == -1 ? vdd : 0}
++ {tcode+7*period} {code7 == -1 ? vdd : 0} {tcode+7*period+2n} {code8 == -1 ? vdd : 0})
 ry1p y1ps y1p 1k
 ry1m y1ms y1m 1k
 
@@ -58,18 +107,21 @@ xsqp qp v1p p1 p1b vdd 0 tgate
 xsqm qm v1m p1 p1b vdd 0 tgate
 xsqz qp qm p2 p2b vdd 0 tgate
 
-.save v(v1p) v(v1m)
-.tran 5n {tstop} 0 5n
-.csparam tread={tstop-10n}
+* RECORD
+* meas.slew reads both plates of Cs1 where p2e opens, v1 and the summing nodes at the end of each phase 1, and
+* the slope of the full upward step.
+.save v(v1p) v(v1m) v(xint.sp) v(xint.sm) v(xint.bp) v(xint.bm) v(vrefp) v(vrefn) v(p2e)
+.tran 5n {tstop} 0 10n
 
 .control
 set num_threads=1
 run
 let vd = v(v1p)-v(v1m)
-meas tran step_v find vd at=$&tread
+let vx = v(xint.sm)-v(xint.sp)
+let vb = v(xint.bp)-v(xint.bm)
+let vr = v(vrefp)-v(vrefn)
 set wr_singlescale
 set wr_vecnames
-wrdata slew.txt vd
-echo "step_v = $&step_v"
+wrdata slew.txt vd vx vb vr v(p2e)
 .endc
 .end

@@ -17,6 +17,7 @@ MASH 1-1 modulator, DC input of plus or minus half scale
 .param length=130
 .param dcsign=1
 .param offsets=0
+.param ota1_offset=0
 .param tswitch={period/4+displace*period}
 
 * SUPPLY AND REFERENCE
@@ -55,20 +56,23 @@ cy2p y2p 0 5f
 cy2m y2m 0 5f
 
 .save v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn) i(vdda) v(vdda) v(xdut.xq1.clk) v(xdut.xq2.clk) v(xdut.p1e) v(xdut.p2e)
+.save i(vrp) i(vrn) v(vrefp) v(vrefn)
 .tran {period/8} {period/4+(displace+reset+settle+length)*period} 0 20n
 .csparam average_from={period/4+(displace+reset+settle)*period}
 .csparam average_to={period/4+(displace+reset+settle+length)*period}
 .csparam offsets={offsets}
+.csparam ota1_offset={ota1_offset}
 
 .control
 set num_threads=1
 
 * BENCH OFFSETS
-* With offsets=1 the positive input device of OTA1 and of each stage-2 comparator gets a threshold 3 sigma of the
-* offset targets higher (1.2 mV and 9 mV), so both stage-2 thresholds move the same way. The devices are named as
-* in the schematic, so such a run needs the schematic of integrator1.
+* With offsets=1 the positive input device of OTA1 gets a threshold ota1_offset higher (in V, which reads as an OTA1
+* offset of +ota1_offset where the model reads it), and each stage-2 comparator one 9 mV higher (3 sigma of its
+* target), so both stage-2 thresholds move the same way. make offsets sets ota1_offset to 3 sigma of ota1_dc's
+* mismatch samples. The devices are named as in the schematic, so such a run needs the schematic of integrator1.
 if offsets > 0
-  let shift = @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto] + 1.2e-3
+  let shift = @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto] + ota1_offset
   alter @m.xdut.xint1.xota.xin1.msky130_fd_pr__nfet_01v8[delvto] = $&shift
   let shift = @m.xdut.xq2.xcu.xm1.msky130_fd_pr__nfet_01v8[delvto] + 9e-3
   alter @m.xdut.xq2.xcu.xm1.msky130_fd_pr__nfet_01v8[delvto] = $&shift
@@ -79,8 +83,25 @@ if offsets > 0
 end
 
 run
-let supply_power = -v(vdda)*i(vdda)*1e6
-meas tran power_uw avg supply_power from=$&average_from to=$&average_to
+
+* POWER FROM THE PINS
+* vdda, and the power that the reference pins deliver into the modulator. vrefn takes current out of it, so its term
+* is negative.
+let pin_power = -(v(vdda)*i(vdda)+v(vrefp)*i(vrp)+v(vrefn)*i(vrn))*1e6
+let ref_current = -i(vrp)*1e6
+let power_uw = -1e9
+let ref_ua = -1e9
+meas tran pin_power_mean avg pin_power from=$&average_from to=$&average_to
+meas tran ref_current_mean avg ref_current from=$&average_from to=$&average_to
+let power_uw = pin_power_mean
+let ref_ua = ref_current_mean
+if power_uw lt -1e8 or ref_ua lt -1e8
+  echo "Error: the power or the reference current was not measured"
+  quit 1
+end
+echo "power_uw = $&power_uw"
+echo "ref_ua = $&ref_ua"
+
 linearize v(y1p) v(y1m) v(y2p) v(y2m) v(srcp) v(srcn)
 let vin = v(srcp) - v(srcn)
 set wr_singlescale

@@ -1,9 +1,12 @@
 * common-mode reference from the reference pair
 .subckt vcm vrefp vrefn vcm vss
-* 2 x 50 kOhm draws 10 uA from the reference (res_high_po, about 320 Ohm/sq)
-xr1 vrefp vcm vss sky130_fd_pr__res_high_po w=0.35 l=55
-xr2 vcm vrefn vss sky130_fd_pr__res_high_po w=0.35 l=55
-* decoupling against the kicks of the sampling switches, 16 x 16 um MIM
+* 2 x 550 kOhm draws 0.9 uA from the reference at tt (res_high_po, about 1 kOhm/um at w = 0.35),
+* each a serpentine of ten 55 um legs, about 800 um2
+xr1 vrefp vcm vss sky130_fd_pr__res_high_po w=0.35 l=550
+xr2 vcm vrefn vss sky130_fd_pr__res_high_po w=0.35 l=550
+* The sampling switches pump 17 to 24 nA into vcm. Through the 275 kOhm of the divider that holds it 2.5 to 3.1 mV
+* above the midpoint where phase 1 ends, and 5 to 6 mV on average, whatever the decoupling.
+* decoupling against the kicks of the sampling switches, 16 x 16 um MIM, so they peak under 60 mV and not at 200 mV
 xc1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xc2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends vcm

@@ -394,36 +394,40 @@ set rowx [expr {$spineend + 1.0}]
 set y 0
 
 # OTA1 INPUT QUAD, SINKS AND BIAS
-# xin1 and xin2 are drawn as two halves each, crossed over the two rows.
+# xin1 and xin2 are drawn as two halves each, crossed over the two rows, each half two fingers about its drain.
 set y [row $y {
-    {n 15 5 1 {vss gatep fold1 tail}}
-    {n 15 5 1 {vss gatem fold2 tail}}
-    {n 4 8 1 {vss nbias tail vss}}
+    {n 15 5 2 {vss gatep tail fold1 tail}}
+    {n 15 5 2 {vss gatem tail fold2 tail}}
+    {n 8 8 1 {vss nbias tail vss}}
     {n 2 8 1 {vss nbias nbias vss}}
     {n 1 8 1 {vss nbias pcasc vss}}
     {r 0.35 2.1 1 {vss gatep sm}}
     {r 0.35 2.1 1 {vss gatem sp}}
 }]
 set y [row $y {
-    {n 15 5 1 {vss gatem fold2 tail}}
-    {n 15 5 1 {vss gatep fold1 tail}}
-    {n 4 2 1 {vss ncasc ncasc nres}}
-    {n 4 2 1 {vss ncasc v1m sink1}}
-    {n 4 2 1 {vss ncasc v1p sink2}}
-    {n 1 8 1 {vss cmfbg sink1 vss}}
-    {n 1 8 1 {vss cmfbg sink2 vss}}
+    {n 15 5 2 {vss gatem tail fold2 tail}}
+    {n 15 5 2 {vss gatep tail fold1 tail}}
+    {n 2 1 1 {vss ncasc ncasc nres}}
+    {n 12 1 1 {vss ncasc v1m sink1}}
+    {n 12 1 1 {vss ncasc v1p sink2}}
+    {n 9 16 1 {vss cmfbg sink1 vss}}
+    {n 9 16 1 {vss cmfbg sink2 vss}}
 }]
 
 # OTA1 SOURCES AND CASCODES
+# The sources take four fingers in a row of their own and the PMOS cascodes two. No finger is narrower than 7 um,
+# so the extracted fingers fall in the model bin of the schematic's single device.
 set y [row $y {
     {p 8 4 1 {vdd ib ib vdd}}
     {p 8 4 1 {vdd ib nbias vdd}}
     {p 4 4 1 {vdd ib ncasc vdd}}
-    {p 8 2 1 {vdd pcasc pcasc pres}}
-    {p 12 4 1 {vdd ib fold1 vdd}}
-    {p 12 4 1 {vdd ib fold2 vdd}}
-    {p 8 2 1 {vdd pcasc v1m fold1}}
-    {p 8 2 1 {vdd pcasc v1p fold2}}
+    {p 4 1 1 {vdd pcasc pcasc pres}}
+    {p 12 1 2 {vdd pcasc fold1 v1m fold1}}
+    {p 12 1 2 {vdd pcasc fold2 v1p fold2}}
+}]
+set y [row $y {
+    {p 23 8 4 {vdd ib vdd fold1 vdd fold1 vdd}}
+    {p 23 8 4 {vdd ib vdd fold2 vdd fold2 vdd}}
 }]
 
 # OTA1 BIAS RESISTORS AND COMMON-MODE CAPACITORS

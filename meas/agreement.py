@@ -1,8 +1,8 @@
 """Command bench of the model agreement: v1 of the drawn first integrator against the model's, cycle by cycle.
 
-python3 -m meas.agreement runs in $SIGNOFF_DIR and prints error_pct, the RMS difference of v1 over the pattern in %
-of the 1.0 V full scale, with a few supporting figures. python3 -m meas.agreement --write-pattern rewrites the
-pattern file from the ideal loop below.
+python3 -m meas.agreement runs in $SIGNOFF_DIR and prints error_pct, the RMS difference of v1 over the first pattern
+in % of the 1.0 V full scale, full_step_error_pct, the same over the pattern of full DAC steps, and a few supporting
+figures. python3 -m meas.agreement --write-pattern rewrites both pattern files.
 """
 
 import argparse
@@ -21,11 +21,17 @@ PERIOD = 1 / 256e3
 FULL_SCALE = 1.0
 DECK = os.path.join(ROOT, "benches/agreement.sp")
 PATTERN = os.path.join(ROOT, "tests/cases/agreement_pattern.txt")
+FULL_STEP_PATTERN = os.path.join(ROOT, "tests/cases/agreement_full_steps.txt")
 CYCLES = 64
 
 # Bench inputs, differential volts, handed to both the deck and the model.
 VIN = 0.1
 V2 = 0.2
+
+# Each pattern with its input and the name of its figure. In the second every transfer is a full DAC step, up and
+# down in turn at an input of zero, so v1 swings by 0.5 V every cycle and stays inside OTA1's swing.
+PATTERNS = (("pattern", PATTERN, VIN, "error_pct"),
+            ("full_steps", FULL_STEP_PATTERN, 0.0, "full_step_error_pct"))
 
 # Codes forced against the ideal loop, so v1 also visits about -0.6 V and +0.7 V.
 EXCURSIONS = {9: -1, 26: 1, 42: -1, 52: 1}
@@ -51,6 +57,13 @@ def ideal_pattern(u=Fraction(1, 10), excursions=None, cycles=CYCLES):
     return codes, trace
 
 
+def full_step_pattern(cycles=CYCLES):
+    """+1 and -1 in turn for the first half, then -1 and +1, so v1 swings below and then above its start."""
+    half = cycles // 2
+    return [1 if cycle % 2 == 0 else -1 for cycle in range(half)] + \
+           [-1 if cycle % 2 == 0 else 1 for cycle in range(cycles - half)]
+
+
 def write_pattern(path):
     codes, _ = ideal_pattern()
     forced = ", ".join(f"{cycle} ({code:+d})" for cycle, code in sorted(EXCURSIONS.items()))
@@ -60,6 +73,33 @@ def write_pattern(path):
                      f"--write-pattern\n")
         for code in codes:
             handle.write(f"{code:d}\n")
+
+
+def write_full_step_pattern(path):
+    with open(path, "w") as handle:
+        handle.write("# full DAC steps: +1 and -1 in turn for 32 cycles, then -1 and +1 for 32, at an input of zero; "
+                     "written by python3 -m meas.agreement --write-pattern\n")
+        for code in full_step_pattern():
+            handle.write(f"{code:d}\n")
+
+
+def dac_sources(codes, edge=2e-9):
+    """Lines of vy1p and vy1m that apply code j from tc + j*period, with the deck's parameters in the times."""
+    lines = []
+    for name, level in (("vy1p", 1), ("vy1m", -1)):
+        points = ["0 0"]
+        high = False
+        for cycle, code in enumerate(codes):
+            wanted = code == level
+            if wanted != high:
+                at = f"tc+{cycle}*period"
+                old, new = ("0", "{vdd}") if wanted else ("{vdd}", "0")
+                points.append(f"{{{at}}} {old} {{{at}+{edge:.0e}}} {new}")
+                high = wanted
+        lines.append(f"{name} {name[1:]}s 0 pwl(")
+        lines += [f"+ {point}" for point in points]
+        lines[-1] += ")"
+    return lines
 
 
 def read_pattern(path, cycles=CYCLES):
@@ -157,12 +197,12 @@ def remove_stale(path):
         os.remove(path)
 
 
-def model_run(folder, parameters_path, pattern_path, start):
+def model_run(folder, parameters_path, pattern_path, start, vin=VIN):
     binary = model.compile_model(folder, "model/agreement_tb.sv")
     record = os.path.join(folder, "model_v1.txt")
     remove_stale(record)
     arguments = ["vvp", "-n", binary, f"+model_params={parameters_path}", f"+pattern={pattern_path}",
-                 f"+vin={VIN:.9e}", f"+v2={V2:.9e}", f"+start={start:.9e}", f"+record={record}"]
+                 f"+vin={vin:.9e}", f"+v2={V2:.9e}", f"+start={start:.9e}", f"+record={record}"]
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
@@ -173,45 +213,23 @@ def model_run(folder, parameters_path, pattern_path, start):
     return read_model_record(record)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--write-pattern", action="store_true", help="rewrite the pattern file and stop")
-    given = parser.parse_args()
-    if given.write_pattern:
-        write_pattern(PATTERN)
-        return
-    folder = given.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise blocks.RunError("no run folder: give --folder or set SIGNOFF_DIR")
-    pattern = read_pattern(PATTERN)
-
-    # MODEL PARAMETERS AT THIS CORNER
-    parameters, report = model.first_stage(os.path.join(folder, "ota1"))
-    slewing, slew_report = model.first_stage_slew(os.path.join(folder, "ota1_slew"))
-    parameters.update(slewing)
-    report.update(slew_report)
-    parameters_path = os.path.join(folder, "model_params.txt")
-    model.write_parameters(parameters_path, parameters)
-
-    # TRANSISTORS
+def compare(folder, parameters_path, pattern_path, vin):
+    """v1 of the transistors and of the model under one pattern: the RMS error and supporting figures."""
+    pattern = read_pattern(pattern_path)
     transistor_folder = os.path.join(folder, "transistors")
     remove_stale(os.path.join(transistor_folder, "v1_record.txt"))
-    found = blocks.run_deck(DECK, transistor_folder, params={"vind": VIN, "v2d": V2}, needs=("vout_cm",))
+    found = blocks.run_deck(DECK, transistor_folder, params={"vind": vin, "v2d": V2}, needs=("vout_cm",),
+                            elements=dac_sources(pattern))
     transistor, phase1_codes, phase2_codes = read_transistor_record(os.path.join(transistor_folder, "v1_record.txt"))
     check_codes(pattern, phase1_codes, phase2_codes)
 
-    # MODEL FROM THE SAME START
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
-    simulated = model_run(model_folder, parameters_path, PATTERN, transistor[0])
+    simulated = model_run(model_folder, parameters_path, pattern_path, transistor[0], vin)
 
     measured, predicted = align(transistor, simulated)
     difference = measured - predicted
     figures = {
-        "cs1": parameters["cs1"],
-        "ch": parameters["ch"],
-        "ota1_gain_db_min": report["ota1_gain_db_min"],
         "vout_cm": found["vout_cm"],
         "v1_start_v": transistor[0],
         "v1_min_v": float(np.min(measured)),
@@ -221,10 +239,44 @@ def main():
         "worst_error_mv": float(1e3 * difference[np.argmax(np.abs(difference))]),
         "worst_cycle": int(np.argmax(np.abs(difference))),
     }
-    result = error_pct(measured, predicted)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"error_pct = {result:.4f}")
+    return error_pct(measured, predicted), figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--write-pattern", action="store_true", help="rewrite the pattern files and stop")
+    given = parser.parse_args()
+    if given.write_pattern:
+        write_pattern(PATTERN)
+        write_full_step_pattern(FULL_STEP_PATTERN)
+        return
+    folder = given.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise blocks.RunError("no run folder: give --folder or set SIGNOFF_DIR")
+
+    # MODEL PARAMETERS AT THIS CORNER
+    parameters, report = model.first_stage(os.path.join(folder, "ota1"))
+    slewing, slew_report = model.first_stage_slew(os.path.join(folder, "ota1_slew"))
+    parameters.update(slewing)
+    report.update(slew_report)
+    parameters_path = os.path.join(folder, "model_params.txt")
+    model.write_parameters(parameters_path, parameters)
+    print(f"cs1 = {parameters['cs1']:.6g}")
+    print(f"ch = {parameters['ch']:.6g}")
+    print(f"ota1_gain_db_min = {report['ota1_gain_db_min']:.6g}")
+    print(f"ota1_step_loss_pct = {report['ota1_step_loss_pct']:.6g}")
+
+    # EACH PATTERN, TRANSISTORS AND THE MODEL FROM THE SAME START
+    results = []
+    for name, pattern_path, vin, figure in PATTERNS:
+        result, figures = compare(os.path.join(folder, name), parameters_path, pattern_path, vin)
+        prefix = "" if name == PATTERNS[0][0] else f"{name}_"
+        for key, value in figures.items():
+            print(f"{prefix}{key} = {value:.6g}")
+        results.append((figure, result))
+    for figure, result in results:
+        print(f"{figure} = {result:.4f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -108,11 +109,12 @@ def capacitance_between(values, devices, first, second):
 
 
 # DECK ASSEMBLY
-def assemble(deck, netlist_cells, params=None, extra_control=()):
+def assemble(deck, netlist_cells, params=None, extra_control=(), elements=()):
     """Text of a project deck to run on signoff's header and netlist.
 
     Includes of cells/ are inlined without the subcircuits that the netlist already holds, other includes get their
-    absolute path, each .param named in params gets that value, and extra_control goes in before the first .endc.
+    absolute path, each .param named in params gets that value, elements go in before the .control block and
+    extra_control before the first .endc.
     """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -128,13 +130,13 @@ def assemble(deck, netlist_cells, params=None, extra_control=()):
     missing = [name for name in params if name not in _given(out)]
     if missing:
         raise RunError(f"{os.path.basename(deck)} has no .param {', '.join(missing)}")
-    if extra_control:
-        for index, line in enumerate(out):
-            if line.strip().lower() == ".endc":
-                out[index:index] = list(extra_control)
-                break
-        else:
+    for marker, lines in ((".control", elements), (".endc", extra_control)):
+        if not lines:
+            continue
+        index = next((k for k, line in enumerate(out) if line.strip().lower() == marker), None)
+        if index is None:
             raise RunError(f"{os.path.basename(deck)} has no .control block")
+        out[index:index] = list(lines)
     return "\n".join(out) + "\n"
 
 
@@ -215,12 +217,12 @@ def figures(text):
     return found
 
 
-def run_deck(deck, folder, params=None, extra_control=(), needs=()):
+def run_deck(deck, folder, params=None, extra_control=(), needs=(), elements=()):
     """Runs one deck in its own folder on one thread and returns its printed figures; fails on any error."""
     with open(os.environ.get("SIGNOFF_NETLIST", "")) as handle:
         netlist_cells = set(subcircuits(handle.read()))
     os.makedirs(folder, exist_ok=True)
-    text = assemble(deck, netlist_cells, params, extra_control)
+    text = assemble(deck, netlist_cells, params, extra_control, elements)
     with open(os.path.join(folder, "deck.sp"), "w") as handle:
         handle.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -302,3 +304,12 @@ def gain_curve(output, differential_input, points):
         gains.append(float(slope))
     offset = float(np.interp(0.0, output, differential_input))
     return gains, offset
+
+
+def run_command(main, errors=(RunError, ValueError, OSError)):
+    """Runs a bench's main; an error it raises ends the process with its message and exit code 1."""
+    try:
+        main()
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

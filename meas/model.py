@@ -9,11 +9,10 @@ import argparse
 import os
 import resource
 import subprocess
-import sys
 
 import numpy as np
 
-from . import blocks, codes, dcf, spectrum
+from . import blocks, codes, dcf, slew, spectrum
 from .quantizer import CROSSINGS, STAGES, on_grid, search_thresholds, threshold_error
 
 ROOT = blocks.ROOT
@@ -187,46 +186,11 @@ def second_stage(folder):
 
 
 # SLEWING OF OTA1
-STEP_START = 12.75  # cycles, start of the phase 2 after the input step of the ota1_slew deck
-STEP_SETTLED = 13.7  # cycles, end of the phase 1 that follows it
-SLEW_LOW, SLEW_HIGH = 0.25, 0.6  # shares of the step between which its slope is read
-
-
-def slew_rate(time, output, start, settled):
-    """Mean slope of the output between 25 % and 60 % of its step, which begins at start and has settled at settled.
-
-    The levels stay clear of the kick at the start of the transfer and of the slower tail, so a step that slews
-    shows its slew rate.
-    """
-    time = np.asarray(time, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if len(time) != len(output) or len(time) < 10 or not time[0] <= start < settled <= time[-1]:
-        raise blocks.RunError("the step record does not span the step")
-    first = float(np.interp(start, time, output))
-    step = float(np.interp(settled, time, output)) - first
-    if abs(step) < 0.1:
-        raise blocks.RunError(f"the output stepped by {step:.3f} V only, too little to read a slew rate")
-    inside = (time >= start) & (time <= settled)
-    moved = (output[inside] - first) / step
-    times = time[inside]
-
-    def crossing(level):
-        index = np.flatnonzero(moved >= level)
-        if len(index) == 0 or index[0] == 0:
-            raise blocks.RunError(f"the step never crosses {level:.0%} of its height after its start")
-        k = index[0]
-        return times[k - 1] + (times[k] - times[k - 1]) * (level - moved[k - 1]) / (moved[k] - moved[k - 1])
-
-    return (SLEW_HIGH - SLEW_LOW) * abs(step) / (crossing(SLEW_HIGH) - crossing(SLEW_LOW))
-
-
 def first_stage_slew(folder):
-    """OTA1 slew rate from a full-scale output step of integrator1 with the bias block and clock generator."""
-    found = blocks.run_deck(os.path.join(ROOT, "benches/ota1_slew.sp"), folder, needs=("step_v",))
-    record = blocks.read_curve(os.path.join(folder, "slew.txt"))
-    time = next(values for name, values in record.items() if name.lower() == "time")
-    rate = slew_rate(time, record["vd"], STEP_START * PERIOD, STEP_SETTLED * PERIOD)
-    return {"ota1_slew": rate}, {"ota1_slew_v_per_us": rate * 1e-6, "ota1_step_v": found["step_v"]}
+    """OTA1's slew rate and the share of each step size that it transfers, from eight steps of integrator1."""
+    parameters, found = slew.measure(folder)
+    return parameters, {"ota1_slew_v_per_us": found["slew_v_per_us"], "ota1_step_v": found["step_v"],
+                        "ota1_step_loss_pct": found["step_loss_pct"]}
 
 
 # QUANTIZERS AND NOISE
@@ -531,8 +495,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.RunError, ValueError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_command(main)

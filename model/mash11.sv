@@ -25,6 +25,13 @@ package mash11_params;
   real ota1_gain [0:POINTS-1] = '{1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9};
   real ota2_gain [0:POINTS-1] = '{1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9, 1e9};
 
+  // CHARGE THAT OTA1 TRANSFERS
+  // Share of a step of v1 that reaches Ci1 within phase 2, at the sizes of the ota1_slew steps. The charge still on
+  // Cs1 when the phase ends is lost in the next phase 1. Straight lines between the points, held flat beyond them.
+  localparam int STEPS = 4;
+  real ota1_step [0:STEPS-1] = '{0.05, 0.25, 0.5, 0.75};
+  real ota1_settled [0:STEPS-1] = '{1.0, 1.0, 1.0, 1.0};
+
   // QUANTIZER THRESHOLDS
   // Each comparator steps up at its rise threshold and back down at its fall threshold. Stage 1 reads v1 in
   // volts, stage 2 reads q2 = 4 v1 / vref - 2 y1 + 2 v2 / vref. The adder's network moves the stage-2 thresholds
@@ -76,6 +83,9 @@ package mash11_params;
       if (count != 2) $fatal(1, "unreadable line in model parameters %s", path);
       if ($sscanf(name, "ota1_gain_%d", index) == 1 && index >= 0 && index < POINTS) ota1_gain[index] = value;
       else if ($sscanf(name, "ota2_gain_%d", index) == 1 && index >= 0 && index < POINTS) ota2_gain[index] = value;
+      else if ($sscanf(name, "ota1_step_%d", index) == 1 && index >= 0 && index < STEPS) ota1_step[index] = value;
+      else if ($sscanf(name, "ota1_settled_%d", index) == 1 && index >= 0 && index < STEPS)
+        ota1_settled[index] = value;
       else if (name == "vref") vref = value;
       else if (name == "cs1") cs1 = value;
       else if (name == "ch") ch = value;
@@ -121,6 +131,17 @@ package mash11_params;
   function automatic real transfer(input real out, input real charge, input real load, input real gain,
                                    input real offset);
     return (out * (1.0 + 1.0 / gain) + charge - load * offset) / (1.0 + (1.0 + load) / gain);
+  endfunction
+
+  function automatic real settled_share(input real step);
+    real size;
+    size = step < 0.0 ? -step : step;
+    if (size <= ota1_step[0]) return ota1_settled[0];
+    for (int k = 0; k < STEPS - 1; k++)
+      if (size <= ota1_step[k+1])
+        return ota1_settled[k] + (ota1_settled[k+1] - ota1_settled[k]) * (size - ota1_step[k]) /
+               (ota1_step[k+1] - ota1_step[k]);
+    return ota1_settled[STEPS-1];
   endfunction
 
   // SLEWING OUTPUT
@@ -170,12 +191,14 @@ package mash11_params;
     decide(q2, q2_up_rise[set], q2_up_fall[set], q2_down_rise[set], q2_down_fall[set], high, low);
   endtask
 
-  // Settled outputs after the transfer of phase 2. The h branch samples the opposite side of v2, so its charge
-  // enters with a minus sign.
+  // Outputs after the transfer of phase 2. The h branch samples the opposite side of v2, so its charge enters with a
+  // minus sign.
+  // OTA1 moves its output by the share of the step that it transfers in time.
   function automatic real integrate1(input real v1, input real sampled_in, input int y1, input real v2);
-    real charge;
+    real charge, step;
     charge = cs1 * (sampled_in - y1 * vref) - ch * v2;
-    return clip(transfer(v1, charge, cs1 + ch, ota1_gain_at(v1), ota1_offset), ota1_swing_low, ota1_swing_high);
+    step = transfer(v1, charge, cs1 + ch, ota1_gain_at(v1), ota1_offset) - v1;
+    return clip(v1 + step * settled_share(step), ota1_swing_low, ota1_swing_high);
   endfunction
 
   function automatic real integrate2(input real v2, input real v1_held, input int y1, input int y2);

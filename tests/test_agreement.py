@@ -79,24 +79,43 @@ def test_missing_pattern_raises(tmp_path):
         agreement.read_pattern(str(tmp_path / "none.txt"))
 
 
-def test_deck_applies_the_pattern():
-    """The PWL sources of y1p and y1m, cycle by cycle, give the codes of the pattern file."""
-    with open(agreement.DECK) as handle:
-        text = handle.read()
+def applied_codes(lines, cycles=64):
+    """Code of each cycle from the PWL lines of vy1p and vy1m."""
+    text = "\n".join(lines)
     levels = {}
     for name in ("vy1p", "vy1m"):
         match = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)\s*$", text, re.MULTILINE | re.DOTALL)
         assert match, f"no PWL source {name}"
         points = " ".join(re.sub(r"\n\+", " ", match.group(1)).split())
-        steps = re.findall(r"\{tc\+(\d+)\*period\+2n\} (\{vdd\}|0)", points)
+        steps = re.findall(r"\{tc\+(\d+)\*period\+2e-09\} (\{vdd\}|0)", points)
         level, per_cycle, start = 0, [], 0
         for cycle, value in ((int(cycle), 1 if value == "{vdd}" else 0) for cycle, value in steps):
             per_cycle += [level] * (cycle - start)
             level, start = value, cycle
-        per_cycle += [level] * (64 - start)
+        per_cycle += [level] * (cycles - start)
         levels[name] = np.array(per_cycle)
-    applied = levels["vy1p"] - levels["vy1m"]
-    assert list(applied) == agreement.read_pattern(agreement.PATTERN)
+    return list(levels["vy1p"] - levels["vy1m"])
+
+
+@pytest.mark.parametrize("path", [agreement.PATTERN, agreement.FULL_STEP_PATTERN])
+def test_sources_apply_each_pattern(path):
+    codes = agreement.read_pattern(path)
+    assert applied_codes(agreement.dac_sources(codes)) == codes
+
+
+def test_deck_takes_its_dac_sources_from_the_bench():
+    with open(agreement.DECK) as handle:
+        text = handle.read()
+    assert not re.search(r"^vy1[pm] ", text, re.MULTILINE)
+
+
+def test_full_step_pattern_swings_v1_by_a_full_step_every_cycle():
+    codes = agreement.read_pattern(agreement.FULL_STEP_PATTERN)
+    assert codes == agreement.full_step_pattern()
+    assert set(codes) == {-1, 1}
+    trace = np.cumsum(-0.5 * np.array(codes))
+    assert min(trace) == pytest.approx(-0.5) and max(trace) == pytest.approx(0.5)
+    assert codes[:4] == [1, -1, 1, -1] and codes[32:36] == [-1, 1, -1, 1]
 
 
 # RECORDS
@@ -215,6 +234,16 @@ def test_model_with_ideal_parameters_integrates_the_pattern(tmp_path):
     codes = np.array(agreement.read_pattern(agreement.PATTERN))
     expected = 0.05 + np.cumsum(0.5 * (agreement.VIN - codes) - agreement.V2 / 156)
     assert np.allclose(simulated, expected, atol=1e-6)
+
+
+def test_model_keeps_the_share_of_each_step_that_settles(tmp_path):
+    """With 0.9 of every step of 0.25 V and more transferred, full steps from the same start lose a tenth."""
+    parameters = tmp_path / "model_params.txt"
+    parameters.write_text("cs1 0.5\nch 0.0\nota1_step_0 0.05\nota1_step_1 0.25\nota1_step_2 0.5\nota1_step_3 0.75\n"
+                          "ota1_settled_0 1.0\nota1_settled_1 0.9\nota1_settled_2 0.9\nota1_settled_3 0.9\n")
+    simulated = agreement.model_run(str(tmp_path), str(parameters), agreement.FULL_STEP_PATTERN, 0.0, vin=0.0)
+    assert simulated[:3] == pytest.approx([-0.45, 0.0, -0.45], abs=1e-6)
+    assert simulated[32:35] == pytest.approx([0.45, 0.0, 0.45], abs=1e-6)
 
 
 def test_model_rejects_a_garbled_pattern(tmp_path):

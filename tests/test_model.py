@@ -206,30 +206,6 @@ def test_gain_curve_ignores_clipping_beyond_the_points():
     assert offset == pytest.approx(0.0, abs=1e-9)
 
 
-# SLEW RATE
-def test_slew_rate_of_a_ramp_and_of_an_exponential_step():
-    time = np.linspace(0, 4e-6, 4001)
-    # 0.5 V at 0.25 V/us from 1 us, then flat
-    ramp = np.clip((time - 1e-6) * 0.25e6, 0, 0.5)
-    assert model.slew_rate(time, ramp, 1e-6, 3.9e-6) == pytest.approx(0.25e6, rel=2e-3)
-    assert model.slew_rate(time, -ramp, 1e-6, 3.9e-6) == pytest.approx(0.25e6, rel=2e-3)
-    # a kick against the step at its start does not count
-    kicked = ramp - 0.1 * ((time > 1e-6) & (time < 1.1e-6))
-    assert model.slew_rate(time, kicked, 1e-6, 3.9e-6) == pytest.approx(0.25e6, rel=2e-3)
-    # an exponential with tau 100 ns reads 0.35 of its step over tau ln(0.75 / 0.4)
-    exponential = 0.5 * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9))
-    expected = 0.35 * 0.5 / (100e-9 * np.log(0.75 / 0.4))
-    assert model.slew_rate(time, exponential, 1e-6, 3.9e-6) == pytest.approx(expected, rel=1e-2)
-
-
-def test_slew_rate_fails_without_a_step():
-    time = np.linspace(0, 4e-6, 401)
-    with pytest.raises(blocks.RunError):
-        model.slew_rate(time, np.full(401, 0.2), 1e-6, 3.9e-6)
-    with pytest.raises(blocks.RunError):
-        model.slew_rate(time, np.clip((time - 1e-6) * 1e6, 0, 0.5), 1e-6, 5e-6)
-
-
 def test_joined_curves_put_two_outward_sweeps_in_rising_order():
     down = {"voutd": np.array([0.0, -0.1, -0.2]), "vind": np.array([0.0, -1e-4, -2e-4])}
     up = {"voutd": np.array([0.0, 0.1, 0.2]), "vind": np.array([0.0, 1e-4, 2.5e-4])}

@@ -362,7 +362,7 @@ from block runs at its corner and mismatch sample, through signoff's header and 
 |---|---|
 | OTA1 gain at nine outputs from -0.8 to +0.8 V, offset | ota1_dc on integrator1 (extracted), the ramp it writes |
 | Cs1/Ci1, Ch/Ci1, each side, averaged | the same run, every MIM unit and every extracted capacitor between the plates' nets, as ngspice evaluated them |
-| OTA1 slew rate | ota1_slew, a full-scale step of integrator1 with the bias block and clock generator |
+| OTA1 slew rate; share of a step of 0.05, 0.25, 0.5 and 0.75 V of v1 that reaches Ci1 | ota1_slew, eight steps of integrator1 with the bias block and clock generator, up and down, the larger three made by the DAC at +1 or -1 (section OTA1 that completes its transfer) |
 | OTA2 gain at nine outputs from -0.5 to +0.5 V, offset; Cs2x, Cd1 and Cd2 over Ci2 | ota2_dc on integrator2 |
 | thresholds of both quantizers | quantizer1_search and quantizer2_search, the circuits of quantizer1_block and quantizer2_block under a threshold search |
 | input noise | noise; per-sample sigma = in-band figure x sqrt(OSR) |

@@ -31,26 +31,29 @@ The 116 dummies have their plates tied together and grounded through the ring. T
 
 ## OTA1
 
-The input pair is a crossed quad: xin1 and xin2 are each drawn as two halves of w = 15 um on two rows. Every other transistor is one finger of the schematic's width, so that the extracted devices fall in the same model bins as the schematic. With two fingers of half width, the extraction read the output common mode 38 mV below the schematic in integrator1_step, even without its wiring capacitance. The 400 kOhm bias resistors are serpentines of 32 segments, and the gate resistors are single bars.
+The input pair is a crossed quad: xin1 and xin2 (w = 60 um) are each drawn as two halves on two rows, each half two fingers of 15 um about its drain. The sources (w = 92 um, l = 8 um) take four fingers of 23 um in a row of their own, and the PMOS cascodes (w = 24 um) two fingers of 12 um. Every other transistor is one finger of the schematic's width. The fingers stay in the kit's widest model bin (7 um and up), where the schematic's devices are, so every extracted device falls in the same model bin as its schematic device. With two fingers of half width on narrower devices, the extraction once read the output common mode 38 mV below the schematic in integrator1_step, even without its wiring capacitance. The 400 kOhm bias resistors are serpentines of 32 segments, and the gate resistors are single bars.
 
 ## Results
 
-All figures are from `signoff sim signoff/mash.toml BENCH --corner C` and `signoff run signoff/integrator1.toml` on the
-layout of commit 4a45f60, at tt unless a corner is named. The sign-off run of commit 0ecc1f3 gave the same
-extracted figures for ota1_dc and ota1_ac.
+Extracted figures of the present drawing (4 uA tail, 60/5 input devices, 92/8 sources, 9/16 sinks) are from
+`signoff sim signoff/mash.toml ota1_slew ota1_dc ota1_ac noise` and `signoff run signoff/integrator1.toml` on it:
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| OTA1 dc gain (ota1_dc) | 88.2 dB | 88.3 dB |
-| OTA1 output common mode (ota1_dc) | 0.879 V | 0.874 V |
-| Differential crossover and margin (ota1_ac, phase 2) | 1.93 MHz, 75.9 deg | 1.06 MHz, 78.3 deg |
-| Common-mode crossover and margin (ota1_ac, phase 2) | 1.22 MHz, 88.1 deg | 0.43 MHz, 93.1 deg |
-| Settled step over input (integrator1_step) | 0.4999 | 0.5037, 0.5004 at ss_cold, 0.5046 at ff_hot |
-| Core | | 222.6 x 207.1 um, 46,112 um2 |
-| Wiring capacitance | | 2.86 pF |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA1 dc gain (ota1_dc) | 74.6 dB | 70.9 dB | 74.3 dB |
+| OTA1 output common mode (ota1_dc) | 0.895 V | 0.889 V | 0.905 V |
+| Differential crossover and margin (ota1_ac, phase 2) | 1.79 MHz, 76.9 deg | 1.90 MHz, 75.1 deg | 2.03 MHz, 77.9 deg |
+| Common-mode crossover and margin (ota1_ac, phase 2) | 0.44 MHz, 93.9 deg | 0.40 MHz, 92.0 deg | 0.46 MHz, 95.0 deg |
+| Full DAC step of v1 (ota1_slew) | 0.5022 V | 0.4984 V | 0.5026 V |
+| Slew rate of the full step (ota1_slew) | 2.43 V/us | 1.32 V/us | 3.16 V/us |
+| Core | 232.6 x 236.9 um, 55,095 um2 | | |
 
-The crossovers fall because the outputs carry about 380 fF of wiring each, against the 10 fF that the schematic estimated. The step reads up to 0.9 % above Cs1/Ci1 after extraction, against 0.02 % below it on the schematic. The step
-figures are from integrator1_step with its source resistors (1 kOhm on signals and clocks, 50 Ohm on the references
-and vcm), run after commit 0ecc1f3.
+The least differential margin over both phases is 70.0 deg, at ss_cold in phase 1. The steps of ss_cold read 0.76 %
+below those of tt: the extracted wiring of the array, switches and buses raises every step by about 0.5 %, and at
+ss_cold the input switches, which barely conduct near mid-rail (design review L3), leave part of the previous DAC
+level on Cs1. In a copy of the extraction of the drawing with 40/4 sources without any wiring capacitance the full
+step read 0.4998 V at tt and 0.4985 V at ss_cold, as on the schematic; that drawing carried about 386 fF of wiring on
+each output, 112 fF of it across Ci1's own plates and 97 to 110 fF to vss. OTA1 itself leaves at most 0.0015 % of a
+step's charge behind at any corner (row ota1_settled_step).
 
-DRC is clean in both decks, and LVS matches 567 devices and 23 ports. A run of signoff/integrator1.toml takes about 30 s.
+DRC is clean in both decks, and LVS matches 567 devices and 23 ports (`signoff run signoff/integrator1.toml`). A run of signoff/integrator1.toml takes about 30 s.
