@@ -22,9 +22,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - serious
      - OTA1 offset sigma of 0.4 mV (input devices of 150 um2), stage-2 comparator and OTA2 offset sigma of 3 mV,
        a budget line for (h/d) mean(x2).
-     - Rows dc_error and dc_error_mismatch, and one top_dc run with 3-sigma bench offsets on OTA1 and on the
-       stage-2 comparators (``make offsets``, tt, schematic), recorded in the design notes: 0.024 % at +0.5 and
-       0.132 % at -0.5 of full scale, with no code fault.
+     - Rows dc_error and dc_error_mismatch, and ``make offsets``: top_dc with three times the OTA1 offset sigma of
+       eight ota1_dc mismatch samples (1.42 mV) and 9 mV on the stage-2 comparators, tt, schematic: 0.180 % at +0.5
+       and 0.204 % at -0.5 of full scale, with no code fault. The measured sigma is 0.47 mV, not 0.4 mV; the folded
+       sources and sinks take a share of it beside the input devices (L6).
    * - R2
      - The planted h fault (h branch crossed the wrong way) gives about 50.9 dB in the model and passes every
        binding row.
@@ -255,6 +256,56 @@ a run of the project. A finding whose cover is a part that is not built yet says
        incremental gain falls to a tenth of its value at zero output (about +/-1.0 to 1.2 V).
      - The model bench, which fails when a swing cannot be read or does not hold the gain points. At ss_cold and
        -20 dBFS v2 now touches its swing of 1.12 V in 8 of 65600 cycles.
+   * - L1
+     - OTA1 lost charge while it slewed at ss_cold. With a 2 uA tail and 1.5 uA folded sources it slewed at about
+       0.2 V/us, v1 was still at 0.36 V of a 0.5 V step when p2e opened, and 7.3 % of a full step stayed on Cs1.
+       The model settled to the whole charge, and the agreement pattern could not see it.
+     - serious
+     - OTA1 at a 4 uA tail, 5 uA folded sources (more than the tail, so no cascode turns off while it slews),
+       2.25 uA sinks, and shorter cascodes for the phase margin; integrator1 redrawn. ota1_slew became a bench of
+       eight steps that reads the charge left on Cs1 where p2e opens, and the model applies the share of each step
+       size that reaches Ci1. The agreement bench adds a pattern of full DAC steps.
+     - Rows ota1_settled_step (every corner), model_agreement_full_steps, sndr and sndr_stretch with the model's
+       transfer table, in the sign-off run of commit 4c2bc11; ota1_slew leaves at most 0.0015 % of a step behind at any corner.
+   * - L2
+     - The noise row measured the bench's servo resistors: the two 1 GOhm resistors on the summing nodes gave 94 %
+       of the output noise, and kT/C used a fixed 9.2 fF unit.
+     - minor
+     - Every bench resistor noiseless (noisy=0), Cs1 of each side and the kit's unit read from the simulated netlist
+       at each corner, ten clocked cycles instead of forty, the input taken from the reference nets, and the
+       device breakdown written by the deck and summed by meas.noise.
+     - Row noise_inband (inband_uvrms) and the printed largest_noise_share_pct, in the sign-off run of commit 4c2bc11 (design notes, Noise that is the circuit's).
+   * - L3
+     - Transmission gates barely conduct at mid-rail at ss_cold (426 kOhm at 0.9 V for w = 1, l = 0.15).
+     - serious
+     - Switches that conduct over their whole range at every corner (the next work).
+     - Open; the next work is its cover. The quantizer threshold rows stand in ``signoff/pending``. With OTA1 settling, the tone run's
+       one-step errors at ss_cold follow the DAC level of the transfer before (about -1.6 mV after -1 and
+       +1.6 mV after +1 at level 0), the sampling memory of the input switches: tone_sndr_corners and replay_v1_inband stay in ``signoff/pending`` (design notes, OTA1 that completes its
+       transfer).
+   * - L4
+     - The h branch is not drawn as a matched capacitor, and the model's h is neither the drawn nor the realized
+       value.
+     - serious
+     - Ch shielded and short, dummies on the ring, h from a charge-transfer bench.
+     - Open; the work after the switches is its cover.
+   * - L5
+     - The power row left out the IP's own common-mode divider: 8.98 uA from vrefp at tt, 12.6 uW from the
+       reference pins.
+     - minor
+     - Divider of 2 x 550 um of poly (0.91 uA at tt), its two 16 x 16 um decoupling capacitors kept; power_uw counts
+       vdda and the power delivered through vrefp and vrefn, and top_dc prints ref_ua.
+     - Rows power, dc_error and tone_sndr, in the sign-off run of commit 4c2bc11 (design notes, Power from the pins).
+   * - L6
+     - OTA1's offset spread was twice its budget (mismatch samples 0.95, 0.73, 0.74, -0.58, 0.94 and -2.0 mV), while
+       the offsets run injected a fixed 1.2 mV.
+     - minor
+     - ota1_dc prints OTA1's offset, and ``make offsets`` injects three times the sigma of eight ota1_dc mismatch
+       samples. At 0.98 mV sigma the DC error read 0.47 % at +0.5, over half its limit, and the folded sources gave
+       two thirds of the variance, so the sources (92/8), the sinks (9/16) and the input devices (60/5) were resized.
+     - ``make offsets`` on the committed cell (schematic, tt): sigma 0.47 mV over eight samples, 0.180 % and 0.204 %
+       at +0.5 and -0.5 of full scale with 1.42 mV on OTA1, no code fault (design notes, DC error with 3-sigma
+       offsets). The sigma is still above the plan's 0.4 mV.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and

@@ -133,25 +133,70 @@ cores, of which the spec check took 2920 s.
 
 ## DC error with 3-sigma offsets
 
-top_dc has a parameter offsets. With offsets=1 the threshold of the positive input device of OTA1 is raised by
-1.2 mV and that of each stage-2 comparator by 9 mV (3 sigma of the offset targets), so both stage-2 thresholds
-move the same way. The devices are reached by their schematic names, so `make offsets` runs the schematic of
-integrator1. A first run, on the netlist of the reset input before the latch buffers and the damped integration,
-read 0.048 % at +0.5 and 1.29 % at -0.5 of full scale, but its -0.5 record held the same code errors as the failing
-top_dc runs, so it did not separate the offsets from that fault.
+top_dc has two parameters for this. With offsets=1 the threshold of OTA1's positive input device (xin1) is raised by
+ota1_offset volts, which reads as an OTA1 offset of +ota1_offset where the model reads it, and that of each stage-2
+comparator by 9 mV (3 sigma of its target), so both stage-2 thresholds move the same way. The devices are reached by
+their schematic names, so the run needs the schematic of integrator1. `make offsets` first runs ota1_dc over eight
+mismatch samples at tt (ota1_dc prints offset_mv, the input at zero output of its ramp, the value the model reads),
+then sets ota1_offset to three times their sigma (meas.offsets) and runs top_dc at +0.5 and -0.5 of full scale.
+Earlier runs injected a fixed 1.2 mV, 3 sigma of the plan's 0.4 mV, while the model bench's mismatch samples read
+OTA1 offsets near 0.8 mV sigma (design review L6).
 
-Repeated with the integration settings of the whole-circuit benches (`make offsets`, tt, schematic, records with no code fault):
+On the OTA1 with 40/4 sources, 4.5/8 sinks and 30/5 input devices (schematic, `make offsets`):
 
-| dcsign | offsets | code_faults | error_pct | dc_mean_v |
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| offset (mV) | 0.954 | -1.013 | 0.242 | 0.842 | 1.475 | 0.178 | -1.323 | -0.440 |
+
+The sigma is 0.982 mV (mean 0.114 mV), 2.5 times the 0.4 mV target. We reran the same eight samples with the draws
+of all but one device group set to zero (`alter ...[delvto] = 0` in a copy of ota1_dc); the groups add up to the
+whole offset within 0.003 mV in every sample:
+
+| Group | Size | Offset per unit of its draw | Sigma at the input (kit) | Share of the variance |
 |---|---|---|---|---|
-| +1 | 0 | 0 | 0.0000 | 0.50000 |
-| +1 | 1 | 0 | 0.0240 | 0.49976 |
-| -1 | 0 | 0 | 0.0000 | -0.50000 |
-| -1 | 1 | 0 | 0.1322 | -0.50132 |
+| folded sources xps1/xps2 | 40/4 | 1.25 (gm 58.1 uS against the input device's 46.9 uS) | 0.819 mV | 67 % |
+| sinks xns1/xns2 | 4.5/8 | 0.52 | 0.420 mV | 18 % |
+| input pair xin1/xin2 | 30/5 | 1.005 | 0.381 mV | 15 % |
+| cascodes | 24/1, 12/1 | 0.036, 0.007 | 0.062 mV | 0.4 % |
 
-The offsets cost at most 0.13 % of full scale against the 0.5 % of the DC rows. With the placed comb of Integration
-settings placed on the clock generator's own edges (`make offsets` on commit db838e2 with the 20 ns step limit) they
-read 0.2284 % at +0.5 and 0.1202 % at -0.5, with no code fault.
+The folded sources set the spread: each carries 4.4 uA at a gm/Id of 13.3 /V against the input device's 2.2 uA at
+21 /V, and the PMOS mismatch coefficient of the kit is 1.7 times the NMOS one. With the 2.95 mV of 3 sigma, top_dc
+read 0.4688 % at +0.5 and 0.2764 % at -0.5 of full scale, both over half the 0.5 % limit, so the offset had to come
+down. Trials on copies of the cell (schematic, tt unless named):
+
+| Trial | Change | Sigma, 8 samples | top_dc at 3 sigma, +0.5 / -0.5 | vout_cm | Least differential margin |
+|---|---|---|---|---|---|
+| A | sources 80/8 | 0.634 mV | | 0.845 V, misses 0.85 | |
+| B | sources 80/8, sinks 12/16 | 0.488 mV | 0.1923 / 0.1322 % | 0.842 V, misses | 67.7 deg |
+| D | sources 92/8, sinks 9/16 | 0.531 mV | 0.2524 / 0.1683 % | 0.891 V | 51.4 deg at ss_cold, misses 55 |
+| G | input 60/5, sources 64/6, sinks 9/16 | 0.557 mV | | 0.882 V | 67.3 deg |
+| H | input 60/5, sources 92/8, sinks 9/16 | 0.474 mV | 0.1803 / 0.2043 % | 0.891 V | 60.0 deg at ss_cold |
+
+A and B were made on the cell with 6/8 sinks. At L = 8 a source needs W/L = 11.5 to carry what 40/4 carries from the
+same gate; at 80/8 it carried 12 % less and the outputs sank below 0.85 V. Large sources alone cost 16 deg of margin
+at ss_cold; the wider input devices lower the crossover from 3.8 to 6.1 MHz down to 2.9 to 3.5 MHz and give it back.
+We took H, which is the committed cell: 3 sigma is 1.42 mV, and top_dc reads 0.180 % and 0.204 % (no code fault),
+under half the limit. On the extraction its least differential margin is 70.0 deg (ss_cold, phase 1). The sigma is
+still above the plan's 0.4 mV: the 300 um2 input devices alone give 0.27 mV, and the sources would need about
+1500 um2 each to fall to 0.2 mV, which the margin at ss_cold does not allow with these cascodes.
+
+DC budget at +/-0.5 of full scale (limit 5 mV); the terms other than OTA1's are those of the plan:
+
+| Term | 40/4 sources | Trial H, the cell |
+|---|---|---|
+| OTA1 offset, 3 sigma of the ota1_dc samples | 2.95 mV | 1.42 mV |
+| differential charge injection | 0.5 mV | 0.5 mV |
+| finite OTA1 gain (budgeted at 60 dB; 70.9 to 74.6 dB extracted) | 0.5 mV | 0.5 mV |
+| averaging residue, (h/d) mean(x2) | 0.5 mV | 0.5 mV |
+| stage-2 threshold shift of 0.09 through h | 0.6 mV | 0.6 mV |
+| OTA2 offset of 9 mV through h | 0.4 mV | 0.4 mV |
+| total | 5.45 mV | 3.92 mV |
+| top_dc with both 3-sigma shifts, worse sign | 4.69 mV | 2.04 mV |
+
+The whole-circuit error at +0.5 is up to 1.6 times the OTA1 offset, so "referred 1:1" understates it, and the
+error takes a discrete set of values (0.2524 % and 0.1322 % each appeared for two different offsets), so a margin to
+0.25 % counts in those steps. A run of `make offsets` takes about 830 CPU s (eight ota1_dc runs of 45 to 55 s and two
+top_dc runs of about 200 s).
 
 ## Where the both-high code of the last tone run comes from
 
@@ -1271,3 +1316,282 @@ will show.
 | tt | 62.128 dB | 0 dBFS | 61.69 dB |
 | ss_cold | 56.361 dB | -5 dBFS | 55.76 dB |
 | ff_hot | 63.667 dB | 0 dBFS | 66.19 dB |
+
+## OTA1 that completes its transfer
+
+At ss_cold the old OTA1 (2 uA tail, 1.5 uA folded sources, 0.5 uA sinks) slewed at about 0.2 V/us and was still
+moving when p2e opened, so part of each large step stayed on Cs1 and was lost in phase 1 (design review L1). Its
+sources carried less than the tail, so the cascode of the side that the pair steered turned off and only the sink
+of that side pulled its output: the slewing current was about three quarters of the tail's.
+
+We sized OTA1 on its schematic with ota1_slew at ss_cold, with 350 fF on each output in place of the 80 fF of the
+deck to stand in for the extracted wiring (`signoff sim signoff/mash.toml ota1_slew --corner ss_cold --schematic`
+on copies of the cell):
+
+| Variant | Tail, sources, sinks (nominal) | OTA1 current | v1 at p2e opening, of its settled value | Settled step |
+|---|---|---|---|---|
+| before | 2, 1.5, 0.5 uA | 6 uA | 0.71 (extracted, 80 fF) | 0.4668 V (extracted) |
+| B | 2, 3, 2 uA | 9 uA | 0.9995 | 0.49957 V |
+| A | 4, 5, 3 uA | 13 uA | 1.0000 | 0.49992 V |
+
+B still settled linearly through the end of phase 2 (time constant about 0.22 us) and A had a margin of about four
+time constants, so we took A. Its cascodes at L = 2 (W = 48 and 24 um) loaded the folding nodes: the differential
+phase margin read 57.6 deg at ss_cold in phase 1 on the schematic (`signoff sim signoff/mash.toml ota1_dc ota1_ac
+--schematic`), 2.6 deg above the row. With the cascodes and their bias diodes at L = 1 and the same W/L it read
+70.7 deg and the least gain fell from 79.2 to 73.7 dB, against 60 dB. The sinks first copied the sink diode at three
+times its current, but the sources carry about 4.5 uA at their 0.2 V of VDS and the tail about 4.4 uA, so the
+common-mode loop pulled the outputs to 0.852 V at ss_cold on the extraction, 2 mV inside row ota1_dc_cm. Sinks of
+W = 4.5 um (2.25 uA at the diode's density) put them at 0.881 to 0.907 V (ota1_dc) and 0.882 to 0.921 V (ota1_ac)
+on the extraction. The offsets run then asked for larger sources, sinks and input devices (DC error with 3-sigma
+offsets); the cell as committed has 60/5 input devices, 92/8 sources and 9/16 sinks.
+
+On the extraction of the committed drawing (`signoff sim signoff/mash.toml ota1_slew ota1_dc ota1_ac`):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slew rate of the full DAC step | 2.43 V/us | 1.32 V/us | 3.16 V/us |
+| charge left behind, worst step (row ota1_settled_step) | 0.0008 % | 0.0015 % | 0.0005 % |
+| full DAC step of v1 | 0.5022 V | 0.4984 V | 0.5026 V |
+| least gain over +/-0.8 V | 74.6 dB | 70.9 dB | 74.3 dB |
+| least differential margin, both phases | 76.9 deg | 70.0 deg | 77.9 deg |
+| output common mode (ota1_dc) | 0.895 V | 0.889 V | 0.905 V |
+
+OTA1 now draws about 13 uA where it drew 6 uA; power_uw reads 36.6 uW at tt with the reference pins counted
+(Power from the pins).
+
+### What ota1_slew measures
+
+ota1_slew is a command bench (meas.slew) that runs benches/ota1_slew.sp: after reset, eight transfers of integrator1
+with the bias block and clock generator, each size up and back down, 0.05 V of v1 at DAC level 0, then 0.25, 0.5 and
+0.75 V with the DAC at +1 or -1, as the modulator makes its large steps. The input of each step changes in the middle
+of the phase 2 before, so Cs1 samples it over a whole phase 1. A step's own size mixes OTA1's transfer with the
+sampling and the capacitor ratio, so the bench reads the charge that stays on Cs1 when p2e opens: Cs1/Ci1 times the
+offset of the summing nodes from where they settle in the next phase 1, plus the offset of Cs1's bottom plates from
+their DAC level (code times the measured reference difference). It reads 5 ns before p2e has fallen by a tenth of
+its swing: the edge kicks the bottom plates by about 1 mV from a nanosecond before that point, which first read as a
+constant 0.2 % loss of every DAC-driven step at tt. Row ota1_settled_step holds the worst step within +/-0.25 % at
+every corner, so the steps of any two corners lie within 0.5 % of each other in what OTA1 transfers.
+
+On the old extraction at ss_cold, with all steps at DAC level 0, the bench read 6.7 % of the 0.5 V step and 14.3 % of
+the 0.75 V step left behind, of which 4.8 % and 11.3 % on the summing nodes and the rest on the bottom plates, which
+the mid-rail transmission gate of level 0 shorts slowly at ss_cold. With those shares the model's 512-cycle records of
+the old top_tone tone at ss_cold read 39.2 +/- 0.8 dB (16 seeds, `make spread` on the run of 74fc6ef with the table
+added) against the transistors' 44.2 dB and the 50.3 dB of the model without it: level-0 steps overstate the loss of
+the modulator's own large steps, which the DAC makes, so the bench now makes them with the DAC.
+
+The full step itself reads 0.76 % lower at ss_cold than at tt. That is not OTA1: in copies of the extraction without
+wiring capacitance the steps read as on the schematic, and at ss_cold the input switches, which barely conduct near
+mid-rail, leave part of the previous DAC level on Cs1 (design review L3, below).
+
+### The model's transfer
+
+model/mash11.sv applies to every transfer of the first integrator the share of its step that reaches Ci1, a straight
+line between the four step sizes of ota1_slew (the size each pair would have made with all its charge, and the mean
+share of the up and down step), held flat beyond them. quantizer 1 and Cs2x still read v1 no further than the slew
+rate allows. With the committed OTA1 every share lies within 2e-5 of 1, so the model's figures move only through the
+other parameters.
+
+### Agreement with full DAC steps
+
+The agreement bench runs a second pattern, tests/cases/agreement_full_steps.txt: +1 and -1 in turn for 32 cycles,
+then -1 and +1, at an input of zero, so every transfer is a full DAC step and v1 swings between about 0 and -0.5 V,
+then 0 and +0.5 V. The DAC sources of both patterns are written from the pattern files by meas.agreement. Up and down
+steps lose alike, so a loss of L reads about 0.35 L RMS, and row model_agreement_full_steps holds it at 1 %. On the
+committed design it reads 0.28 to 0.66 % (the sign-off run below), error_pct of the first pattern 0.78 to 1.33 %.
+
+### The tone run at ss_cold
+
+top_tone at ss_cold reads 46.3 dB with OTA1 complete, against 44.2 dB before. In the replay the v1 one-step errors
+follow the DAC level of the transfer before (a run of the same tone at ss_cold with 40/4 sources):
+
+| y1 of this transfer | y1 of the one before | Cycles | Mean error of v1 | Sigma |
+|---|---|---|---|---|
+| 0 | -1 | 80 | -1.55 mV | 0.93 mV |
+| 0 | 0 | 193 | +0.21 mV | 1.46 mV |
+| 0 | +1 | 80 | +1.57 mV | 0.42 mV |
+| -1 | 0 | 79 | +0.44 mV | 0.50 mV |
+| +1 | 0 | 80 | -0.69 mV | 0.50 mV |
+
+A least-squares fit gives 0.71 mV per unit of the previous code and 2.2 mV per volt of input. Cs1's bottom plates sit
+at the DAC level in phase 2 and must return to the input through the input transmission gates in phase 1; near
+mid-rail at ss_cold those gates are hundreds of kOhm (L3). This, not OTA1, is what tone_sndr_corners and
+replay_v1_inband still miss on; the switch work is the next step.
+
+The figures of these sections name the drawing of integrator1 they ran on: A is the drawing of commit 9d641a1, B the
+first redraw (40/4 sources, 6/8 sinks), C the one with 4.5/8 sinks. The committed drawing (60/5 input devices, 92/8
+sources, 9/16 sinks) reads 39.6, 32.4 and 47.2 uVrms of in-band noise at tt, ss_cold and ff_hot
+(`signoff sim signoff/mash.toml noise`), with ten cycles against forty agreeing within 0.01 % at ss_cold.
+
+## Noise that is the circuit's
+
+The noise bench holds integrator1 in phase 2 after a few clocked cycles and runs .noise on the held network. We now
+make every resistor of the bench noiseless (noisy=0 on the R elements): the 1 GOhm servos that hold the floating
+nodes, the reference, input and clock source resistors and the temperature sensor. With them noisy, the two servos
+on the summing nodes gave most of the output noise (ota_uvrms 61.05 uVrms at tt against 17.32 without, layout A).
+The replica of the OTA's gate resistor stays a kit resistor; it sits across its own voltage source, so its noise
+reaches no node (zero in the breakdown). The kit's resistors inside the cells stay noisy.
+
+The input is now taken from the reference nets through its 1 kOhm resistors. From separate 1.4 V and 0.4 V sources
+it missed the +1 DAC level by the common-mode divider's drop across the 1 kOhm reference resistors (9 mV with the
+old divider), which ramped v1 by 8.7 mV a cycle. After 40 cycles the held state had 0.35 V across v1, and it would
+never have settled. With the input on the reference nets v1 stays within 3 mV of zero, only the common-mode loop
+has to settle, and ten cycles do it.
+
+| Corner | ota_uvrms, 10 cycles | ota_uvrms, 40 cycles | vout_cm, 10 cycles | vout_cm, 40 cycles |
+|---|---|---|---|---|
+| tt | 18.153 | 18.152 | 0.89264 V | 0.89277 V |
+| ss_cold | 16.693 | 16.692 | 0.88155 V | 0.88182 V |
+| ff_hot | 19.494 | 19.494 | 0.90848 V | 0.90861 V |
+
+(`signoff sim signoff/mash.toml noise --corner C`, with `--at ncyc=40` for the second column, layout C. Layout A
+gave the same agreement: 0.01 % and 0.01 mV.)
+
+kT/C now comes from the capacitors of the simulated netlist. In the noise-gain run the summing nodes move while the
+bottom plates of Cs1 are held at the references through the DAC switches, so the charge into each reference pin
+over the voltage across the plates is Cs1 of that side. On the extracted integrator1 this counts every coupling
+between the plates' nets as well. Ch is one MIM unit of the kit (2 x 2 um) read from a bench instance at the
+corner, without the couplings of the h branch. A reading of Cs1 outside 70 to 90 units stops the run with an
+error.
+
+| Corner | Cs1, p side | Cs1, m side | in units of the corner | Ch (one unit) |
+|---|---|---|---|---|
+| tt | 752.0 fF | 763.7 fF | 81.3, 82.6 | 9.245 fF |
+| ss_cold | 907.7 fF | 919.5 fF | 80.8, 81.8 | 11.239 fF |
+| ff_hot | 617.0 fF | 628.6 fF | 82.1, 83.6 | 7.517 fF |
+
+(layout C; the schematic reads 719.8 fF a side at tt, 77.9 units, `--schematic`, run noise_sch_tt.)
+
+The noise line keeps each device's contribution, and the deck writes the integrated breakdown to
+noise_breakdown.txt in its run folder. The post script meas/noise.py adds the noise power of each device (every
+kit device is a subcircuit, so a poly resistor's head and body count together), checks that the devices add up to
+the total within 1 %, prints largest_noise_share_pct, writes the device name on a line of its own ("largest noise
+device: ...") and writes every device in falling order to noise_devices.txt. signoff reads a "name = text" line as
+a figure of value none, so the name is not printed in that form.
+
+| Corner | inband_uvrms | ota_uvrms | ktc_uvrms | Largest device | Its share |
+|---|---|---|---|---|---|
+| tt | 41.39 | 18.15 | 37.20 | xint.x149 | 20.7 % |
+| ss_cold | 34.21 | 16.69 | 29.86 | xint.x149 | 21.4 % |
+| ff_hot | 48.88 | 19.49 | 44.82 | xint.x149 | 19.5 % |
+
+(`signoff sim signoff/mash.toml noise --corner C`, layout C, new divider.) xint.x149 is
+one of OTA1's common-mode sinks (w=4.5 l=8); its twin x165 takes 20.2 % at tt. The input pair is drawn as two
+fingers a side, each 10.4 %, so a side of the pair also takes about 21 %. On the schematic the largest is
+xint.xota.xin1 with 21.4 % (noise_sch_tt).
+
+The in-band figure is now kT/C-limited: 37.2 of 41.4 uVrms at tt. The same runs before the change read:
+
+| Corner | inband_uvrms before | after | ota_uvrms before | after | ktc_uvrms before | after | s a run before | after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 72.04 | 41.39 | 61.05 | 18.15 | 38.24 | 37.20 | 51.1 | 15.2 |
+| ss_cold | 60.87 | 34.21 | 50.69 | 16.69 | 33.70 | 29.86 | 46.5 | 13.4 |
+| ff_hot | 82.31 | 48.88 | 70.92 | 19.49 | 41.77 | 44.82 | 55.5 | 15.0 |
+
+(before: layout A, the deck of commit 9d641a1; after: layout C. The ota figures of layouts A and C differ by their
+OTA1: 17.32, 15.78, 18.78 uVrms on layout A with the new deck.) The seconds are the wall
+time of `signoff sim` for one corner with two simulations on the machine, netlisting and the post script included.
+The model runs the same deck at three corners and eight samples through meas/model.py, so a sign-off saves about
+14 x 35 s of CPU. One run through the model's own path (blocks.run_deck, layout A) took 10.8 s.
+
+## Common-mode divider of a tenth of the current
+
+vcm is the midpoint of two res_high_po resistors across the reference pins. At 2 x 55 um it drew 8.98 uA from
+vrefp, 12.6 uW from the reference pins that no row counted. Each arm is now 550 um of 0.35 um poly (551 kOhm at tt),
+drawn as a serpentine of ten 55 um legs, about 800 um2 an arm, so the divider draws 0.91 uA at tt, 0.85 uA at
+ss_cold and 1.00 uA at ff_hot (548, 587 and 500 kOhm an arm, an operating point of the divider alone at each
+corner). The decoupling stays at two 16 x 16 um MIM capacitors to vss.
+
+The switches that sample onto vcm (the top plates of Cs1 and Cs2, the refresh capacitors of both OTAs, the threshold
+networks of both quantizers and integrator2's phase-1 switches) pump 17 to 24 nA into the node on average. We
+measured vcm against the midpoint of the two pin voltages over eight cycles of a shortened top_dc record (dcsign=+1,
+cycles 15 to 22), on copies of top_dc's run deck with v(xdut.vcm) saved, layout B.
+
+| Corner | Divider | Mean | Where phase 1 ends (p1e falls) | Where phase 2 ends (p2e falls) | Kicks |
+|---|---|---|---|---|---|
+| tt | 2 x 55 um | +0.63 mV | +0.03 mV | +0.003 mV | +49 / -32 mV |
+| tt | 2 x 550 um | +6.15 mV | +3.03 mV | +0.28 mV | +48 / -33 mV |
+| ss_cold | 2 x 55 um | +0.49 mV | +0.08 mV | 0.000 mV | +29 / -56 mV |
+| ss_cold | 2 x 550 um | +4.94 mV | +3.11 mV | +0.43 mV | +34 / -59 mV |
+| ff_hot | 2 x 55 um | +0.65 mV | +0.04 mV | +0.003 mV | +60 / -38 mV |
+| ff_hot | 2 x 550 um | +5.96 mV | +2.48 mV | +0.13 mV | +51 / -37 mV |
+
+ The values where the phases end are the means over
+the eight edges, 2 ns before the clock falls. The mean is the divider's Thevenin resistance times the pumped
+current, so the decoupling cannot change it. The decoupling sets the kicks and how fully they settle before the
+switches open:
+
+| Decoupling, new divider, tt | Mean | Where phase 1 ends | Where phase 2 ends | Kicks |
+|---|---|---|---|---|
+| none (20 fF of wiring) | +6.44 mV | +3.26 mV | +0.04 mV | +213 / -158 mV |
+| one 16 x 16 um | +6.23 mV | +3.31 mV | +0.06 mV | +78 / -44 mV |
+| two 16 x 16 um | +6.17 mV | +3.39 mV | +0.29 mV | +47 / -33 mV |
+
+(layout A.) At the end of phase 1 the node still holds about 3 mV whatever the
+decoupling, mostly because Cs1's top plates (1.5 pF) hang on it through that phase and slow its recovery. We keep
+the two capacitors,
+which hold the kicks under 60 mV at every corner for 0.25 mV more at the end of phase 2.
+
+A shift of 2.5 to 3.1 mV where phase 1 ends, and 5 to 6 mV on average, is enough. It moves the common modes that
+sample vcm by the same amount, and the three common-mode rows (ota1_dc_cm, ota1_ac_cm, ota2_ac_cm) keep 19 mV or more
+to their limits of 0.85 and 0.95 V after it (24 and 25 mV in the last sign-off run). The block benches of those
+rows carry the new divider too, with less switching on it. ota2_ac at ff_hot reads 0.9248 V with it, against
+0.92494 V in the last sign-off run (ota2ac_ff_hot, 102 s for both phases), and ota1_dc at tt reads 0.8916 V
+(ota1dc_tt, layout C, 104 s).
+
+## Power from the pins
+
+top_dc's power_uw now counts all the power that mash11 takes from its pins: vdda, and what the reference pins
+deliver, V times the current into the IP at each pin. vrefn takes current out of the IP, so its term is negative.
+The deck also prints ref_ua, the mean current out of vrefp into mash11, over the same 130 cycles. Both start at
+-1e9, and a value left there stops the run with an error.
+
+| Run | Divider | power_uw | ref_ua | error_pct | code_faults | CPU s |
+|---|---|---|---|---|---|---|
+| tt, dcsign=+1 | 2 x 55 um | 44.68 | 9.040 | 0.0120 | 0 | 265 |
+| tt, dcsign=+1 | 2 x 550 um | 36.63 | 0.981 | 0.0240 | 0 | 278 |
+| tt, no dcsign (the power row) | 2 x 550 um | 36.63 | 0.981 | 0.0240 | 0 | 246 |
+| tt, dcsign=-1 | 2 x 550 um | 36.64 | 0.984 | 0 | 0 | 246 |
+| ss_cold, dcsign=-1 | 2 x 55 um | 32.64 | 8.465 | 0.1082 | 0 | 276 |
+| ss_cold, dcsign=-1 | 2 x 550 um | 25.12 | 0.934 | 0.1442 | 0 | 310 |
+| ss_cold, dcsign=+1 | 2 x 55 um | 32.63 | 8.463 | 0.0481 | 0 | 283 |
+| ss_cold, dcsign=+1 | 2 x 550 um | 25.11 | 0.933 | 0.0481 | 0 | 266 |
+
+(`signoff sim signoff/mash.toml top_dc --corner C --samples 0 --at dcsign=S`, runs dc0_ss_cold_m, dc0_ss_cold_p,
+dc1_tt, dc1_ss_cold_m, dc1_ss_cold_p, and `-j 1` without --at for dc1_power_tt, all layout B. The old divider at tt
+on layout B is dc0b_tt, the run deck of dc1_tt with the old divider in its netlist, run by ngspice and meas.dc by
+hand. dc0_tt, layout A with the old divider, read 33.62 uW, 9.041 uA and 0.0361 %.) The new divider saves 8.0 uW
+at tt and 7.5 uW at ss_cold. ref_ua beyond the divider's own current is the DAC's charge, 0.07 uA at tt and 0.08 uA
+at ss_cold.
+
+Most of the rise from the last sign-off's 24.6 uW is not the reference. With the old divider, layout A reads 33.62
+uW with the reference pins counted (about 24.6 uW from vdda and 9 uW from the references), and layout B 44.68 uW. The
+11 uW between them come from the resized OTA1.
+
+## Sign-off run of commit 4c2bc11
+
+A clean-clone run of commit 4c2bc11 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores) passed with
+exit 0 in 40.8 minutes: 270 unit tests, SIGNOFF PASS integrator1, SIGNOFF OPEN mash with only the five rows of
+signoff/pending open, planted faults 3 of 3 and 1 of 1 caught. It took 12496 s of user and 104 s of system time,
+210 CPU minutes, over the budget of 200 that the issue on CPU time reached (198 for commit 74fc6ef). The noise bench
+now runs ten cycles (about 24 s less a run over 17 runs), but OTA1's larger devices, the eight steps of ota1_slew in
+the model, agreement and its own bench, and the second agreement pattern took more; the cut is still to be found.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| sndr (model) | 54.726 dB | ss_cold | at least 50 |
+| sndr_mismatch (model) | 53.551 dB | tt sample 1 | at least 50 |
+| sndr_stretch (model) | 54.726 dB | ss_cold | at least 54, met |
+| sndr_gain_stretch (model) | 2.378 dB | ff_hot | at least 2.5, missed (stretch, gates nothing) |
+| tone_sndr (transistors, tt) | 50.216 dB | tt | at least 50 |
+| tone_sndr_corners | 46.251 dB | ss_cold (52.289 best) | at least 50, pending |
+| power, with the reference pins | 37.437 uW | tt | at most 50 |
+| noise | 47.243 uVrms | ff_hot (32.436 least) | at most 150 |
+| ota1_settled_step | 0.0015 % | ss_cold | +/-0.25 % |
+| replay_v1_inband | 1084.6 uV | ss_cold (717.3 least) | at most 354, pending |
+| ota1_dc_cm | 0.889 V | ss_cold | 0.85 to 0.95 |
+
+tone_sndr at tt reads 50.216 dB, 0.2 dB above its limit, against 55.2 dB for the drawing of commit 74fc6ef and
+59.6 dB for the drawing with 40/4 sources (design notes, Whole-modulator tone run is not this run; that figure is
+the run on layout B above). Its replay reads replay_v1_inband 717 uV at tt, so the one-step errors of v1 grew with
+the larger input devices and sources; the cause is not found yet and is the first thing to look at. The README and
+datasheet tables still hold the run of commit 74fc6ef.
