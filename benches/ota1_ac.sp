@@ -1,9 +1,12 @@
 OTA1 loop gains in the first integrator, phase held after clocked settling
 .param phase=2
 .param tclk=3.90625u
-.param ncyc=40
+* Ten cycles set the charges of the clocked nodes as forty do: gain, offset and output common mode of ota1_dc read
+* within 0.005 dB and 0.1 mV of forty at tt and ss_cold (design notes, Sign-off CPU time).
+.param ncyc=10
 .param hold1={phase==1 ? 1 : 0}
 .param tstop={ncyc*tclk+10u}
+.csparam tstop={tstop}
 .param kservo=0.5
 
 .include ../cells/integrator1.sp
@@ -94,14 +97,15 @@ vrrep rrep 0 dc 0.1
 .control
 set num_threads=1
 * A 50 ns step limit reaches the same held state as the 10 ns default with little more than half the points.
-tran 10n 166.25u 0 50n
-meas tran vsp find v(xint.sm) at=166.2u
-meas tran vsm find v(xint.sp) at=166.2u
-meas tran vop find v(v1p) at=166.2u
-meas tran vom find v(v1m) at=166.2u
-meas tran vcf find v(xint.xota.cmfb) at=166.2u
-meas tran vbp find v(xint.bp) at=166.2u
-meas tran vhp find v(xint.hp) at=166.2u
+let tread = tstop-50n
+tran 10n $&tstop 0 50n
+meas tran vsp find v(xint.sm) at=$&tread
+meas tran vsm find v(xint.sp) at=$&tread
+meas tran vop find v(v1p) at=$&tread
+meas tran vom find v(v1m) at=$&tread
+meas tran vcf find v(xint.xota.cmfb) at=$&tread
+meas tran vbp find v(xint.bp) at=$&tread
+meas tran vhp find v(xint.hp) at=$&tread
 alter vrsp dc=vsp
 alter vrsm dc=vsm
 alter vrop dc=vop

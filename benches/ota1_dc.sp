@@ -1,8 +1,11 @@
 OTA1 DC gain in the first integrator, phase 2 held after clocked settling
 .param tclk=3.90625u
-.param ncyc=40
+* Ten cycles set the charges of the clocked nodes as forty do: gain, offset and output common mode of ota1_dc read
+* within 0.005 dB and 0.1 mV of forty at tt and ss_cold (design notes, Sign-off CPU time).
+.param ncyc=10
 .param hold1=0
 .param tstop={ncyc*tclk+10u}
+.csparam tstop={tstop}
 .param kservo=0.5
 .param swing=0
 .csparam swing={swing}
@@ -89,14 +92,15 @@ rhhp rhp xint.hp 1e9
 .control
 set num_threads=1
 * The default step limit of 10 ns took twice the points for the same settled state.
-tran 10n 166.25u 0 50n
-meas tran vsp find v(xint.sm) at=166.2u
-meas tran vsm find v(xint.sp) at=166.2u
-meas tran vop find v(v1p) at=166.2u
-meas tran vom find v(v1m) at=166.2u
-meas tran vcf find v(xint.xota.cmfb) at=166.2u
-meas tran vbp find v(xint.bp) at=166.2u
-meas tran vhp find v(xint.hp) at=166.2u
+let tread = tstop-50n
+tran 10n $&tstop 0 50n
+meas tran vsp find v(xint.sm) at=$&tread
+meas tran vsm find v(xint.sp) at=$&tread
+meas tran vop find v(v1p) at=$&tread
+meas tran vom find v(v1m) at=$&tread
+meas tran vcf find v(xint.xota.cmfb) at=$&tread
+meas tran vbp find v(xint.bp) at=$&tread
+meas tran vhp find v(xint.hp) at=$&tread
 let vocm = (vop+vom)/2
 alter vrsp dc=vsp
 alter vrsm dc=vsm

@@ -1,9 +1,12 @@
 OTA2 loop gains in the second integrator, phase held after clocked settling
 .param phase=2
 .param tclk=3.90625u
-.param ncyc=40
+* Ten cycles set the charges of the clocked nodes as forty do: gain, offset and output common mode of ota1_dc read
+* within 0.005 dB and 0.1 mV of forty at tt and ss_cold (design notes, Sign-off CPU time).
+.param ncyc=10
 .param hold1={phase==1 ? 1 : 0}
 .param tstop={ncyc*tclk+10u}
+.csparam tstop={tstop}
 .param kservo=0.5
 
 .include ../cells/integrator2.sp
@@ -90,15 +93,16 @@ vrrep rrep 0 dc 0.1
 
 .control
 set num_threads=1
-tran 10n 166.25u
-meas tran vsp find v(xint.sm) at=166.2u
-meas tran vsm find v(xint.sp) at=166.2u
-meas tran vop find v(v2p) at=166.2u
-meas tran vom find v(v2m) at=166.2u
-meas tran vcf find v(xint.xota.cmfb) at=166.2u
-meas tran vap find v(xint.ap) at=166.2u
-meas tran vcp find v(xint.cp) at=166.2u
-meas tran vep find v(xint.ep) at=166.2u
+let tread = tstop-50n
+tran 10n $&tstop
+meas tran vsp find v(xint.sm) at=$&tread
+meas tran vsm find v(xint.sp) at=$&tread
+meas tran vop find v(v2p) at=$&tread
+meas tran vom find v(v2m) at=$&tread
+meas tran vcf find v(xint.xota.cmfb) at=$&tread
+meas tran vap find v(xint.ap) at=$&tread
+meas tran vcp find v(xint.cp) at=$&tread
+meas tran vep find v(xint.ep) at=$&tread
 alter vrsp dc=vsp
 alter vrsm dc=vsm
 alter vrop dc=vop

@@ -1595,3 +1595,44 @@ tone_sndr at tt reads 50.216 dB, 0.2 dB above its limit, against 55.2 dB for the
 the run on layout B above). Its replay reads replay_v1_inband 717 uV at tt, so the one-step errors of v1 grew with
 the larger input devices and sources; the cause is not found yet and is the first thing to look at. The README and
 datasheet tables still hold the run of commit 74fc6ef.
+
+## Ten clocked cycles in the OTA benches
+
+ota1_dc, ota2_dc, ota1_ac and ota2_ac ran forty clock cycles before holding their phase, and their control blocks
+stopped the transient at a hand-typed 166.25 us. The model's ota1 and ota2 block runs, the agreement's ota1 run and
+`make offsets` use the same decks. The held state does not need forty: with the transient stopped 10 us after the
+last cycle, as tstop always said, ten cycles read the same as forty (run folders build/n_ota, build/n_model,
+build/n_agr of `signoff sim signoff/mash.toml ota1_dc ota2_dc ota1_ac ota2_ac --samples 0`, then `model --corner
+tt,ss_cold` and `agreement --corner tt`, against the same benches of commit c3f8ea2):
+
+| Figure | forty cycles | ten cycles |
+|---|---|---|
+| ota1_dc gain, tt / ss_cold / ff_hot | 74.556 / 70.897 / 74.251 dB | 74.556 / 70.897 / 74.251 dB |
+| ota1_dc output common mode, tt / ss_cold / ff_hot | 0.8951 / 0.8886 / 0.9054 V | 0.8951 / 0.8887 / 0.9054 V |
+| ota1_ac differential margin, least of the six runs | 69.995 deg (ss_cold, phase 1) | 70.113 deg (ss_cold, phase 1) |
+| ota1_ac margin that moved most | 75.125 deg (ss_cold, phase 2) | 75.621 deg |
+| ota2_ac margins at tt, phase 1 / 2 | 72.307 / 88.211 deg | 72.313 / 88.166 deg |
+| model parameters at tt and ss_cold | | within 1e-4 of each other, relative |
+| model_agreement and model_agreement_full_steps at tt | 0.7756 / 0.5404 % | 0.7756 / 0.5404 % |
+
+A run that holds its phase longer does drift: with the clocks stopped after ten cycles and the transient still
+ending at 166.25 us, the output common mode of ota1_dc read 0.9008 V at tt and 0.8994 V at ss_cold, 6 and 10 mV off,
+so the stop now follows tstop in every one of the four decks, with the reads 50 ns before it. The model's ota1 and
+ota2 block runs fell from 52 and 41 s to 23 and 17 s at tt, and ota1_ac from about 140 to 40 s a run with five
+other runs beside it.
+
+The model's SNDR moved with those 1e-4 parameter changes: 57.089 to 56.988 dB at tt, 54.726 to 54.978 dB at ss_cold,
+and its gain over h from 3.054 to 3.168 dB at tt. That is the spread of one record against a small change of its
+parameters, not a change of the circuit.
+
+### The kit's simulator settings in the project's own runs
+
+signoff runs each deck bench with the kit's .spiceinit (ngbehavior=hsa among others). meas.blocks.run_deck, through
+which the model's block runs, the agreement, ota1_slew and the tone runs of top_tone simulate, writes its own
+.spiceinit into the run folder, and ngspice reads that one instead, so those runs simulate without HSPICE
+compatibility. The same ota1_dc deck reads 74.5556 dB with the kit's settings and 74.5229 dB without them at tt,
+70.897 and 71.186 dB at ss_cold. Under `ngbehavior=hs` every point of the DC ramps falls back to gmin stepping
+(88 of 88 points in ota1_dc), which costs about 0.5 s a point and would more than undo the saving above if the
+model's block runs took the kit's settings as they stand. It is left as found: the runs of one kind agree with each
+other (the model's parameters and the agreement's transistor runs come from the same settings), and the tone rows
+are read from a run without the kit's settings.
