@@ -266,7 +266,7 @@ a run of the project. A finding whose cover is a part that is not built yet says
        eight steps that reads the charge left on Cs1 where p2e opens, and the model applies the share of each step
        size that reaches Ci1. The agreement bench adds a pattern of full DAC steps.
      - Rows ota1_settled_step (every corner), model_agreement_full_steps, sndr and sndr_stretch with the model's
-       transfer table, in the sign-off run of commit 4c2bc11; ota1_slew leaves at most 0.0015 % of a step behind at any corner.
+       transfer table, in the sign-off run of commit 6dc2ca9; ota1_slew leaves at most 0.0015 % of a step behind at any corner.
    * - L2
      - The noise row measured the bench's servo resistors: the two 1 GOhm resistors on the summing nodes gave 94 %
        of the output noise, and kT/C used a fixed 9.2 fF unit.
@@ -274,7 +274,7 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - Every bench resistor noiseless (noisy=0), Cs1 of each side and the kit's unit read from the simulated netlist
        at each corner, ten clocked cycles instead of forty, the input taken from the reference nets, and the
        device breakdown written by the deck and summed by meas.noise.
-     - Row noise_inband (inband_uvrms) and the printed largest_noise_share_pct, in the sign-off run of commit 4c2bc11 (design notes, Noise that is the circuit's).
+     - Row noise_inband (inband_uvrms) and the printed largest_noise_share_pct, in the sign-off run of commit 6dc2ca9 (design notes, Noise that is the circuit's).
    * - L3
      - Transmission gates barely conduct at mid-rail at ss_cold (426 kOhm at 0.9 V for w = 1, l = 0.15).
      - serious
@@ -293,9 +293,11 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - The power row left out the IP's own common-mode divider: 8.98 uA from vrefp at tt, 12.6 uW from the
        reference pins.
      - minor
-     - Divider of 2 x 550 um of poly (0.91 uA at tt), its two 16 x 16 um decoupling capacitors kept; power_uw counts
-       vdda and the power delivered through vrefp and vrefn, and top_dc prints ref_ua.
-     - Rows power, dc_error and tone_sndr, in the sign-off run of commit 4c2bc11 (design notes, Power from the pins).
+     - Divider of 2 x 550 um of poly (0.91 uA at tt); power_uw counts vdda and the power delivered through vrefp
+       and vrefn, and top_dc prints ref_ua. With two 16 x 16 um decoupling capacitors the kicks on vcm reached the
+       differential path through the extracted integrator1 (tone_sndr 50.2 dB at tt), so the divider has sixteen.
+     - Rows power, dc_error and tone_sndr, in the sign-off run of commit 6dc2ca9 (design notes, Power from the pins,
+       and Decoupling that the extracted integrator1 needs).
    * - L6
      - OTA1's offset spread was twice its budget (mismatch samples 0.95, 0.73, 0.74, -0.58, 0.94 and -2.0 mV), while
        the offsets run injected a fixed 1.2 mV.

@@ -23,9 +23,11 @@ transfer function from DC to 4.6 kHz while the digital noise-cancellation filter
 
 ## Results
 
-The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 74fc6ef on a clean
-clone (`bash .ci/run`, 40 minutes and 198 CPU minutes on 8 cores, verdict SIGNOFF OPEN); a second clean-clone run,
-of commit 95c42b4 with the same benches, gave the same table in 37 minutes and 181 CPU minutes. Worst is the worst
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 6dc2ca9 on a clean
+clone (`bash .ci/run`, 76 minutes and 390 CPU minutes on 8 cores, verdict SIGNOFF OPEN). That is over the budget of
+200 CPU minutes: benches that did not change ran 1.3 to 1.9 times as long as in the run of commit 74fc6ef, and the
+whole-circuit benches 2.0 to 2.7 times, while top_dc cost the same per cycle for both commits run side by side
+(doc/cpu_time.md, design notes, Sign-off run of commit 6dc2ca9). Worst is the worst
 corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every other
 block is simulated from its schematic with estimated wire loads (the DAC decoder, which integrator1 draws, has none
 in its schematic). signoff's status column says "on the schematic" for every row of this configuration. The model
@@ -34,21 +36,21 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 | 54.662 | dB | ss_cold | 54.662 | 57.539 | met on the schematic |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 53.627 | dB | tt sample 1 | 53.627 | 57.176 | met on the schematic |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 54.662 | dB | ss_cold | 54.662 | 57.539 | met on the schematic (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.603 | dB | ff_hot | 2.603 | 5.549 | met on the schematic (stretch) |
-| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 2.2856 | % | ss_cold | 1.1773 | 2.2856 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2163 | % | ss_cold dcsign=-1 | 0 | 0.2163 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0 | 0.2524 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 55.241 | dB | tt | 55.241 | 55.241 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.598 | uW | tt | 24.598 | 24.598 | met on the schematic |
-| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.491 | dB | ss_cold | 86.491 | 88.192 | met on the schematic |
-| OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
-| OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 91.883 | deg | ss_cold phase=2 | 91.883 | 96.641 | met on the schematic |
-| OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.771 | deg | ss_cold phase=1 | 71.771 | 111.81 | met on the schematic |
-| OTA2 common-mode loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 78.074 | deg | ss_cold phase=2 | 78.074 | 83.652 | met on the schematic |
-| in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 82.308 | uVrms | ff_hot | 60.87 | 82.308 | met on the schematic |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 55.851 | dB | tt sample 8 | 55.851 | 56.781 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 3.109 | dB | tt | 3.109 | 4.499 | met on the schematic (stretch) |
+| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 1.4442 | % | ss_cold | 0.7741 | 1.4442 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1202 | % | ss_cold dcsign=1 | 0 | 0.1202 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1202 | % | tt dcsign=1 sample 1 | 0.012 | 0.1202 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 54.477 | dB | tt | 54.477 | 54.477 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.437 | uW | tt | 37.437 | 37.437 | met on the schematic |
+| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 70.89 | dB | ss_cold | 70.89 | 74.554 | met on the schematic |
+| OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.049 | deg | ss_cold phase=1 | 70.049 | 77.908 | met on the schematic |
+| OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 92.081 | deg | ss_cold phase=2 | 92.081 | 97.284 | met on the schematic |
+| OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.778 | deg | ss_cold phase=1 | 71.778 | 109.76 | met on the schematic |
+| OTA2 common-mode loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 77.937 | deg | ss_cold phase=2 | 77.937 | 83.582 | met on the schematic |
+| in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 47.243 | uVrms | ff_hot | 32.436 | 47.243 | met on the schematic |
 | reference current settled within 5% after the supply ramp, from all nodes at 0 V | at most 100 | 10.15 | us | ss_cold | 8.0613 | 10.15 | met on the schematic |
 | reference current at the end of the start-up transient | at least 0.2 | 0.68356 | uA | ss_cold | 0.68356 | 1.3009 | met on the schematic |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -57,45 +59,46 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 44.233 | dB | ss_cold | 44.233 | 55.241 | missed on the schematic |
-| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.2484 | % | ss_cold | 0.0922 | 0.2484 | met on the schematic |
-| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.4043 | % | ss_cold | 0.055 | 0.4043 | met on the schematic |
-| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1016 | % | ss_cold | 0.06 | 0.1016 | met on the schematic |
-| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1702.4 | uV | ss_cold | 206.28 | 1702.4 | missed on the schematic |
-| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 1.5595 | % | ff_hot | 0.5848 | 1.5595 | missed on the schematic |
-| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 5.4581 | % | ss_cold | 1.5595 | 5.4581 | missed on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 48.686 | dB | ss_cold | 48.686 | 54.477 | missed on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.163 | % | ss_cold | 0.1145 | 0.163 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1114 | % | ss_cold | 0.0731 | 0.1114 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0895 | % | ff_hot | 0.0554 | 0.0895 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1016.6 | uV | ss_cold | 445.34 | 1016.6 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.1949 | % | ss_cold | 0 | 0.1949 | met on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 7.9922 | % | ss_cold | 1.7544 | 7.9922 | missed on the schematic |
+| first-integrator output, model against transistors, 64 full DAC steps up and down in turn at zero input, RMS in % of full scale | at most 1 | 0.6616 | % | ff_hot | 0.4223 | 0.6616 | met on the schematic |
+| charge of the steps of 0.25, 0.5 and 0.75 V of v1 that OTA1 leaves behind, against small steps, worst (transistors) | at least -0.25, at most 0.25 | 0.0014802 | % | ss_cold | 0.00052412 | 0.0014802 | met on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -128.75 | mV | ss_cold | -128.75 | -10.9 | missed on the schematic |
-| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.24925 |  | ss_cold | -0.24925 | -0.0865 | missed on the schematic |
+| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.22512 |  | ss_cold | -0.22512 | -0.094625 | missed on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
-| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87403 | V | tt | 0.87403 | 0.87501 | met on the schematic |
-| OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt phase=2 | 0.87435 | 0.8801 | met on the schematic |
-| OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92494 | V | ff_hot phase=1 | 0.91388 | 0.92494 | met on the schematic |
+| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.88919 | V | ss_cold | 0.88919 | 0.90693 | met on the schematic |
+| OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.91976 | V | ff_hot phase=1 | 0.89009 | 0.91976 | met on the schematic |
+| OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92543 | V | ss_cold phase=1 | 0.91322 | 0.92543 | met on the schematic |
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-Every binding row of the specification is met. Every whole-circuit record of the run holds no code that changes
-between decisions or reads both-high, at every corner and mismatch sample. Six rows of the project's own are missed
-and listed in `signoff/pending`:
+Every binding row of the specification is met, the stretch rows too. Every whole-circuit record of the run holds no
+code that changes between decisions or reads both-high, at every corner and mismatch sample. Five rows of the
+project's own are missed and listed in `signoff/pending`:
 
 - the two quantizer threshold rows: the thresholds of both quantizers sit outside their budgets (design notes,
   Quantizer thresholds lie outside their budgets, and Stage-2 thresholds where the modulator decides);
-- tone_sndr_corners at ss_cold (44.2 dB against 50 dB) and replay_v1_inband at ss_cold and ff_hot: OTA1 loses part
-  of the charge of steps over about 0.42 V of v1 at ss_cold, which the model does not know (design notes, The model
-  replayed on the transistors' own cycles);
-- the two replay disagreement rows: in the loop the thresholds sit further from the searched ones than the searches
-  resolve.
+- tone_sndr_corners at ss_cold (48.7 dB against 50 dB) and replay_v1_inband at every corner (445 to 1017 uV against
+  354 uV): OTA1 now completes its transfer at every corner (row ota1_settled_step), and the one-step errors that
+  remain follow the DAC level of the transfer before, the sampling memory of input switches that barely conduct
+  near mid-rail at ss_cold (design review L3; design notes, OTA1 that completes its transfer);
+- replay_stage2_disagreement: in the loop the stage-2 thresholds sit further from the searched ones than the
+  searches resolve.
 
-The tone run is one 512-cycle record a corner. The model's own 512-cycle records of the same tone, on the
-parameters that the replay used, read 58.6 +/- 1.4 dB at tt, 50.3 +/- 1.0 dB at ss_cold and 60.1 +/- 1.7 dB at
-ff_hot over 16 noise seeds (`make spread` on that run), so the transistors lie below the model at every corner, by
-2.3, 5.9 and 3.4 standard deviations. Each planted fault (the bias start-up device left open, Ch drawn as ten
-units, the filter taking y2 a cycle late) turns its row from passing to failing in the same run.
+The tone run is one 512-cycle record a corner; records of nearby circuits scatter by 2 dB or more (design notes,
+Decoupling that the extracted integrator1 needs). Each planted fault (the bias start-up device left open, Ch drawn
+as ten units, the filter taking y2 a cycle late) turns its row from passing to failing in the same run.
 
 integrator1 on its own (signoff/integrator1.toml) passes DRC in KLayout and Magic, LVS (567 devices) and
-extraction in the same run, with a core of 222.6 x 207.1 um, SIGNOFF PASS (doc/integrator1_layout.md).
+extraction in the same run, with a core of 232.6 x 236.9 um, SIGNOFF PASS (doc/integrator1_layout.md).
 
 The corners are those of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high R and C) and ff_hot
 (ff, 1.9 V, 85 C, low R and C), with fixed-seed mismatch samples at tt where a row asks for them. The block benches
@@ -154,19 +157,20 @@ top_tone tone over 16 noise seeds on the parameters of the last sign-off run's t
 at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and `make crossings` runs the block benches at the
 crossings recorded in doc/crossings.md.
 
-Each took this long on 8 cores. `make test` is the clean-clone run of the results (commit 74fc6ef), `make tone` is
-the tt run of top_tone inside it, beside the other jobs, and `make levels` and `make spread` ran on its folders. `make
-model` ran on the same commit with the machine otherwise nearly idle. The other rows are from commit c3d5f69, where
-`make dc` and `make crossings` ran beside other jobs and `make offsets` beside eight other ngspice runs.
+Each took this long on 8 cores. `make test` and `make tone` (the tt run of top_tone inside it, beside the other
+jobs) are from the clean-clone run of the results (commit 6dc2ca9), and `make levels` ran on its folders; on the
+same day unchanged benches ran 1.3 to 1.9 times as long as in the run of commit 74fc6ef. `make model` and `make
+spread` are from commit 74fc6ef, and the other rows from commit c3d5f69, where `make dc` and `make crossings` ran
+beside other jobs; `make offsets` then ran top_dc alone, without the eight ota1_dc samples that it now runs first.
 
 | Command | Wall time | CPU time |
 |---|---|---|
 | `make layout` | 1.4 s | 1.3 s |
-| `make tone` (tt, with the replay) | 16.6 minutes | 16.6 minutes |
+| `make tone` (tt, with the replay) | 34.6 minutes | 34.6 minutes |
 | `make dc` | 3.6 minutes | 7.0 minutes |
-| `make test` | 40.0 minutes | 198 minutes |
+| `make test` | 75.8 minutes | 390 minutes |
 | `make model` | 3.2 minutes | 4.7 minutes |
-| `make levels` | 2.8 minutes | 2.8 minutes |
+| `make levels` | 6.6 minutes | 6.6 minutes |
 | `make spread` | 3.6 s | 5.9 s |
 | `make plots` | 2 s | 2 s |
 | `make offsets` | 5.1 minutes | 7.7 minutes |

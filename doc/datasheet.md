@@ -50,7 +50,7 @@ low R and C).
 
 ## Performance
 
-The table is signoff's own from the sign-off run of commit 74fc6ef on a clean clone (`bash .ci/run`). Worst is the
+The table is signoff's own from the sign-off run of commit 6dc2ca9 on a clean clone (`bash .ci/run`). Worst is the
 worst of tt, ss_cold and ff_hot where a row runs at every corner, and of the fixed-seed mismatch samples at tt where
 it asks for them (eight for the model, four for the DC rows). Each row's text says whether its figure comes from
 the model, the transistors, the schematic or the extracted layout. integrator1 is simulated from its extracted
@@ -59,21 +59,21 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 | 54.662 | dB | ss_cold | 54.662 | 57.539 | met on the schematic |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 53.627 | dB | tt sample 1 | 53.627 | 57.176 | met on the schematic |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 54.662 | dB | ss_cold | 54.662 | 57.539 | met on the schematic (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.603 | dB | ff_hot | 2.603 | 5.549 | met on the schematic (stretch) |
-| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 2.2856 | % | ss_cold | 1.1773 | 2.2856 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.2163 | % | ss_cold dcsign=-1 | 0 | 0.2163 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.2524 | % | tt dcsign=1 sample 3 | 0 | 0.2524 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 55.241 | dB | tt | 55.241 | 55.241 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 24.598 | uW | tt | 24.598 | 24.598 | met on the schematic |
-| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 86.491 | dB | ss_cold | 86.491 | 88.192 | met on the schematic |
-| OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 74.52 | deg | tt phase=1 | 74.52 | 83.485 | met on the schematic |
-| OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 91.883 | deg | ss_cold phase=2 | 91.883 | 96.641 | met on the schematic |
-| OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.771 | deg | ss_cold phase=1 | 71.771 | 111.81 | met on the schematic |
-| OTA2 common-mode loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 78.074 | deg | ss_cold phase=2 | 78.074 | 83.652 | met on the schematic |
-| in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 82.308 | uVrms | ff_hot | 60.87 | 82.308 | met on the schematic |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 55.851 | dB | tt sample 8 | 55.851 | 56.781 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 3.109 | dB | tt | 3.109 | 4.499 | met on the schematic (stretch) |
+| first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 1.4442 | % | ss_cold | 0.7741 | 1.4442 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1202 | % | ss_cold dcsign=1 | 0 | 0.1202 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1202 | % | tt dcsign=1 sample 1 | 0.012 | 0.1202 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 54.477 | dB | tt | 54.477 | 54.477 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.437 | uW | tt | 37.437 | 37.437 | met on the schematic |
+| OTA1 DC gain, least over the output swing (extracted) | at least 60 | 70.89 | dB | ss_cold | 70.89 | 74.554 | met on the schematic |
+| OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.049 | deg | ss_cold phase=1 | 70.049 | 77.908 | met on the schematic |
+| OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 92.081 | deg | ss_cold phase=2 | 92.081 | 97.284 | met on the schematic |
+| OTA2 differential loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 71.778 | deg | ss_cold phase=1 | 71.778 | 109.76 | met on the schematic |
+| OTA2 common-mode loop phase margin, switched-capacitor load of each phase (schematic) | at least 55 | 77.937 | deg | ss_cold phase=2 | 77.937 | 83.582 | met on the schematic |
+| in-band input-referred noise, estimate from .noise plus kT/C (schematic) | at most 150 | 47.243 | uVrms | ff_hot | 32.436 | 47.243 | met on the schematic |
 | reference current settled within 5% after the supply ramp, from all nodes at 0 V | at most 100 | 10.15 | us | ss_cold | 8.0613 | 10.15 | met on the schematic |
 | reference current at the end of the start-up transient | at least 0.2 | 0.68356 | uA | ss_cold | 0.68356 | 1.3009 | met on the schematic |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -82,57 +82,60 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 44.233 | dB | ss_cold | 44.233 | 55.241 | missed on the schematic |
-| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.2484 | % | ss_cold | 0.0922 | 0.2484 | met on the schematic |
-| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.4043 | % | ss_cold | 0.055 | 0.4043 | met on the schematic |
-| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1016 | % | ss_cold | 0.06 | 0.1016 | met on the schematic |
-| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1702.4 | uV | ss_cold | 206.28 | 1702.4 | missed on the schematic |
-| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 1.5595 | % | ff_hot | 0.5848 | 1.5595 | missed on the schematic |
-| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 5.4581 | % | ss_cold | 1.5595 | 5.4581 | missed on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 48.686 | dB | ss_cold | 48.686 | 54.477 | missed on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.163 | % | ss_cold | 0.1145 | 0.163 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1114 | % | ss_cold | 0.0731 | 0.1114 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0895 | % | ff_hot | 0.0554 | 0.0895 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1016.6 | uV | ss_cold | 445.34 | 1016.6 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.1949 | % | ss_cold | 0 | 0.1949 | met on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 7.9922 | % | ss_cold | 1.7544 | 7.9922 | missed on the schematic |
+| first-integrator output, model against transistors, 64 full DAC steps up and down in turn at zero input, RMS in % of full scale | at most 1 | 0.6616 | % | ff_hot | 0.4223 | 0.6616 | met on the schematic |
+| charge of the steps of 0.25, 0.5 and 0.75 V of v1 that OTA1 leaves behind, against small steps, worst (transistors) | at least -0.25, at most 0.25 | 0.0014802 | % | ss_cold | 0.00052412 | 0.0014802 | met on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -128.75 | mV | ss_cold | -128.75 | -10.9 | missed on the schematic |
-| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.24925 |  | ss_cold | -0.24925 | -0.0865 | missed on the schematic |
+| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.22512 |  | ss_cold | -0.22512 | -0.094625 | missed on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
-| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.87403 | V | tt | 0.87403 | 0.87501 | met on the schematic |
-| OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.87435 | V | tt phase=2 | 0.87435 | 0.8801 | met on the schematic |
-| OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92494 | V | ff_hot phase=1 | 0.91388 | 0.92494 | met on the schematic |
+| OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.88919 | V | ss_cold | 0.88919 | 0.90693 | met on the schematic |
+| OTA1 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.91976 | V | ff_hot phase=1 | 0.89009 | 0.91976 | met on the schematic |
+| OTA2 output common mode at the operating point of its margins (schematic) | at least 0.85, at most 0.95 | 0.92543 | V | ss_cold phase=1 | 0.91322 | 0.92543 | met on the schematic |
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-Every row of the specification is met, the stretch rows too. Six rows of the project's own are missed. The quantizer
+Every row of the specification is met, the stretch rows too. Five rows of the project's own are missed. The quantizer
 thresholds sit outside their budgets (design notes, Quantizer thresholds lie outside their budgets, and Stage-2
-thresholds where the modulator decides). The transistors' tone reads 44.2 dB at ss_cold, where OTA1 loses part of
-the charge of steps over about 0.42 V of v1, and the in-band part of the model's one-step error of v1 misses at
-ss_cold and ff_hot for the same reason. In the loop the thresholds sit further from the searched ones than the
-searches resolve, so the model's quantizers decide otherwise than the transistors' in 1.6 % of the stage-1 decisions
-at ff_hot and 1.6 to 5.5 % of the stage-2 decisions (design notes, The model replayed on the transistors' own
-cycles).
+thresholds where the modulator decides). OTA1 completes its transfer at every corner (row ota1_settled_step), and
+the transistors' tone reads 54.5 dB at tt, 48.7 dB at ss_cold and 54.3 dB at ff_hot. The one-step errors of v1 that
+the model does not carry follow the DAC level of the transfer before, the sampling memory of input switches that
+barely conduct near mid-rail at ss_cold, and their in-band part misses at every corner (445 to 1017 uV against
+354 uV; design review L3). In the loop the stage-2 thresholds sit further from the searched ones than the searches
+resolve, so the model's stage-2 quantizer decides otherwise than the transistors' in 1.8 to 8.0 % of the decisions
+(design notes, The model replayed on the transistors' own cycles).
 
-The transistors' 512-cycle tone records sit below the model's own 512-cycle records of the same tone at every
+The transistors' 512-cycle tone records sit below the mean of the model's own 512-cycle records of the same tone at every
 corner. Over 16 noise seeds of 10 uV, on the parameters that the replay of each tone run used (`make spread`):
 
 | Corner | Transistors | Model, mean | Model, standard deviation | Model, range |
 |---|---|---|---|---|
-| tt | 55.24 dB | 58.56 dB | 1.45 dB | 57.16 to 62.12 dB |
-| ss_cold | 44.23 dB | 50.35 dB | 1.04 dB | 49.08 to 52.96 dB |
-| ff_hot | 54.24 dB | 60.06 dB | 1.73 dB | 57.35 to 62.64 dB |
+| tt | 54.48 dB | 57.25 dB | 1.83 dB | 53.36 to 59.81 dB |
+| ss_cold | 48.69 dB | 53.47 dB | 1.05 dB | 50.77 to 54.38 dB |
+| ff_hot | 54.31 dB | 56.95 dB | 1.97 dB | 53.60 to 61.21 dB |
 
 ## Plots
 
-The plots are made by doc/plots.py from the run folders of the sign-off run of commit 74fc6ef (a copy of its
-build/signoff/mash/spec, named build/signoff-74fc6ef/spec in the plot titles), after `make levels` on those folders.
+The plots are made by doc/plots.py from the run folders of the sign-off run of commit 6dc2ca9 (its
+build/signoff/mash/spec in the clean clone, named so in the plot titles), after `make levels` on those folders.
 integrator1 is extracted in that run and every other block is a schematic.
 
 The model's output spectrum holds the -6 dBFS tone (amplitude 0.5 of full scale) at 2.10 kHz in 65536 cycles after
-64 settling cycles, with the block parameters of tt. We read the tone at -6.04 dBFS and an SNDR of 56.583 dB, the
+64 settling cycles, with the block parameters of tt. We read the tone at -6.04 dBFS and an SNDR of 56.545 dB, the
 figure of row sndr at tt. The notch of the shaped noise lies near 5.2 kHz.
 
 ![Output spectrum of the model at tt](spectrum_model.png)
 
 The transistor spectrum is the combined output of top_tone at tt, 512 cycles after 64 settling cycles, with no
-device noise in the transient. We read the 2.5 kHz tone at -6.03 dBFS, an SNDR of 55.241 dB and no code fault. The
+device noise in the transient. We read the 2.5 kHz tone at -6.01 dBFS, an SNDR of 54.477 dB and no code fault. The
 short record leaves only 16 bins in the band.
 
 ![Output spectrum of the transistors at tt](spectrum_transistors.png)
@@ -144,13 +147,13 @@ dynamic range is the level range from full scale down to where the SNDR first cr
 
 | Corner | Peak SNDR | At | Dynamic range |
 |---|---|---|---|
-| tt | 62.1 dB | 0 dBFS | 61.7 dB |
-| ss_cold | 56.4 dB | -5 dBFS | 55.8 dB |
-| ff_hot | 63.7 dB | 0 dBFS | 66.2 dB |
+| tt | 62.2 dB | 0 dBFS | 60.6 dB |
+| ss_cold | 56.9 dB | 0 dBFS | 56.3 dB |
+| ff_hot | 63.7 dB | 0 dBFS | 71.1 dB |
 
 Below about -50 dBFS v1 stays under the stage-1 thresholds, so stage 1 holds code 0 and the SNDR falls faster than
 the level. The thresholds, and not the input noise, set the dynamic range. At ss_cold stage 2 runs away near
--30 dBFS with the measured thresholds of that corner, and the SNDR falls to 10.3 dB there (design notes, Output
+-30 dBFS with the measured thresholds of that corner, and the SNDR falls to 10.2 dB there (design notes, Output
 swing of the OTAs in the model).
 
 ![SNDR against input level, model at three corners](sndr_vs_level.png)
@@ -174,7 +177,7 @@ message when its record is missing or garbled, and the script prints every figur
 ## Layout
 
 The first integrator (OTA1, its common-mode feedback, Cs1, Ci1, Ch, the switches and the DAC decoder) is drawn in
-Magic from the kit's device generators. Its core is 222.6 x 207.1 um, DRC is clean and LVS matches 567 devices
+Magic from the kit's device generators. Its core is 232.6 x 236.9 um, DRC is clean and LVS matches 567 devices
 (First integrator layout, Results). Every other block is a schematic.
 
 ![Layout of integrator1](integrator1_layout.png)

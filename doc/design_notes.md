@@ -1538,6 +1538,37 @@ rows carry the new divider too, with less switching on it. ota2_ac at ff_hot rea
 0.92494 V in the last sign-off run (ota2ac_ff_hot, 102 s for both phases), and ota1_dc at tt reads 0.8916 V
 (ota1dc_tt, layout C, 104 s).
 
+### Decoupling that the extracted integrator1 needs
+
+The sign-off run of commit 4c2bc11 read tone_sndr 50.216 dB at tt, against 55.241 dB for commit 74fc6ef, and
+replay_v1_inband 717 uV at tt, against 206 uV. That commit changed OTA1 and the divider together, so we ran
+top_tone at tt (`signoff sim signoff/mash.toml top_tone --corner tt`, with --schematic where the table says so) on
+copies of commit e6e0153 with one of them changed back or the decoupling grown:
+
+| Run | integrator1 | OTA1 | Divider | Decoupling | tone SNDR | replay_v1_inband |
+|---|---|---|---|---|---|---|
+| t_tone | extracted | committed | 2 x 550 um | 2 units | 50.216 dB | 717 uV |
+| tone_D | extracted | committed | 2 x 55 um | 2 units | 55.350 dB | 409 uV |
+| tone_E | extracted | committed | 2 x 550 um | 8 units | 52.371 dB | 317 uV |
+| tone_F | extracted | committed | 2 x 550 um | 16 units | 54.477 dB | 519 uV |
+| tone_A | schematic | committed | 2 x 550 um | 2 units | 52.173 dB | 450 uV |
+| tone_B | schematic | committed | 2 x 55 um | 2 units | 52.943 dB | 405 uV |
+| tone_C | schematic | of 74fc6ef | 2 x 550 um | 2 units | 54.948 dB | 254 uV |
+
+A unit is one 16 x 16 um MIM capacitor to vss. vcm's kicks are common mode, and both sides take them alike on the
+schematic (tone_A against tone_B). On the extraction the two sides are not alike (design review L4), so the larger
+kicks that ten times the divider's resistance lets through reach the differential path: with the old divider the
+extracted tone reads 55.4 dB. A larger decoupling holds them down. The cell now has sixteen units (about 4100 um2
+outside the drawn core), which read 54.5 dB at tt. Each figure is one 512-cycle record, and the records of nearby
+circuits scatter by 2 dB or more (replay_v1_inband reads 317 uV with eight units and 519 uV with sixteen), so the
+table gives the direction and not a fit. At ss_cold eight units read 46.394 dB and 979 uV (tone_E_ss_cold), against
+46.251 dB and 1085 uV with two: the switches near mid-rail still set that corner (design review L3).
+
+The schematic runs also show that the committed OTA1 raises the in-band one-step error at tt (254 uV with the OTA1
+of commit 74fc6ef, 450 uV with the committed one, tone_C against tone_A). Its cause is not found: the replay of
+t_tone gives errors of v1 that follow the code of the transfer before when this one is level 0 (-1.27 mV after -1,
++1.62 mV after +1, 80 cycles each), the sampling memory that the switch repair takes up.
+
 ## Power from the pins
 
 top_dc's power_uw now counts all the power that mash11 takes from its pins: vdda, and what the reference pins
@@ -1574,7 +1605,8 @@ exit 0 in 40.8 minutes: 270 unit tests, SIGNOFF PASS integrator1, SIGNOFF OPEN m
 signoff/pending open, planted faults 3 of 3 and 1 of 1 caught. It took 12496 s of user and 104 s of system time,
 210 CPU minutes, over the budget of 200 that the issue on CPU time reached (198 for commit 74fc6ef). The noise bench
 now runs ten cycles (about 24 s less a run over 17 runs), but OTA1's larger devices, the eight steps of ota1_slew in
-the model, agreement and its own bench, and the second agreement pattern took more; the cut is still to be found.
+the model, agreement and its own bench, and the second agreement pattern took more (Ten clocked cycles in the OTA
+benches, and Sign-off run of commit 6dc2ca9).
 
 | Row | Worst | Where | Limit |
 |---|---|---|---|
@@ -1593,8 +1625,8 @@ the model, agreement and its own bench, and the second agreement pattern took mo
 tone_sndr at tt reads 50.216 dB, 0.2 dB above its limit, against 55.2 dB for the drawing of commit 74fc6ef and
 59.6 dB for the drawing with 40/4 sources (design notes, Whole-modulator tone run is not this run; that figure is
 the run on layout B above). Its replay reads replay_v1_inband 717 uV at tt, so the one-step errors of v1 grew with
-the larger input devices and sources; the cause is not found yet and is the first thing to look at. The README and
-datasheet tables still hold the run of commit 74fc6ef.
+the larger input devices and sources; the runs of Decoupling that the extracted integrator1 needs trace most of it to the
+divider's decoupling, and the sign-off run of commit 6dc2ca9 reads 54.477 dB.
 
 ## Ten clocked cycles in the OTA benches
 
@@ -1636,3 +1668,48 @@ compatibility. The same ota1_dc deck reads 74.5556 dB with the kit's settings an
 model's block runs took the kit's settings as they stand. It is left as found: the runs of one kind agree with each
 other (the model's parameters and the agreement's transistor runs come from the same settings), and the tone rows
 are read from a run without the kit's settings.
+
+## Sign-off run of commit 6dc2ca9
+
+A clean-clone run of commit 6dc2ca9 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, 8 cores) passed with
+exit 0 in 75.8 minutes: 270 unit tests, SIGNOFF PASS integrator1, SIGNOFF OPEN mash with only the five rows of
+signoff/pending open, planted faults 3 of 3 and 1 of 1 caught. It took 23284 s of user and 130 s of system time,
+390 CPU minutes, against the budget of 200 that the issue on CPU time reached. The run is over that budget as
+measured, and what it measured is mostly the machine:
+
+- benches that did not change since commit 74fc6ef took 1.3 to 1.9 times as long as in its run (quantizer1_block 485
+  against 263 s, quantizer2_block 399 against 252 s, clockgen_block 34 against 24 s, logic_flow 121 against 77 s,
+  dacdrv_block 12.2 against 9.2 s; doc/cpu_time.md against the table of commit 74fc6ef);
+- top_dc at tt, dcsign=1, run four times side by side after CI (`signoff sim signoff/mash.toml top_dc --corner tt
+  --samples 0 --at dcsign=1` in run folders dcspeed), read 3.519 CPU s a cycle for commit 74fc6ef, 3.542 for commit
+  c3f8ea2 (the circuit of 4c2bc11), 3.496 for commit e6e0153 with the old divider and 3.505 with the sixteen
+  decoupling units: the circuit changes cost nothing per cycle. In the CI run of commit 74fc6ef top_dc took 1.4 to
+  1.7 s a cycle, in this one 3.9 to 4.4 s, and top_tone 2.9 to 3.1 s against 1.4 to 1.5 s.
+
+Scaling the whole-circuit benches by the 2.6 of top_dc (2.0 for top_tone) and the rest by 1.6 puts this commit at
+about 187 CPU minutes on the machine of the run of commit 74fc6ef. That is an estimate from the ratios above, not a
+measurement; a run on a machine as fast as that one is the check. The cuts of this commit are measured on one
+machine: the four OTA benches at ten cycles took 23 and 17 s in place of 52 and 41 s in the model's block runs, and
+ota1_ac about 40 s in place of 140 s a run (Ten clocked cycles in the OTA benches). The second agreement pattern
+(735 s for three runs), the eight steps of ota1_slew (94 s for its own three runs) and the model's larger block runs
+(2942 s for eleven runs) are the growth.
+
+| Row | Worst | Where | Limit |
+|---|---|---|---|
+| sndr (model) | 54.912 dB | ss_cold | at least 50 |
+| sndr_mismatch (model) | 55.851 dB | tt sample 8 | at least 50 |
+| sndr_stretch (model) | 54.912 dB | ss_cold | at least 54, met |
+| sndr_gain_stretch (model) | 3.109 dB | tt | at least 2.5, met |
+| tone_sndr (transistors, tt) | 54.477 dB | tt | at least 50 |
+| tone_sndr_corners | 48.686 dB | ss_cold (54.477 best) | at least 50, pending |
+| dc_error | 0.1202 % | ss_cold, dcsign=+1 | at most 0.5 |
+| power, with the reference pins | 37.437 uW | tt | at most 50 |
+| noise | 47.243 uVrms | ff_hot (32.436 least) | at most 150 |
+| ota1_gain | 70.89 dB | ss_cold | at least 60 |
+| ota1_settled_step | 0.0015 % | ss_cold | +/-0.25 % |
+| model_agreement / full steps | 1.4442 / 0.6616 % | ss_cold / ff_hot | at most 3 / 1 |
+| replay_v1_inband | 1016.6 uV | ss_cold (445.3 least) | at most 354, pending |
+
+With the sixteen decoupling units the tone reads 54.477 dB at tt, 48.686 dB at ss_cold and 54.309 dB at ff_hot
+(50.216, 46.251 and 52.289 dB in the run of commit 4c2bc11). The model's own 512-cycle records of the same tone read
+57.25 +/- 1.83, 53.47 +/- 1.05 and 56.95 +/- 1.97 dB over 16 seeds (`make spread` on this run).
