@@ -2,7 +2,7 @@ OTA1 loop gains in the first integrator, phase held after clocked settling
 .param phase=2
 .param tclk=3.90625u
 * Ten cycles set the charges of the clocked nodes as forty do: gain, offset and output common mode of ota1_dc read
-* within 0.005 dB and 0.1 mV of forty at tt and ss_cold (design notes, Sign-off CPU time).
+* within 0.005 dB and 0.1 mV of forty at tt and ss_cold (design notes, Ten clocked cycles in the OTA benches).
 .param ncyc=10
 .param hold1={phase==1 ? 1 : 0}
 .param tstop={ncyc*tclk+10u}

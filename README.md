@@ -158,7 +158,7 @@ at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and `make crossi
 crossings recorded in doc/crossings.md.
 
 Each took this long on 8 cores. `make test` and `make tone` (the tt run of top_tone inside it, beside the other
-jobs) are from the clean-clone run of the results (commit 6dc2ca9), and `make levels` ran on its folders; on the
+jobs) are from the clean-clone run of the results (commit 6dc2ca9), and `make levels` ran on its folders (the sum of its three level_cpu_s, one corner after another); on the
 same day unchanged benches ran 1.3 to 1.9 times as long as in the run of commit 74fc6ef. `make model` and `make
 spread` are from commit 74fc6ef, and the other rows from commit c3d5f69, where `make dc` and `make crossings` ran
 beside other jobs; `make offsets` then ran top_dc alone, without the eight ota1_dc samples that it now runs first.
@@ -170,7 +170,7 @@ beside other jobs; `make offsets` then ran top_dc alone, without the eight ota1_
 | `make dc` | 3.6 minutes | 7.0 minutes |
 | `make test` | 75.8 minutes | 390 minutes |
 | `make model` | 3.2 minutes | 4.7 minutes |
-| `make levels` | 6.6 minutes | 6.6 minutes |
+| `make levels` | 6.8 minutes | 6.8 minutes |
 | `make spread` | 3.6 s | 5.9 s |
 | `make plots` | 2 s | 2 s |
 | `make offsets` | 5.1 minutes | 7.7 minutes |
