@@ -1,4 +1,4 @@
-MASH 1-1 modulator, coherent -6 dBFS tone in band
+MASH 1-1 modulator, coherent tone in band, -6 dBFS unless the header sets level_dbfs
 .include ../cells/integrator1.sp
 .include ../cells/integrator2.sp
 .include ../cells/quantizer1.sp
@@ -12,9 +12,12 @@ MASH 1-1 modulator, coherent -6 dBFS tone in band
 * between its decisions.
 .param period=3.90625u
 .param settle=64
-.param length=514
-.param fin={5/(512*period)}
-.param amplitude=0.25
+.param record=512
+.param length={record+2}
+.param tone_bin=5
+.param fin={tone_bin/(record*period)}
+.param level_dbfs=-6.0206
+.param amplitude={0.5*pow(10, level_dbfs/20)}
 
 * SUPPLY AND REFERENCE
 vdda vdda 0 {vdd}
@@ -23,7 +26,7 @@ vrn vrn_src 0 0.4
 rrp vrp_src vrefp 50
 rrn vrn_src vrefn 50
 
-* INPUT, -6 DBFS DIFFERENTIAL, 1 KOHM SOURCES
+* INPUT, DIFFERENTIAL, 1 KOHM SOURCES
 vip srcp 0 sin(0.9 {amplitude} {fin})
 vin srcn 0 sin(0.9 {-amplitude} {fin})
 rip srcp vinp 1k

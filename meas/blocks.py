@@ -140,6 +140,29 @@ def assemble(deck, netlist_cells, params=None, extra_control=(), elements=()):
     return "\n".join(out) + "\n"
 
 
+def header_params(deck):
+    """Values that signoff's header gives to parameters that the deck defines, such as a row's `at` values.
+
+    ngspice keeps the last definition of a parameter, so a deck's own default would hide the header's value unless
+    the deck is assembled with these in its place.
+    """
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise RunError("SIGNOFF_HEADER is not set: a block run needs signoff's corner and netlist")
+    try:
+        with open(header) as handle:
+            given = {}
+            for line in logical_lines(handle.read()):
+                match = re.match(r"^\.param\s+([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+                if match:
+                    given[match.group(1)] = match.group(2)
+        with open(deck) as handle:
+            defined = {name.lower() for name in _given(handle.read().splitlines())}
+    except OSError as error:
+        raise RunError(f"cannot read {error.filename}: {error.strerror}") from error
+    return {name: value for name, value in given.items() if name in defined}
+
+
 def extracted_cells(text):
     """Cells that the netlist holds as extractions, from the comment that signoff puts above each."""
     return set(re.findall(r"^\*\s*(\S+), extracted", text, re.MULTILINE))

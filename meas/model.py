@@ -1,6 +1,7 @@
 """Command bench of the real-number model: block runs at this corner and sample, then tone runs of the model.
 
-python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db and every parameter that the model used.
+python3 -m meas.model runs in $SIGNOFF_DIR and prints sndr_db, sndr_gain_db, the worst of a sweep of the tone's level
+and every parameter that the model used.
 python3 -m meas.model --levels FOLDER runs the tone from -80 to 0 dBFS on the parameters of such a run, writes the
 curve to FOLDER and prints peak_sndr_db and dynamic_range_db.
 """
@@ -46,6 +47,13 @@ SETTLE = 64
 LEVELS_DBFS = tuple(range(-80, 1, 5))
 LEVEL_TABLE = "sndr_vs_level.txt"
 LEVEL_COLUMNS = ("level_dbfs", "sndr_db", "v1_peak_v", "v2_peak_v")
+
+# The rows on level: -50 to -6 dBFS in 1 dB steps, records of 16384 cycles with the tone in bin 135 (2.11 kHz)
+SWEEP_LEVELS_DBFS = tuple(range(-50, -5))
+SWEEP_LENGTH = 16384
+SWEEP_BIN = 135
+SWEEP_TABLE = "level_sweep.txt"
+SWEEP_COLUMNS = ("level_dbfs", "sndr_db", "nd_dbfs", "v1_peak_v", "v2_peak_v")
 
 # The swing ends where the incremental gain of an OTA falls below this share of its gain at zero output.
 SWING_FRACTION = 0.1
@@ -400,6 +408,39 @@ def dynamic_range(levels, sndr):
                           f"dynamic range")
 
 
+def level_sweep(binary, folder, parameters_path, levels=SWEEP_LEVELS_DBFS, length=SWEEP_LENGTH, tone_bin=SWEEP_BIN):
+    """One row for each level in dBFS: the level, SNDR, in-band noise and distortion in dBFS, peaks of v1 and v2."""
+    rows = []
+    band = length // (2 * OSR)
+    for level in levels:
+        y1, y2, v1, v2 = run_model(binary, folder, parameters_path, "sweep", amplitude=10 ** (level / 20),
+                                   length=length, tone_bin=tone_bin)
+        record = dcf.combine(y1, y2)[SETTLE - 1:SETTLE - 1 + length]
+        rows.append((float(level), spectrum.sndr_db(record, tone_bin, band), spectrum.noise_dbfs(record, tone_bin, band),
+                     float(np.max(np.abs(v1))), float(np.max(np.abs(v2)))))
+    os.remove(os.path.join(folder, "sweep.txt"))
+    return rows
+
+
+def write_sweep(path, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(SWEEP_COLUMNS) + "\n")
+        for row in sorted(rows):
+            handle.write(" ".join(f"{value:.4f}" for value in row) + "\n")
+
+
+def worst_of_sweep(rows):
+    """The highest noise and distortion of a sweep and its level, the least SNDR and its level, the highest v2."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != len(SWEEP_COLUMNS) or len(rows) < 2 or not np.all(np.isfinite(rows)):
+        raise blocks.RunError(f"a level sweep needs two rows at least of {len(SWEEP_COLUMNS)} finite values")
+    noisiest = int(np.argmax(rows[:, 2]))
+    poorest = int(np.argmin(rows[:, 1]))
+    return {"level_nd_worst_dbfs": rows[noisiest, 2], "level_nd_worst_at_dbfs": rows[noisiest, 0],
+            "level_sndr_least_db": rows[poorest, 1], "level_sndr_least_at_dbfs": rows[poorest, 0],
+            "level_v2_peak_v": float(rows[:, 4].max())}
+
+
 def children_cpu():
     """CPU seconds of every finished child process so far."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -482,6 +523,15 @@ def main():
         y1_plain, y2_plain, _, _ = run_model(binary, folder, parameters_path, "tone_no_h", extra=("+no_h",))
         without_h = record_sndr(y1_plain, y2_plain)
     report["tone_cpu_s"] = children_cpu() - start
+
+    # SNDR AGAINST LEVEL
+    # Rows at the corners only, like the gain of h.
+    if not seed:
+        start = children_cpu()
+        sweep = level_sweep(binary, folder, parameters_path)
+        write_sweep(os.path.join(folder, SWEEP_TABLE), sweep)
+        report.update(worst_of_sweep(sweep))
+        report["sweep_cpu_s"] = children_cpu() - start
 
     for name, value in {**parameters, **report}.items():
         print(f"{name} = {value:.6g}")

@@ -2,6 +2,8 @@
 
 import os
 
+import numpy as np
+
 from . import bench, blocks, codes, replay, spectrum
 
 
@@ -24,15 +26,25 @@ def main():
             if os.path.exists(os.path.join(folder, stale)):
                 os.remove(os.path.join(folder, stale))
         try:
-            blocks.run_deck(given.deck, folder)
+            params = blocks.header_params(given.deck)
+            params.update(settle=given.settle, record=given.length, tone_bin=given.bin)
+            blocks.run_deck(given.deck, folder, params)
         except blocks.RunError as error:
             raise codes.RecordError(str(error)) from error
     output, table = bench.combined(given)
     if len(output) < given.length:
         raise bench.codes.RecordError(f"the record has {len(output)} cycles after settling, {given.length} are needed")
     record = output[:given.length]
-    print(f"sndr_db = {spectrum.sndr_db(record, given.bin, given.length // (2 * given.osr)):.3f}")
+    band = given.length // (2 * given.osr)
+    print(f"tone_dbfs = {spectrum.tone_dbfs(record, given.bin, band):.3f}")
+    print(f"inband_nd_dbfs = {spectrum.noise_dbfs(record, given.bin, band):.3f}")
+    print(f"sndr_db = {spectrum.sndr_db(record, given.bin, band):.3f}")
     print(f"cpu_s_per_cycle = {bench.cpu_per_cycle(given, given.cycles):.3f}")
+    if given.deck:
+        # v2 at every read of the record's cycles, to show a second stage that runs away
+        folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR", ".")
+        states = replay.read_states(os.path.join(folder, "states.txt"), given.period, given.first_edge)
+        print(f"v2_peak_v = {np.max(np.abs(states['v2'][given.settle:given.settle + given.length])):.4f}")
     if given.replay:
         folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR", ".")
         vdd = given.vdd or float(os.environ.get("SIGNOFF_VDD") or 0)

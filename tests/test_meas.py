@@ -50,8 +50,22 @@ def test_tone_outside_band_is_refused():
 
 @pytest.mark.parametrize("record", [[], [1.0] * 10, [float("nan")] * 512])
 def test_short_or_broken_record_is_refused(record):
-    with pytest.raises(ValueError):
-        spectrum.sndr_db(record, 5, 16)
+    for measure in (spectrum.sndr_db, spectrum.tone_dbfs, spectrum.noise_dbfs):
+        with pytest.raises(ValueError):
+            measure(record, 5, 16)
+
+
+@pytest.mark.parametrize("amplitude, known", [(0.0316, -30.005), (0.5, -6.021), (1.0, 0.0)])
+def test_tone_level_in_dbfs(amplitude, known):
+    assert spectrum.tone_dbfs(tone(amplitude, 3, 256), 3, 8) == pytest.approx(known, abs=0.01)
+
+
+def test_noise_in_dbfs_of_a_small_tone():
+    # white noise of 1 mV sigma puts 1/16 of its power in the band, -69.03 dB of a full-scale sine's 0.5
+    record, bin_, band = noisy_tone(0.0316, 0.001)
+    assert spectrum.noise_dbfs(record, bin_, band) == pytest.approx(-69.03, abs=0.3)
+    doubled, _, _ = noisy_tone(0.0316, 0.002)
+    assert spectrum.noise_dbfs(doubled, bin_, band) == pytest.approx(-63.01, abs=0.3)
 
 
 # NOISE CANCELLATION

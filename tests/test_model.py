@@ -375,3 +375,60 @@ def test_levels_of_a_run_folder(tmp_path, monkeypatch, capsys):
 def test_levels_without_model_parameters_fail(tmp_path):
     with pytest.raises(blocks.RunError):
         model.levels(str(tmp_path))
+
+
+# ROWS ON LEVEL
+def sweep_row(level, sndr, v2_peak=0.3):
+    return (level, sndr, level - sndr, 0.2, v2_peak)
+
+
+def test_worst_of_a_sweep_in_either_order():
+    # -30 dBFS at 10 dB is the dip: -40 dBFS of noise and distortion, the least SNDR and the highest v2
+    rows = [sweep_row(-50.0, 8.0), sweep_row(-30.0, 10.0, 1.1), sweep_row(-6.0, 56.0)]
+    for order in (rows, rows[::-1]):
+        worst = model.worst_of_sweep(order)
+        assert worst["level_nd_worst_dbfs"] == pytest.approx(-40.0)
+        assert worst["level_nd_worst_at_dbfs"] == -30.0
+        assert worst["level_sndr_least_db"] == pytest.approx(8.0)
+        assert worst["level_sndr_least_at_dbfs"] == -50.0
+        assert worst["level_v2_peak_v"] == pytest.approx(1.1)
+
+
+def test_worst_of_a_broken_sweep_fails():
+    good = [sweep_row(-50.0, 8.0), sweep_row(-6.0, 56.0)]
+    for rows in ([], good[:1], [row[:4] for row in good], [sweep_row(-50.0, np.nan), good[1]]):
+        with pytest.raises(blocks.RunError):
+            model.worst_of_sweep(rows)
+
+
+def test_sweep_of_the_nominal_model(tmp_path):
+    # The ideal loop at -50 and -6 dBFS: -64 to -68 dBFS of noise at either level, so the SNDR rises with the level.
+    parameters = tmp_path / "model_params.txt"
+    parameters.write_text("cs1 0.5\n")
+    binary = model.compile_model(str(tmp_path))
+    rows = model.level_sweep(binary, str(tmp_path), str(parameters), levels=(-50, -6))
+    model.write_sweep(str(tmp_path / model.SWEEP_TABLE), rows)
+    lines = (tmp_path / model.SWEEP_TABLE).read_text().split("\n")
+    assert lines[0].split() == list(model.SWEEP_COLUMNS) and len(lines[1].split()) == len(model.SWEEP_COLUMNS)
+    (low, low_sndr, low_noise, _, _), (high, high_sndr, high_noise, _, _) = sorted(rows)
+    assert (low, high) == (-50.0, -6.0)
+    assert high_sndr - low_sndr == pytest.approx(40, abs=4)
+    assert low_noise == pytest.approx(low - low_sndr, abs=0.1)
+    assert -70 < high_noise < -60 and -70 < low_noise < -60
+
+
+def test_header_params_take_the_values_that_the_deck_defines(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param MC_MM_SWITCH=0\n.temp -40\n.param vdd=1.7\n.param level_dbfs=-30.0\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param settle=64\n.param level_dbfs=-6.0206\n.param amplitude={0.5*pow(10, level_dbfs/20)}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert blocks.header_params(str(deck)) == {"level_dbfs": "-30.0"}
+    header.write_text(".param vdd=1.7\n")
+    assert blocks.header_params(str(deck)) == {}
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
+    with pytest.raises(blocks.RunError):
+        blocks.header_params(str(deck))
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(blocks.RunError):
+        blocks.header_params(str(deck))

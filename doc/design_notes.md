@@ -335,6 +335,9 @@ of a transmission gate conduct poorly near mid-rail at 1.7 V and -40 C. The next
 well there (a low-threshold NMOS beside the PMOS, sized for the kick), checked at every corner before the whole
 circuit is run again.
 
+Both quantizers now sample the bottom plates of their networks and decide after every plate has reached vcm, which
+meets both threshold budgets at every corner (Stage 2 runs away at ss_cold for small tones).
+
 ## Whole circuit with integrator1 extracted
 
 integrator1 is drawn (doc/integrator1_layout.md), and every bench that instantiates it simulates its extraction.
@@ -1713,3 +1716,99 @@ ota1_ac about 40 s in place of 140 s a run (Ten clocked cycles in the OTA benche
 With the sixteen decoupling units the tone reads 54.477 dB at tt, 48.686 dB at ss_cold and 54.309 dB at ff_hot
 (50.216, 46.251 and 52.289 dB in the run of commit 4c2bc11). The model's own 512-cycle records of the same tone read
 57.25 +/- 1.83, 53.47 +/- 1.05 and 56.95 +/- 1.97 dB over 16 seeds (`make spread` on this run).
+
+## Stage 2 runs away at ss_cold for small tones
+
+At ss_cold the stage-1 thresholds sat near +/-0.37 V of v1 against the drawn +/-0.25 V (Quantizer thresholds lie
+outside their budgets). Stage 2 receives s = 2 (x1 - y1), and its 3-level DAC removes at most one step a cycle, so
+it stays bounded only while |x1 - y1| <= 0.5, which a stage-1 threshold t (in units of x1) keeps to t. With t near
+0.74, a small input leaves v1 between 0.25 V and the real threshold for many cycles, v2 integrates to OTA2's swing,
+and h feeds it back into v1, which holds stage 1 at code 0 and the overload in place. The -6 dBFS rows did not see
+it, because v1 crosses the thresholds often at that level.
+
+### Rows that show it
+
+- top_tone_low runs benches/top_tone.sp with the tone level from the header (level_dbfs, so that `signoff sim
+  --at level_dbfs=-30` reaches it), 32 settling cycles and a 384-cycle record of a 2 kHz tone, no replay. Its rows
+  at ss_cold, at -30 dBFS, hold the in-band noise and distortion at -56 dBFS, what 50 dB of SNDR allows at
+  -6 dBFS, and v2 within the +/-0.5 V over which OTA2's gain is specified.
+- The model bench sweeps the tone from -50 to -6 dBFS in 1 dB steps at each corner, in records of 16384 cycles
+  (bin 135), and row level_noise holds the highest in-band noise and distortion of the sweep at -56 dBFS. The
+  sweep costs about 36 CPU s a corner; it runs at the corners only, like the gain of h.
+- meas.spectrum gives the tone's level in dBFS from its three Hann bins (3 (N A)^2 / 32) and the noise and
+  distortion as that level less the SNDR; the tests check -30.0 dBFS for an amplitude of 0.0316 and -69.0 and
+  -63.0 dBFS for 1 and 2 mV of white noise.
+
+The record length was chosen on the circuit of commit eb543ae at ss_cold, -30 dBFS, beside seven other jobs on 8
+cores (run folders old_a, old_b and the first low run):
+
+| Record | SNDR | Noise and distortion | v2 peak | CPU a cycle |
+|---|---|---|---|---|
+| 32 + 256 cycles, 3 kHz | 26.5 dB | -56.3 dBFS | 0.68 V | 1.24 s |
+| 32 + 384 cycles, 2 kHz | 19.6 dB | -49.7 dBFS | 1.31 V | 1.16 s |
+| 32 + 512 cycles, 2.5 kHz | 9.7 dB | -38.8 dBFS | 1.56 V | 1.18 s |
+
+The 256-cycle record recovers before it ends and passes the noise row, so the 384-cycle record (416 cycles, about
+8 CPU minutes) is the shortest of the three that shows the runaway. The sweep on the model parameters of the same
+commit at ss_cold reads its worst noise and distortion, -40.9 dBFS, at -30 dBFS (10.3 dB of SNDR), with v2 at its
+swing of 1.11 V from -34 to -26 dBFS.
+
+### Quantizers that sample their bottom plates
+
+The threshold error came from the strobe: the input pairs draw common-mode charge from the floating summing nodes,
+and the bottom plates answered it through transmission gates whose resistance differs between the two sides near
+mid-rail. Both quantizers now sample their bottom plates and decide when the plates of both sides no longer hang on
+a signal:
+
+| Event | Quantizer 1 | Quantizer 2 |
+|---|---|---|
+| summing nodes held at vcm, plates track v1 (v1, v2, y1) and the references | p2e | p1e |
+| sampled | fall of p2e | fall of p1e |
+| plates of the two sides of each group tied together | p2eb | p1eb |
+| latches strobed, and evaluate | rise of p1e to its fall | rise of p2e to its fall |
+
+The charge on each summing node is fixed at the fall of the early clock, and the difference at the comparator is
+-(4 v1 - Vref) Cu / (5 Cu + Cp) for the upper stage-1 comparator, so the inputs of each comparator are crossed.
+At the strobe every plate of one side is tied to the same plate of the other through one switch, so the kick of
+the input pairs is common-mode whatever the switch's resistance. Each stage decides about 25 to 40 ns after its
+sampling edge, and its code is in place half a period before the next stage or DAC uses it (y1 before the
+stage-2 network tracks it in phase 1, y2 before Cd2 in phase 2).
+
+| Corner | Stage-1 thresholds | Error | Stage-2 thresholds | Error | Code faults |
+|---|---|---|---|---|---|
+| tt | +0.2484 / -0.2488 V | -1.7 mV | +0.5004 / -0.5008 | 0.0018 | 0 |
+| ss_cold | +0.2484 / -0.2498 V | -1.7 mV | +0.5004 / -0.5008 | 0.0018 | 0 |
+| ff_hot | +0.2484 / -0.2488 V | -1.7 mV | +0.4984 / -0.4988 | 0.0026 | 0 |
+
+(quantizer1_block and quantizer2_block at each corner on the committed cells). The model bench's searches put
+every stage-2 threshold within 0.004 of q2 at y1 = -1, 0 and +1.
+
+### Attempts
+
+1. Quantizer 1 alone, its plates returned to vcm after the sample and its latches strobed by p1e. The stage-1
+   thresholds read +/-0.250 V within 1.1 mV at every corner, and the whole circuit at ss_cold, -30 dBFS, 256-cycle
+   record read 26.6 dB, -56.4 dBFS and v2 0.38 V. The model sweep at ss_cold with the stage-2 thresholds of that
+   corner (about +/-0.71 of q2) read its worst, -56.3 dBFS, at -31 dBFS, 0.3 dB inside the row; with the stage-2
+   thresholds set to +/-0.5 on the same parameters it read -61.2 dBFS. So quantizer 2 got the same front end.
+2. Quantizer 2 the same way. quantizer2_block read 0.5004 at tt but 14 code faults at ss_cold and 4 at ff_hot. A
+   copy of its deck with the latch nodes saved showed steps of 8 ns across the rise of p2e: the long steps put the
+   end of the clock generator's non-overlap delay 5.6 ns before the 39.4 ns where steps of 1 ns put it, ahead of
+   the corners that the placement run had put at 39.9 ns, and the latches decided inside one long step. Sparse
+   corners over the 10 ns before each early rise removed the faults at every corner, and the model read 57.8, 58.2
+   and 57.9 dB and level_noise -62.6, -63.3 and -62.8 dBFS. top_dc at tt then did not finish within its 20
+   minutes: a copy of its deck took 36 Newton iterations a time point and 16 s a cycle at tt (3 and 1.3 s at
+   ss_cold). With device bypass off it took 1.5 s a cycle, and with the strobe window of the old cells on the same
+   network 1.3 s. The latches of quantizer 1 evaluate through the whole of phase 1, and their floating summing
+   nodes followed vcm, which the samplings of phase 1 kick, through plates held on vcm.
+3. The strobe from the fall of the main clock to the rise of the next early clock (a NOR of p2 and p1e), which
+   would keep the latches short. That NOR is also high in the other non-overlap gap, so each latch evaluated twice
+   a cycle, and the block benches read 1 to 94 code faults.
+4. The plates of the two sides tied together instead of to vcm (the cells as committed). top_dc at tt took 1.19 s
+   a cycle with no code fault and 0.024 % of DC error. quantizer1_block at tt then read one code fault: v1 lay
+   0.07 mV from the threshold, the upper latch was still undecided 6 ns after the strobe, and the steps that
+   followed (1.3 to 10 ns, longer than twice its 1.2 ns regeneration time constant) held it at its metastable
+   point until the release. The corners now go on for 20 ns after each strobe, every 1.5 to 2 ns, and the block
+   benches read no code fault.
+
+The tie leaves the plates' common mode floating, so the kick at the strobe release is larger (quantizer1_block
+kick_mv 310 to 412 mV against 239 to 277 mV with the plates on vcm); the next reset clears it.
