@@ -309,11 +309,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
        at +0.5 and -0.5 of full scale with 1.42 mV on OTA1, no code fault (design notes, DC error with 3-sigma
        offsets). The sigma is still above the plan's 0.4 mV.
    * - N2
-     - At ss_cold stage 2 ran away near -30 dBFS (9.7 dB on transistors): stage-1 thresholds at +/-0.37 V passed
-       more than y2 removes.
+     - At ss_cold stage 2 ran away near -30 dBFS (9.7 dB on transistors): stage-1 thresholds of +/-0.37 V.
      - serious
-     - Both quantizers sample their bottom plates and decide on vcm.
-     - Rows low_tone_noise, low_tone_v2_swing and level_noise.
+     - Open: bottom-plate quantizers met the thresholds but left a power-up code fault.
+     - Rows low_tone_noise, low_tone_v2_swing, level_noise, pending.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and

@@ -335,8 +335,8 @@ of a transmission gate conduct poorly near mid-rail at 1.7 V and -40 C. The next
 well there (a low-threshold NMOS beside the PMOS, sized for the kick), checked at every corner before the whole
 circuit is run again.
 
-Both quantizers now sample the bottom plates of their networks and decide after every plate has reached vcm, which
-meets both threshold budgets at every corner (Stage 2 runs away at ss_cold for small tones).
+Quantizers that sample their bottom plates met both budgets on the block benches, and are not yet committed
+(Stage 2 runs away at ss_cold for small tones).
 
 ## Whole circuit with integrator1 extracted
 
@@ -1755,60 +1755,52 @@ swing of 1.11 V from -34 to -26 dBFS.
 
 ### Quantizers that sample their bottom plates
 
-The threshold error came from the strobe: the input pairs draw common-mode charge from the floating summing nodes,
-and the bottom plates answered it through transmission gates whose resistance differs between the two sides near
-mid-rail. Both quantizers now sample their bottom plates and decide when the plates of both sides no longer hang on
-a signal:
+The cure is at the thresholds. Their error comes from the strobe: the input pairs draw common-mode charge from the
+floating summing nodes, and the bottom plates answer it through transmission gates whose resistance differs
+between the two sides near mid-rail. The attempts below move both quantizers to bottom-plate sampling: the
+summing nodes are held while the plates track in the early phase, let go at the fall of the early clock, and the
+plates are then moved off the signal before the latches decide in the next phase. The charge on each summing node
+is then fixed at the sample, the difference at the upper stage-1 comparator is -(4 v1 - Vref) Cu / (5 Cu + Cp),
+and each comparator's inputs are crossed. The cells as committed are still those of commit eb543ae, because no
+attempt passed every whole-circuit run, so the three rows above stay in signoff/pending. The runs were `signoff
+sim signoff/mash.toml BENCH --corner C` on copies of the tree, beside up to seven other jobs on 8 cores.
 
-| Event | Quantizer 1 | Quantizer 2 |
-|---|---|---|
-| summing nodes held at vcm, plates track v1 (v1, v2, y1) and the references | p2e | p1e |
-| sampled | fall of p2e | fall of p1e |
-| plates of the two sides of each group tied together | p2eb | p1eb |
-| latches strobed, and evaluate | rise of p1e to its fall | rise of p2e to its fall |
-
-The charge on each summing node is fixed at the fall of the early clock, and the difference at the comparator is
--(4 v1 - Vref) Cu / (5 Cu + Cp) for the upper stage-1 comparator, so the inputs of each comparator are crossed.
-At the strobe every plate of one side is tied to the same plate of the other through one switch, so the kick of
-the input pairs is common-mode whatever the switch's resistance. Each stage decides about 25 to 40 ns after its
-sampling edge, and its code is in place half a period before the next stage or DAC uses it (y1 before the
-stage-2 network tracks it in phase 1, y2 before Cd2 in phase 2).
-
-| Corner | Stage-1 thresholds | Error | Stage-2 thresholds | Error | Code faults |
-|---|---|---|---|---|---|
-| tt | +0.2484 / -0.2488 V | -1.7 mV | +0.5004 / -0.5008 | 0.0018 | 0 |
-| ss_cold | +0.2484 / -0.2498 V | -1.7 mV | +0.5004 / -0.5008 | 0.0018 | 0 |
-| ff_hot | +0.2484 / -0.2488 V | -1.7 mV | +0.4984 / -0.4988 | 0.0026 | 0 |
-
-(quantizer1_block and quantizer2_block at each corner on the committed cells). The model bench's searches put
-every stage-2 threshold within 0.004 of q2 at y1 = -1, 0 and +1.
-
-### Attempts
-
-1. Quantizer 1 alone, its plates returned to vcm after the sample and its latches strobed by p1e. The stage-1
-   thresholds read +/-0.250 V within 1.1 mV at every corner, and the whole circuit at ss_cold, -30 dBFS, 256-cycle
-   record read 26.6 dB, -56.4 dBFS and v2 0.38 V. The model sweep at ss_cold with the stage-2 thresholds of that
-   corner (about +/-0.71 of q2) read its worst, -56.3 dBFS, at -31 dBFS, 0.3 dB inside the row; with the stage-2
-   thresholds set to +/-0.5 on the same parameters it read -61.2 dBFS. So quantizer 2 got the same front end.
+1. Quantizer 1 alone, summing nodes held at vcm on p2e, plates to vcm on p2b, latches strobed by p1e and
+   evaluating to its fall. The stage-1 thresholds read +/-0.250 V within 1.1 mV at every corner, and the whole
+   circuit at ss_cold, -30 dBFS, 256-cycle record read 26.6 dB, -56.4 dBFS and v2 0.38 V. The model sweep at
+   ss_cold with the stage-2 thresholds of that corner (about +/-0.71 of q2) read its worst, -56.3 dBFS, at
+   -31 dBFS, 0.3 dB inside the row; with the stage-2 thresholds set to +/-0.5 on the same parameters it read
+   -61.2 dBFS. So quantizer 2 got the same front end.
 2. Quantizer 2 the same way. quantizer2_block read 0.5004 at tt but 14 code faults at ss_cold and 4 at ff_hot. A
    copy of its deck with the latch nodes saved showed steps of 8 ns across the rise of p2e: the long steps put the
    end of the clock generator's non-overlap delay 5.6 ns before the 39.4 ns where steps of 1 ns put it, ahead of
-   the corners that the placement run had put at 39.9 ns, and the latches decided inside one long step. Sparse
-   corners over the 10 ns before each early rise removed the faults at every corner, and the model read 57.8, 58.2
-   and 57.9 dB and level_noise -62.6, -63.3 and -62.8 dBFS. top_dc at tt then did not finish within its 20
-   minutes: a copy of its deck took 36 Newton iterations a time point and 16 s a cycle at tt (3 and 1.3 s at
-   ss_cold). With device bypass off it took 1.5 s a cycle, and with the strobe window of the old cells on the same
-   network 1.3 s. The latches of quantizer 1 evaluate through the whole of phase 1, and their floating summing
-   nodes followed vcm, which the samplings of phase 1 kick, through plates held on vcm.
-3. The strobe from the fall of the main clock to the rise of the next early clock (a NOR of p2 and p1e), which
-   would keep the latches short. That NOR is also high in the other non-overlap gap, so each latch evaluated twice
-   a cycle, and the block benches read 1 to 94 code faults.
-4. The plates of the two sides tied together instead of to vcm (the cells as committed). top_dc at tt took 1.19 s
-   a cycle with no code fault and 0.024 % of DC error. quantizer1_block at tt then read one code fault: v1 lay
-   0.07 mV from the threshold, the upper latch was still undecided 6 ns after the strobe, and the steps that
-   followed (1.3 to 10 ns, longer than twice its 1.2 ns regeneration time constant) held it at its metastable
-   point until the release. The corners now go on for 20 ns after each strobe, every 1.5 to 2 ns, and the block
-   benches read no code fault.
+   the corners of the comb, and the latches decided inside one long step. Corners over the 10 ns before each
+   early rise removed the faults: both block benches read no code fault, the thresholds lay within 1.7 mV and
+   0.0026 of q2 at every corner, and the model read 57.8, 58.2 and 57.9 dB and level_noise -62.6, -63.3 and
+   -62.8 dBFS at tt, ss_cold and ff_hot. top_tone read 51.8 dB at ss_cold and 53.0 dB at ff_hot with the
+   stage-2 disagreement at 0.39 and 0 %. top_dc at tt then did not finish within its 20 minutes: a copy of its
+   deck took 36 Newton iterations a time point and 16 s a cycle at tt (3 and 1.3 s at ss_cold). With device
+   bypass off it took 1.5 s a cycle, and with a short strobe window on the same network 1.3 s.
+3. The strobe from the fall of the main clock to the rise of the next early clock (a NOR of p2 and p1e), to keep
+   the evaluation short. That NOR is also high in the other non-overlap gap, so each latch evaluated twice a
+   cycle, and the block benches read 1 to 94 code faults.
+4. The plates of the two sides tied to each other instead of to vcm, latches strobed by the early clock. top_dc
+   at tt took 1.19 s a cycle with no code fault, and the tones read 54.9, 50.4 and 54.2 dB, the -30 dBFS record
+   at ss_cold 30.7 dB, -60.4 dBFS and v2 0.25 V. quantizer1_block at tt read one code fault: v1 lay 0.07 mV from
+   the threshold, the latch was still undecided 6 ns after the strobe, and the steps that followed (1.3 to 10 ns,
+   longer than twice its 1.2 ns regeneration time constant) held it at its metastable point until the release;
+   corners for 20 ns after each strobe removed it. A clean-clone sign-off of that tree then read one code fault
+   in top_dc at ss_cold, dcsign = -1: with the plates' common mode floating, the strobe pulled the summing nodes
+   of the lower comparator from 0.91 V to 0.74 V and on to 0.63 V, near the input pair's threshold at ss_cold,
+   and the latch did not decide on 1.6 mV before the steps grew.
+5. The plates on vcm and tied to their twins. top_dc at tt ran at 1.3 to 1.6 s a cycle with 0.096 % of DC error,
+   and the block benches read no code fault and thresholds within 1.5 mV and 0.0018 of q2. top_dc at ss_cold,
+   dcsign = -1, read one code fault in the second cycle after power-up: vcm was still at 0.72 V, the summing nodes
+   sat 0.25 V below it after the plates moved from OTA1's output common mode to vcm, and the upper latch took
+   about 700 ns to decide on 46 mV.
 
-The tie leaves the plates' common mode floating, so the kick at the strobe release is larger (quantizer1_block
-kick_mv 310 to 412 mV against 239 to 277 mV with the plates on vcm); the next reset clears it.
+Holding the summing nodes at vrefp through PMOS switches instead, to keep the input pairs on, made both block
+benches read codes that stepped against their input at tt and ss_cold, and was not taken further. Attempt 5 is the
+nearest: what remains is the input common mode of the latches while vcm and OTA1's output common mode come up,
+which a comparator input stage with a wider common-mode range, or summing nodes held near OTA1's output common
+mode, would address, with every whole-circuit run repeated.
