@@ -50,7 +50,7 @@ low R and C).
 
 ## Performance
 
-The table is signoff's own from the sign-off run of commit 6dc2ca9 on a clean clone (`bash .ci/run`). Worst is the
+The table is signoff's own from the sign-off run of commit aa400b4 on a clean clone (`bash .ci/run`). Worst is the
 worst of tt, ss_cold and ff_hot where a row runs at every corner, and of the fixed-seed mismatch samples at tt where
 it asks for them (eight for the model, four for the DC rows). Each row's text says whether its figure comes from
 the model, the transistors, the schematic or the extracted layout. integrator1 is simulated from its extracted
@@ -66,7 +66,7 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 1.4442 | % | ss_cold | 0.7741 | 1.4442 | met on the schematic |
 | combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1202 | % | ss_cold dcsign=1 | 0 | 0.1202 | met on the schematic |
 | combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1202 | % | tt dcsign=1 sample 1 | 0.012 | 0.1202 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 54.477 | dB | tt | 54.477 | 54.477 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 53.747 | dB | tt | 53.747 | 53.747 | met on the schematic |
 | modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.437 | uW | tt | 37.437 | 37.437 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 70.89 | dB | ss_cold | 70.89 | 74.554 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.049 | deg | ss_cold phase=1 | 70.049 | 77.908 | met on the schematic |
@@ -82,13 +82,17 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 48.686 | dB | ss_cold | 48.686 | 54.477 | missed on the schematic |
-| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.163 | % | ss_cold | 0.1145 | 0.163 | met on the schematic |
-| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1114 | % | ss_cold | 0.0731 | 0.1114 | met on the schematic |
-| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0895 | % | ff_hot | 0.0554 | 0.0895 | met on the schematic |
-| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1016.6 | uV | ss_cold | 445.34 | 1016.6 | missed on the schematic |
-| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.1949 | % | ss_cold | 0 | 0.1949 | met on the schematic |
-| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 7.9922 | % | ss_cold | 1.7544 | 7.9922 | missed on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 46.022 | dB | ss_cold | 46.022 | 56.539 | missed on the schematic |
+| codes of the -30 dBFS tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | ss_cold level_dbfs=-30 | 0 | 0 | met on the schematic |
+| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -49.651 | dBFS | ss_cold level_dbfs=-30 | -49.651 | -49.651 | missed on the schematic |
+| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 1.3052 | V | ss_cold level_dbfs=-30 | 1.3052 | 1.3052 | missed on the schematic |
+| highest in-band noise and distortion of the combined output, tones of -50 to -6 dBFS in 1 dB steps, 16384-cycle records (model) | at most -56 | -40.875 | dBFS | ss_cold | -58.263 | -40.875 | missed on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1612 | % | ss_cold | 0.1145 | 0.1612 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.114 | % | ss_cold | 0.0771 | 0.114 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0883 | % | ff_hot | 0.0559 | 0.0883 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 930.98 | uV | ss_cold | 456.79 | 930.98 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.7797 | % | ff_hot | 0.3899 | 0.7797 | met on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 7.0175 | % | ss_cold | 1.1696 | 7.0175 | missed on the schematic |
 | first-integrator output, model against transistors, 64 full DAC steps up and down in turn at zero input, RMS in % of full scale | at most 1 | 0.6616 | % | ff_hot | 0.4223 | 0.6616 | met on the schematic |
 | charge of the steps of 0.25, 0.5 and 0.75 V of v1 that OTA1 leaves behind, against small steps, worst (transistors) | at least -0.25, at most 0.25 | 0.0014802 | % | ss_cold | 0.00052412 | 0.0014802 | met on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -103,24 +107,29 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-Every row of the specification is met, the stretch rows too. Five rows of the project's own are missed. The quantizer
-thresholds sit outside their budgets (design notes, Quantizer thresholds lie outside their budgets, and Stage-2
-thresholds where the modulator decides). OTA1 completes its transfer at every corner (row ota1_settled_step), and
-the transistors' tone reads 54.5 dB at tt, 48.7 dB at ss_cold and 54.3 dB at ff_hot. The one-step errors of v1 that
+Every row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. At ss_cold the
+modulator fails for tones near -30 dBFS, where stage 2 runs away: a -30 dBFS tone reads 19.6 dB of SNDR
+(-49.7 dBFS of noise and distortion) with v2 at 1.31 V on transistors, and the model reads 10.3 dB there. Eight
+rows of the project's own are missed. The small-tone rows follow from the stage-1 thresholds, which sit near
++/-0.37 V of v1 at ss_cold (design notes, Stage 2 runs away at ss_cold for small tones). The quantizer thresholds
+sit outside their budgets (design notes, Quantizer thresholds lie outside their budgets, and Stage-2 thresholds
+where the modulator decides). OTA1 completes its transfer at every corner (row ota1_settled_step), and the
+transistors' tone reads 53.7 dB at tt, 46.0 dB at ss_cold and 56.5 dB at ff_hot. The one-step errors of v1 that
 the model does not carry follow the DAC level of the transfer before, the sampling memory of input switches that
-barely conduct near mid-rail at ss_cold, and their in-band part misses at every corner (445 to 1017 uV against
+barely conduct near mid-rail at ss_cold, and their in-band part misses at every corner (457 to 931 uV against
 354 uV; design review L3). In the loop the stage-2 thresholds sit further from the searched ones than the searches
-resolve, so the model's stage-2 quantizer decides otherwise than the transistors' in 1.8 to 8.0 % of the decisions
+resolve, so the model's stage-2 quantizer decides otherwise than the transistors' in 1.2 to 7.0 % of the decisions
 (design notes, The model replayed on the transistors' own cycles).
 
 The transistors' 512-cycle tone records sit below the mean of the model's own 512-cycle records of the same tone at every
-corner. Over 16 noise seeds of 10 uV, on the parameters that the replay of each tone run used (`make spread`):
+corner. Over 16 noise seeds of 10 uV, on the parameters that the replay of each tone run used (`make spread` on
+the run of commit aa400b4):
 
 | Corner | Transistors | Model, mean | Model, standard deviation | Model, range |
 |---|---|---|---|---|
-| tt | 54.48 dB | 57.25 dB | 1.83 dB | 53.36 to 59.81 dB |
-| ss_cold | 48.69 dB | 53.47 dB | 1.05 dB | 50.77 to 54.38 dB |
-| ff_hot | 54.31 dB | 56.95 dB | 1.97 dB | 53.60 to 61.21 dB |
+| tt | 53.75 dB | 57.25 dB | 1.83 dB | 53.36 to 59.81 dB |
+| ss_cold | 46.02 dB | 53.47 dB | 1.05 dB | 50.77 to 54.38 dB |
+| ff_hot | 56.54 dB | 56.95 dB | 1.97 dB | 53.60 to 61.21 dB |
 
 ## Plots
 
@@ -153,8 +162,15 @@ dynamic range is the level range from full scale down to where the SNDR first cr
 
 Below about -50 dBFS v1 stays under the stage-1 thresholds, so stage 1 holds code 0 and the SNDR falls faster than
 the level. The thresholds, and not the input noise, set the dynamic range. At ss_cold stage 2 runs away near
--30 dBFS with the measured thresholds of that corner, and the SNDR falls to 10.2 dB there (design notes, Output
-swing of the OTAs in the model).
+-30 dBFS with the measured thresholds of that corner, and the SNDR falls to 10.2 dB there, so the dynamic range
+above spans a dip. The model bench's own sweep from -50 to -6 dBFS in 1 dB steps (records of 16384 cycles, run of
+commit aa400b4, row level_noise) reads:
+
+| Corner | Highest noise and distortion | At | Least SNDR | At |
+|---|---|---|---|---|
+| tt | -57.8 dBFS | -49 dBFS | 8.7 dB | -49 dBFS |
+| ss_cold | -40.9 dBFS | -30 dBFS | 7.2 dB | -50 dBFS |
+| ff_hot | -58.3 dBFS | -50 dBFS | 7.7 dB | -50 dBFS |
 
 ![SNDR against input level, model at three corners](sndr_vs_level.png)
 

@@ -1804,3 +1804,17 @@ benches read codes that stepped against their input at tt and ss_cold, and was n
 nearest: what remains is the input common mode of the latches while vcm and OTA1's output common mode come up,
 which a comparator input stage with a wider common-mode range, or summing nodes held near OTA1's output common
 mode, would address, with every whole-circuit run repeated.
+
+## Sign-off run of commit aa400b4
+
+A clean-clone run of commit aa400b4 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, empty HOME, nothing
+else running, 8 cores) passed with exit 0 in 28.9 minutes and 145 CPU minutes (8612 s user, 74 s system): 278 unit
+tests, SIGNOFF PASS integrator1, SIGNOFF OPEN mash with only the eight rows of signoff/pending open, planted faults
+3 of 3 and 1 of 1 caught. top_tone_low took 476 s and the model's level sweep about 37 s a corner
+(doc/cpu_time.md). The whole-circuit benches ran at 1.06 to 1.13 CPU s a cycle for top_tone, against 2.9 to 3.1 s
+in the loaded run of commit 6dc2ca9.
+
+The transistors' tone reads 53.7, 46.0 and 56.5 dB at tt, ss_cold and ff_hot, against 54.5, 48.7 and 54.3 dB in
+the run of commit 6dc2ca9 on the same cells. top_tone.sp now takes its record length and tone bin from meas.tone and
+its amplitude from level_dbfs, which puts 0.249997 V in place of 0.25 V on each side, and the 512-cycle records of
+the same circuit move by that much more than their figures suggest (design review M3).
