@@ -18,8 +18,8 @@ def options(parser):
 
 def main():
     given = bench.arguments(__doc__, options)
+    folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR")
     if given.deck:
-        folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise codes.RecordError("no run folder for the deck: give --record or set SIGNOFF_DIR")
         for stale in ("codes.txt", "states.txt"):
@@ -42,11 +42,10 @@ def main():
     print(f"cpu_s_per_cycle = {bench.cpu_per_cycle(given, given.cycles):.3f}")
     if given.deck:
         # v2 at every read of the record's cycles, to show a second stage that runs away
-        folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR", ".")
         states = replay.read_states(os.path.join(folder, "states.txt"), given.period, given.first_edge)
         print(f"v2_peak_v = {np.max(np.abs(states['v2'][given.settle:given.settle + given.length])):.4f}")
     if given.replay:
-        folder = os.path.dirname(os.path.abspath(given.record)) if given.record else os.environ.get("SIGNOFF_DIR", ".")
+        folder = folder or "."
         vdd = given.vdd or float(os.environ.get("SIGNOFF_VDD") or 0)
         y1, y2, _ = codes.stage_codes(table, given.period, vdd, given.first_edge)
         tone = (given.bin, given.length, given.osr)

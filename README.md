@@ -84,7 +84,9 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 
 Every binding row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. At ss_cold
 the modulator fails for tones near -30 dBFS, where stage 2 runs away: 19.6 dB of SNDR and v2 at 1.31 V on
-transistors (top_tone_low), 10.3 dB in the model. Every whole-circuit record of the run holds no code that changes
+transistors (top_tone_low) and 10.3 dB in the model's level sweep, both in the run above. The model's SNDR rows
+leave out the in-band v1 error that the replay measures on the transistors (replay_v1_inband, pending), so at
+ss_cold they read above the transistors' tone (design review N1). Every whole-circuit record of the run holds no code that changes
 between decisions or reads both-high, at every corner and mismatch sample. Eight rows of the project's own are
 missed and listed in `signoff/pending`:
 

@@ -109,7 +109,9 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 
 Every row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. At ss_cold the
 modulator fails for tones near -30 dBFS, where stage 2 runs away: a -30 dBFS tone reads 19.6 dB of SNDR
-(-49.7 dBFS of noise and distortion) with v2 at 1.31 V on transistors, and the model reads 10.3 dB there. Eight
+(-49.7 dBFS of noise and distortion) with v2 at 1.31 V on transistors, and the model's level sweep reads 10.3 dB
+there, both in the run of commit aa400b4. The model's SNDR rows leave out the in-band v1 error that the replay
+measures on the transistors (row replay_v1_inband), so at ss_cold they read above the transistors' tone. Eight
 rows of the project's own are missed. The small-tone rows follow from the stage-1 thresholds, which sit near
 +/-0.37 V of v1 at ss_cold (design notes, Stage 2 runs away at ss_cold for small tones). The quantizer thresholds
 sit outside their budgets (design notes, Quantizer thresholds lie outside their budgets, and Stage-2 thresholds
@@ -162,7 +164,8 @@ dynamic range is the level range from full scale down to where the SNDR first cr
 
 Below about -50 dBFS v1 stays under the stage-1 thresholds, so stage 1 holds code 0 and the SNDR falls faster than
 the level. The thresholds, and not the input noise, set the dynamic range. At ss_cold stage 2 runs away near
--30 dBFS with the measured thresholds of that corner, and the SNDR falls to 10.2 dB there, so the dynamic range
+-30 dBFS with the measured thresholds of that corner, and the SNDR falls to 10.2 dB there in the curve of the run
+of commit 6dc2ca9 (10.3 dB in the sweep below, on 16384 cycles in place of 65536), so the dynamic range
 above spans a dip. The model bench's own sweep from -50 to -6 dBFS in 1 dB steps (records of 16384 cycles, run of
 commit aa400b4, row level_noise) reads:
 

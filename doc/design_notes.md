@@ -1770,7 +1770,8 @@ sim signoff/mash.toml BENCH --corner C` on copies of the tree, beside up to seve
    circuit at ss_cold, -30 dBFS, 256-cycle record read 26.6 dB, -56.4 dBFS and v2 0.38 V. The model sweep at
    ss_cold with the stage-2 thresholds of that corner (about +/-0.71 of q2) read its worst, -56.3 dBFS, at
    -31 dBFS, 0.3 dB inside the row; with the stage-2 thresholds set to +/-0.5 on the same parameters it read
-   -61.2 dBFS. So quantizer 2 got the same front end.
+   -61.2 dBFS. Each level is one 16384-cycle record; 8192-cycle records spread by 0.3 to 0.7 dB (Model records of
+   65536 cycles), so the 0.3 dB margin lies inside the spread of a record and the 5 dB gap does not. So quantizer 2 got the same front end.
 2. Quantizer 2 the same way. quantizer2_block read 0.5004 at tt but 14 code faults at ss_cold and 4 at ff_hot. A
    copy of its deck with the latch nodes saved showed steps of 8 ns across the rise of p2e: the long steps put the
    end of the clock generator's non-overlap delay 5.6 ns before the 39.4 ns where steps of 1 ns put it, ahead of
@@ -1816,5 +1817,6 @@ in the loaded run of commit 6dc2ca9.
 
 The transistors' tone reads 53.7, 46.0 and 56.5 dB at tt, ss_cold and ff_hot, against 54.5, 48.7 and 54.3 dB in
 the run of commit 6dc2ca9 on the same cells. top_tone.sp now takes its record length and tone bin from meas.tone and
-its amplitude from level_dbfs, which puts 0.249997 V in place of 0.25 V on each side, and the 512-cycle records of
-the same circuit move by that much more than their figures suggest (design review M3).
+its amplitude from level_dbfs, which puts 0.249997 V in place of 0.25 V on each side. One 512-cycle record of a
+circuit moved that little scatters by 2 dB or more (design review M3), so the two runs' tone figures differ by draws
+of that spread, not by the circuit.
