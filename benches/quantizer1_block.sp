@@ -3,7 +3,7 @@ quantizer 1 block: code faults and thresholds over a slow sweep of v1
 .include quantizer1_fixture.inc
 
 * CLOCK AND SWEEP
-* Rising clock edges sit at T/4 + kT, where stage 1 decides. v1 holds at -full for the first cycles, rises to +full and
+* Rising clock edges sit at T/4 + kT, where stage 1 samples v1. v1 holds at -full for the first cycles, rises to +full and
 * falls back. It moves by fast volts a cycle, and by slow volts a cycle within window of each nominal threshold.
 .param period=3.90625u
 .param full=0.6

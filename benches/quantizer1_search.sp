@@ -45,8 +45,8 @@ set num_threads=1
 * which every plot sees.
 setplot const
 
-* Stage 1 decides at period/4 + k period. v1 changes a quarter period after each decision, in phase 1, while the
-* threshold networks hold their bottom plates at vcm.
+* Stage 1 samples v1 at period/4 + k period and decides a few ns later. v1 changes a quarter period after each
+* sample, in phase 1, while the bottom plates of the threshold networks, tied to their twins, hold.
 let k = lead - 1
 let tnext = period/2 + k*period
 stop when time > $&tnext

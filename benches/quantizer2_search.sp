@@ -61,8 +61,8 @@ set num_threads=1
 * which every plot sees.
 setplot const
 
-* Stage 2 decides at 3 period/4 + k period. v1 and v2 change a quarter period after each decision, in phase 2, while
-* the threshold networks hold their bottom plates at vcm.
+* Stage 2 samples q2 at 3 period/4 + k period and decides a few ns later. v1 and v2 change a quarter period after
+* each sample, in phase 2, while the bottom plates of the threshold networks, tied to their twins, hold.
 let k = lead - 1
 let tnext = period + k*period
 stop when time > $&tnext

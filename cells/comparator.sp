@@ -2,9 +2,12 @@
 .subckt comparator inp inm clk outp outm vdd vss
 
 * INPUT PAIR AND TAIL
-* 5 um2 a device gives a pair offset sigma of about 2.1 mV by the kit's 3.36 mV um, at about 40 fF of gate
-xm1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2 dm inm tail vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Low-threshold devices, because the strobe pulls the floating summing nodes down in common mode: at ss_cold they
+* fell from 0.91 V to 0.63 V, where a pair of standard devices took 28 ns to decide on 1.6 mV and this pair takes
+* 4 ns. 5 um2 a device gives a pair offset sigma of about 3.5 mV by the kit's 5.46 mV um for these devices (2.1 mV
+* for standard ones), at about 40 fF of gate.
+xm1 dp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2 dm inm tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CROSS-COUPLED PAIRS

@@ -2,23 +2,23 @@
 .subckt quantizer2 v1p v1m v2p v2m y1p y1m vrefp vrefn vcm p1 p1b p2 p2b p1e p1eb p2e p2eb y2p y2m vdd vss
 
 * COMPARATOR CLOCK
-* The latches evaluate only in the early lead, from the fall of p1e to the fall of p1, so they are
-* precharged, and hold no state of their own, when the next phase resets the summing nodes. Latches that still
-* held their decision across that reset flipped now and then in ngspice, and a precharge while the summing
-* nodes float would leave a kick of tens of mV on them, which the reset now clears.
-xgp1 ng p1e vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xgp2 clk p1b ng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xgn1 clk p1e vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xgn2 clk p1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The bottom plates are sampled: the summing nodes are held at vcm while the plates track in the early phase 1,
+* and let go at the fall of p1e. The plates of the two sides of each group are then tied together, so that every
+* plate of both sides hangs on a shared node and the common-mode charge that the input pairs draw at the strobe
+* stays common-mode. Tied to each other rather than to vcm, they also keep the summing nodes clear of the kicks on
+* vcm while the latches evaluate, from the rise of p2e to its fall.
+xgp clk p2eb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xgn clk p2eb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw0 clk vss 2f
 
 * COMPARATORS
-xcu su_p su_m clk y2p nu vdd vss comparator
-xcl sl_p sl_m clk nl y2m vdd vss comparator
+* inputs crossed, because the summing nodes move against the plates they sampled
+xcu su_m su_p clk y2p nu vdd vss comparator
+xcl sl_m sl_p clk nl y2m vdd vss comparator
 
 * STAGE-1 CODE DECODER
-* gated by p1, because y1 changes while p2 still holds the Cy plates at vcm
-xdac p1 p1b y1p y1m sp spb sm smb sz szb vdd vss dacdrv
+* gated by p1e, so the Cy plates take the level of y1 only while they track
+xdac p1e p1eb y1p y1m sp spb sm smb sz szb vdd vss dacdrv
 
 * UPPER THRESHOLD NETWORK
 xcvup1 su_p bvu_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -57,28 +57,24 @@ xcyum4 su_m byu_m sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xctum1 su_m btu_m sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * UPPER SWITCHES
-xsrup su_p p2e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvrup bvu_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwrup bwu_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xyrup byu_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrup btu_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvsup bvu_p v1p p1 p1b vdd vss tgate
-xwsup bwu_p v2p p1 p1b vdd vss tgate
+xsrup su_p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvtu bvu_p p1eb bvu_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwtu bwu_p p1eb bwu_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xytu byu_p p1eb byu_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xttu btu_p p1eb btu_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvsup bvu_p v1p p1e p1eb vdd vss tgate
+xwsup bwu_p v2p p1e p1eb vdd vss tgate
 xypup byu_p sp vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xymup byu_p smb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xyzup byu_p sz vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtsup btu_p p1 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrum su_m p2e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvrum bvu_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwrum bwu_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xyrum byu_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrum btu_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvsum bvu_m v1m p1 p1b vdd vss tgate
-xwsum bwu_m v2m p1 p1b vdd vss tgate
+xtsup btu_p p1e vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrum su_m p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvsum bvu_m v1m p1e p1eb vdd vss tgate
+xwsum bwu_m v2m p1e p1eb vdd vss tgate
 xypum byu_m spb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xymum byu_m sm vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xyzum byu_m sz vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtsum btu_m p1b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtsum btu_m p1eb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LOWER THRESHOLD NETWORK
 xcvlp1 sl_p bvl_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -117,28 +113,24 @@ xcylm4 sl_m byl_m sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xctlm1 sl_m btl_m sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * LOWER SWITCHES
-xsrlp sl_p p2e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvrlp bvl_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwrlp bwl_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xyrlp byl_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrlp btl_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvslp bvl_p v1p p1 p1b vdd vss tgate
-xwslp bwl_p v2p p1 p1b vdd vss tgate
+xsrlp sl_p p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvtl bvl_p p1eb bvl_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwtl bwl_p p1eb bwl_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xytl byl_p p1eb byl_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xttl btl_p p1eb btl_m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvslp bvl_p v1p p1e p1eb vdd vss tgate
+xwslp bwl_p v2p p1e p1eb vdd vss tgate
 xyplp byl_p sp vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xymlp byl_p smb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xyzlp byl_p sz vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtslp btl_p p1b vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrlm sl_m p2e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvrlm bvl_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwrlm bwl_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xyrlm byl_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrlm btl_m p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvslm bvl_m v1m p1 p1b vdd vss tgate
-xwslm bwl_m v2m p1 p1b vdd vss tgate
+xtslp btl_p p1eb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrlm sl_m p1e vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvslm bvl_m v1m p1e p1eb vdd vss tgate
+xwslm bwl_m v2m p1e p1eb vdd vss tgate
 xyplm byl_m spb vrefp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xymlm byl_m sm vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xyzlm byl_m sz vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtslm btl_m p1 vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtslm btl_m p1e vrefn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cl1 su_p vss 4f

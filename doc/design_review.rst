@@ -151,12 +151,12 @@ a run of the project. A finding whose cover is a part that is not built yet says
        beyond +/-0.35 V at ss_cold). The kick at the strobe release that the first review named is cleared by the
        next reset and does not move the thresholds.
      - serious
-     - Still open. Nine resizing trials of the input pair, the transmission gates and the network moved the
-       stage-1 threshold at tt to 0.26 V at best and none met the budget. The comparator needs an input stage that
-       takes no common-mode charge from the summing nodes at the strobe. The whole circuit still meets its rows
-       with these thresholds (top_tone 57.2 dB at tt), because stage 1's error is cancelled and stage 2 keeps room.
-     - Rows quantizer1_threshold_error and quantizer2_threshold_error of the project's own, missed and listed in
-       ``signoff/pending``.
+     - The quantizers sample their bottom plates: the summing nodes are held at vcm while the plates track, and
+       the plates of both sides are tied before the latches decide, so the charge of each summing node is fixed at
+       the sample. The comparators' input pairs are low-threshold devices, which still decide when the strobe
+       pulls the floating summing nodes down (design notes, Stage 2 runs away at ss_cold for small tones).
+     - Rows quantizer1_threshold_error and quantizer2_threshold_error of the project's own, met at every corner
+       (at worst 1.3 mV and 0.0039 of q2) in the sign-off run of commit COMMIT_A.
    * - C6
      - The reset does not empty Ci1 at ss_cold. With rst held and released in phase 2 after a start-up ramp, v1
        is 63 mV at 6.88 periods and 92 mV at the release, because the reset transmission gates (w = 1, l = 0.15)
@@ -207,9 +207,8 @@ a run of the project. A finding whose cover is a part that is not built yet says
        decides, and the model decides stage 2 with the set of the present y1. The falling ramp of each search lies half a step off
        the rising one, and the fixtures hold v1 on OTA1's measured output common mode.
      - Row quantizer2_threshold_error, now the worst of the twelve thresholds of the three searches
-       (model.quantizer2_threshold_error), and row replay_stage2_disagreement. Both still miss and stand in
-       ``signoff/pending``: in the loop the thresholds sit 0.03 to 0.1 of q2 from where the searches read them
-       (sign-off run of commit 74fc6ef).
+       (model.quantizer2_threshold_error), and row replay_stage2_disagreement. With the quantizers of C5 both are
+       met, at 0.0039 of q2 and 0.39 % at worst (sign-off run of commit COMMIT_A).
    * - M2
      - The comb placement failed silently. A measure that found nothing left the previous event's time in place,
        alterparam applied it and the deck exited with 0, so a renamed probe or a moved strobe misplaced the combs
@@ -247,8 +246,8 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - minor
      - ``make levels`` runs the model from -80 to 0 dBFS on the parameters of a sign-off run's model bench at each
        corner and prints the peak SNDR and the dynamic range. The threshold rows are the cover of the cause.
-     - The datasheet's curve and table (``make levels`` on the sign-off run of commit 74fc6ef). The thresholds
-       themselves stay open under M1 and C5.
+     - The datasheet's curve and table (``make levels`` on the sign-off run of commit COMMIT_A). The thresholds
+       themselves are met under M1 and C5.
    * - M6
      - The model's integrators had no output limit. At ss_cold and -20 dBFS its v2 reached 2.2 V differential.
      - minor
@@ -279,10 +278,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - Transmission gates barely conduct at mid-rail at ss_cold (426 kOhm at 0.9 V for w = 1, l = 0.15).
      - serious
      - Switches that conduct over their whole range at every corner (the next work).
-     - Open; the next work is its cover. The quantizer threshold rows stand in ``signoff/pending``. With OTA1 settling, the tone run's
-       one-step errors at ss_cold follow the DAC level of the transfer before (about -1.6 mV after -1 and
-       +1.6 mV after +1 at level 0), the sampling memory of the input switches: tone_sndr_corners and replay_v1_inband stay in ``signoff/pending`` (design notes, OTA1 that completes its
-       transfer).
+     - Open; the next work is its cover. With OTA1 settling, the tone run's one-step errors at ss_cold followed the
+       DAC level of the transfer before (about -1.6 mV after -1 and +1.6 mV after +1 at level 0), the sampling
+       memory of the input switches (design notes, OTA1 that completes its transfer). replay_v1_inband stays in
+       ``signoff/pending``; tone_sndr_corners is met since the quantizers of C5.
    * - L4
      - The h branch is not drawn as a matched capacitor, and the model's h is neither the drawn nor the realized
        value.
@@ -309,10 +308,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
        at +0.5 and -0.5 of full scale with 1.42 mV on OTA1, no code fault (design notes, DC error with 3-sigma
        offsets). The sigma is still above the plan's 0.4 mV.
    * - N2
-     - At ss_cold stage 2 ran away near -30 dBFS (9.7 dB on transistors): stage-1 thresholds of +/-0.37 V.
+     - At ss_cold stage 2 ran away near -30 dBFS: stage-1 thresholds of +/-0.37 V.
      - serious
-     - Open: bottom-plate quantizers met the thresholds but left a power-up code fault.
-     - Rows low_tone_noise, low_tone_v2_swing, level_noise, pending.
+     - Quantizers of C5; v2 stays within 0.25 V, small tones keep noise from a v1 error following y2.
+     - low_tone_v2_swing, level_noise met; low_tone_noise pending.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and
@@ -324,6 +323,7 @@ ff_hot. C5 and C6 came from it. These cases showed no fault:
   0.000 V within half a cycle and the codes after the release are valid. Reference currents peak for about 10 ns
   after each clock edge only.
 - The strobe at every corner: 6.8 to 7.1 ns wide at tt, 9.5 to 9.8 ns at ss_cold and 5.1 to 5.3 ns at ff_hot, one
-  strobe a cycle for each stage, and the comparator regenerates within 1.7 to 2.5 ns.
+  strobe a cycle for each stage, and the comparator regenerates within 1.7 to 2.5 ns. These were the early-lead
+  strobes of that time; since C5 each quantizer is strobed by the early clock of the phase after its sample.
 - The CPU time of the longest run: 5.2 to 5.6 s a cycle with the integration settings, so top_tone needs about 50
   minutes and fits the run limit that signoff allows it.

@@ -85,9 +85,9 @@ def count_faults(reads, first=1):
 def stage_codes(table, period, vdd, first_edge):
     """Codes y1[k] and y2[k] of each cycle, and the count of code faults after the first cycle.
 
-    Rising clock edges are at first_edge + k T. Stage 1 decides at each rising edge and stage 2 at the following falling
-    edge, so y2[k] is the stage-2 decision that used y1[k]. Each code is taken a quarter period after its decision, and
-    every other read up to its next decision must agree with it.
+    Rising clock edges are at first_edge + k T. Stage 1 samples at each rising edge and stage 2 at the following falling
+    edge, and each decides within the first tens of ns after its edge, so y2[k] is the stage-2 decision that used y1[k].
+    Each code is taken a quarter period after its edge, and every other read up to its next edge must agree with it.
     """
     reads1 = cycle_reads(table, "y1p", "y1m", period, vdd, first_edge)
     reads2 = cycle_reads(table, "y2p", "y2m", period, vdd, first_edge + period / 2)

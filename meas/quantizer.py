@@ -21,7 +21,7 @@ class Stage:
         self.error_scale = error_scale
 
 
-# Stage 1 decides at the rising clock edges (T/4 + kT) on v1 in volts, stage 2 at the falling edges on q2 in steps.
+# Stage 1 samples v1 in volts at the rising clock edges (T/4 + kT), stage 2 q2 in steps at the falling edges.
 STAGES = {
     1: Stage(("y1p", "y1m"), PERIOD / 4, "v1", 0.25, "_v", "threshold_error_mv", 1e3),
     2: Stage(("y2p", "y2m"), 3 * PERIOD / 4, "q2", 0.5, "", "threshold_error", 1.0),

@@ -32,8 +32,8 @@ def test_comb_moves_onto_the_edges_of_the_deck(tmp_path):
     assert code == 0, log
     assert not re.search(r"^\s*Error", log, re.MULTILINE)
     assert "placement_done = 1" in log
-    # each edge crosses mid-supply 0.5 ns after it starts
-    expected = {"phase_rise": 30.5e-9, "phase_fall": 30.5e-9, "strobe_fall": 2.5e-9, "release_fall": 12.5e-9}
+    # each edge crosses mid-supply 0.5 ns after it starts; the stage-2 corners follow its strobe, 0.5 ns after p2e
+    expected = {"release_rise": 2.5e-9, "phase_rise": 30.5e-9, "release_fall": 2.5e-9, "phase_fall": 31.0e-9}
     assert shifts(log) == pytest.approx(expected, abs=0.1e-9)
 
 
@@ -42,8 +42,10 @@ def test_comb_moves_onto_the_edges_of_the_deck(tmp_path):
     [("vp2e p2e 0", "vp2e p2x 0"), ("rp2e p2e 0", "rp2e p2x 0")],
     # the strobe never rises
     [("vclk clk 0 pulse(0 {vdd}", "vclk clk 0 pulse(0 0")],
-    # the strobe released 3 ns after it rises, too soon for its corners
-    [("1n 1n 9n {period}", "1n 1n 2n {period}")],
+    # the strobe 5 ns after the rise of p2e
+    [("{3*period/4+30.5n}", "{3*period/4+35.5n}")],
+    # p2e falls 26 ns after the rising edge, too near the rise of p1e for the corners between
+    [("vp2e p2e 0 pulse(0 {vdd} {3*period/4+30n} 1n 1n {period/2-29n}", "vp2e p2e 0 pulse(0 {vdd} {3*period/4+30n} 1n 1n {period/2-5n}")],
     # the early clock of phase 1 late by 200 ns
     [("{period/4+30n}", "{period/4+230n}")],
 ])

@@ -335,8 +335,8 @@ of a transmission gate conduct poorly near mid-rail at 1.7 V and -40 C. The next
 well there (a low-threshold NMOS beside the PMOS, sized for the kick), checked at every corner before the whole
 circuit is run again.
 
-Quantizers that sample their bottom plates met both budgets on the block benches, and are not yet committed
-(Stage 2 runs away at ss_cold for small tones).
+The quantizers now sample their bottom plates, and both budgets are met at every corner (Stage 2 runs away at
+ss_cold for small tones).
 
 ## Whole circuit with integrator1 extracted
 
@@ -1719,8 +1719,8 @@ With the sixteen decoupling units the tone reads 54.477 dB at tt, 48.686 dB at s
 
 ## Stage 2 runs away at ss_cold for small tones
 
-At ss_cold the stage-1 thresholds sat near +/-0.37 V of v1 against the drawn +/-0.25 V (Quantizer thresholds lie
-outside their budgets). Stage 2 receives s = 2 (x1 - y1), and its 3-level DAC removes at most one step a cycle, so
+With the quantizers of commit eb543ae, the stage-1 thresholds at ss_cold sat near +/-0.37 V of v1 against the
+drawn +/-0.25 V (Quantizer thresholds lie outside their budgets). Stage 2 receives s = 2 (x1 - y1), and its 3-level DAC removes at most one step a cycle, so
 it stays bounded only while |x1 - y1| <= 0.5, which a stage-1 threshold t (in units of x1) keeps to t. With t near
 0.74, a small input leaves v1 between 0.25 V and the real threshold for many cycles, v2 integrates to OTA2's swing,
 and h feeds it back into v1, which holds stage 1 at code 0 and the overload in place. The -6 dBFS rows did not see
@@ -1761,9 +1761,8 @@ between the two sides near mid-rail. The attempts below move both quantizers to 
 summing nodes are held while the plates track in the early phase, let go at the fall of the early clock, and the
 plates are then moved off the signal before the latches decide in the next phase. The charge on each summing node
 is then fixed at the sample, the difference at the upper stage-1 comparator is -(4 v1 - Vref) Cu / (5 Cu + Cp),
-and each comparator's inputs are crossed. The cells as committed are still those of commit eb543ae, because no
-attempt passed every whole-circuit run, so the three rows above stay in signoff/pending. The runs were `signoff
-sim signoff/mash.toml BENCH --corner C` on copies of the tree, beside up to seven other jobs on 8 cores.
+and each comparator's inputs are crossed. Attempt 7 is the committed design. The runs were `signoff sim signoff/mash.toml BENCH --corner C` on copies of the
+tree, beside up to seven other jobs on 8 cores.
 
 1. Quantizer 1 alone, summing nodes held at vcm on p2e, plates to vcm on p2b, latches strobed by p1e and
    evaluating to its fall. The stage-1 thresholds read +/-0.250 V within 1.1 mV at every corner, and the whole
@@ -1801,10 +1800,60 @@ sim signoff/mash.toml BENCH --corner C` on copies of the tree, beside up to seve
    about 700 ns to decide on 46 mV.
 
 Holding the summing nodes at vrefp through PMOS switches instead, to keep the input pairs on, made both block
-benches read codes that stepped against their input at tt and ss_cold, and was not taken further. Attempt 5 is the
-nearest: what remains is the input common mode of the latches while vcm and OTA1's output common mode come up,
-which a comparator input stage with a wider common-mode range, or summing nodes held near OTA1's output common
-mode, would address, with every whole-circuit run repeated.
+benches read codes that stepped against their input at tt and ss_cold, and was not taken further. Attempts 4 and 5
+failed on the input common mode of the latches, so the next two gave the comparator an input pair of low-threshold
+devices of the same size (w = 5, l = 1). On the comparator alone at ss_cold, with 1.6 mV between its inputs, the
+standard pair decides 28 ns after the strobe at 0.63 V of common mode and the low-threshold pair 4 ns after it; at
+0.47 V and 46 mV the standard pair had not decided after 1 us and the low-threshold pair decided after 40 ns.
+
+6. Attempt 5 with the low-threshold pair. Both block benches read no code fault at every corner, thresholds within
+   1.5 mV and 0.0022 of q2; the model's search read 0.028 of q2 at tt; top_dc at ss_cold, dcsign = -1, read no
+   code fault at 1.36 s a cycle. The tone runs read 50.6 dB at tt and 49.3 dB at ff_hot, and one code fault at
+   ss_cold in cycle 102: the upper stage-2 latch flipped with both inputs of its set-reset latch low, in one 3 ns
+   step 10 ns after a release. A replay of the same 105 cycles with corners every 0.5 ns over that window kept its
+   state, so the fault is the simulator's, in the gap of the comb between the groups of the release and of the next
+   phase. The -30 dBFS record, with the replay, read -49.8 dBFS and v2 0.30 V at ss_cold, and -48.2 dBFS at tt.
+7. Attempt 4 with the low-threshold pair, the plates of the two sides tied to each other only. The tone runs read
+   51.5, 48.9 and 53.3 dB at tt, ss_cold and ff_hot with no code fault; the -30 dBFS records read -48.8 dBFS at
+   ss_cold with v2 at 0.25 V and -48.8 dBFS at tt.
+
+Ten corners spread evenly over the gap of the comb removed the fault of attempt 6 in a sign-off run of attempt 7
+(every row met but low_tone_noise and replay_v1_inband, tone 53.2, 51.4 and 51.1 dB), but they cost a fifth more
+CPU time in every clocked bench: top_dc at tt took 1.81 s a cycle with them and 1.48 s without, and
+quantizer1_block 94.7 s against 80.8 s, side by side. With the new quantizers alone the whole-circuit benches
+already take about a quarter more than before, so the comb stays as it was, and attempt 7, which ran without a
+code fault on it, is the committed design.
+
+The low-threshold pair has a larger mismatch: by the kit's 5.46 mV um for these devices the pair's offset sigma is
+about 3.5 mV, against 2.1 mV for standard devices and the plan's 3 mV for stage 2 (5 mV for stage 1). The
+mismatch rows hold it: the model at eight mismatch samples, each with its own threshold searches, reads 57.6 dB
+at worst, and top_dc reads no code fault and at most 0.17 % in its four samples. `make offsets` still puts the
+plan's 9 mV (3 sigma of 3 mV) on each stage-2 comparator, not the 10.5 mV of this pair, and was not rerun.
+
+### Noise of small tones
+
+With stage 2 held within its swing, the -30 dBFS tone on transistors still reads about -49 dBFS of noise and
+distortion, 9 dB above the -6 dBFS tone of the same corner and 14 dB above the ideal difference equations, whose
+median over 16 phases of the same 384-cycle record is -63.5 dBFS (-69.5 to -62.3). The model's level sweep reads
+-61.2 dBFS at worst, so the transistors carry an error that the model leaves out. A copy of top_tone_low with the
+replay (`--replay`), at -30 dBFS, compares the quantizers of commit eb543ae with those of attempt 7 at tt. A
+least-squares fit of the transistors' own steps, v1 at the next stage-1 read against the input, y1 and v2 of the
+cycle, shows where the two differ:
+
+| At tt, -30 dBFS | Quantizers of eb543ae | Attempt 7 |
+|---|---|---|
+| Noise and distortion | -53.8 dBFS | -48.8 dBFS |
+| v2 peak | 0.65 V | 0.25 V |
+| replay_v1_inband | 1056 uV | 2518 uV |
+| RMS of the fit's residual, a step of v1 | 0.70 mV | 1.30 mV |
+| Mean residual at y2 = -1, 0, +1 | -0.21, -0.18, +0.23 mV | +0.81, +0.06, -1.49 mV |
+
+So each step of v1 takes an error that follows the stage-2 code of the cycle, about 1 mV a code, several times
+that of the older quantizers. At small inputs stage 1 mostly holds code 0, y2 carries stage 1's error in band, and
+an error of v1 that follows y2 reaches the output through the signal transfer, unshaped. Where y2 reaches v1 was
+not found: the stage-2 comparators now decide at the start of phase 2, when integrator1 integrates, and the
+decoder of integrator2's y2 DAC, gated by p2, moves its plates once more when the new code arrives. This is the
+next step for rows low_tone_noise and replay_v1_inband, which stay in signoff/pending.
 
 ## Sign-off run of commit aa400b4
 
