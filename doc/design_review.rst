@@ -156,7 +156,7 @@ a run of the project. A finding whose cover is a part that is not built yet says
        the sample. The comparators' input pairs are low-threshold devices, which still decide when the strobe
        pulls the floating summing nodes down (design notes, Stage 2 runs away at ss_cold for small tones).
      - Rows quantizer1_threshold_error and quantizer2_threshold_error of the project's own, met at every corner
-       (at worst 1.3 mV and 0.0039 of q2) in the sign-off run of commit COMMIT_A.
+       (at worst 1.3 mV and 0.0039 of q2) in the sign-off run of commit 307a661.
    * - C6
      - The reset does not empty Ci1 at ss_cold. With rst held and released in phase 2 after a start-up ramp, v1
        is 63 mV at 6.88 periods and 92 mV at the release, because the reset transmission gates (w = 1, l = 0.15)
@@ -208,7 +208,7 @@ a run of the project. A finding whose cover is a part that is not built yet says
        the rising one, and the fixtures hold v1 on OTA1's measured output common mode.
      - Row quantizer2_threshold_error, now the worst of the twelve thresholds of the three searches
        (model.quantizer2_threshold_error), and row replay_stage2_disagreement. With the quantizers of C5 both are
-       met, at 0.0039 of q2 and 0.39 % at worst (sign-off run of commit COMMIT_A).
+       met, at 0.0039 of q2 and 0.39 % at worst (sign-off run of commit 307a661).
    * - M2
      - The comb placement failed silently. A measure that found nothing left the previous event's time in place,
        alterparam applied it and the deck exited with 0, so a renamed probe or a moved strobe misplaced the combs
@@ -246,7 +246,7 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - minor
      - ``make levels`` runs the model from -80 to 0 dBFS on the parameters of a sign-off run's model bench at each
        corner and prints the peak SNDR and the dynamic range. The threshold rows are the cover of the cause.
-     - The datasheet's curve and table (``make levels`` on the sign-off run of commit COMMIT_A). The thresholds
+     - The datasheet's curve and table (``make levels`` on the sign-off run of commit 307a661). The thresholds
        themselves are met under M1 and C5.
    * - M6
      - The model's integrators had no output limit. At ss_cold and -20 dBFS its v2 reached 2.2 V differential.

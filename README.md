@@ -23,9 +23,11 @@ transfer function from DC to 4.6 kHz while the digital noise-cancellation filter
 
 ## Results
 
-The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit aa400b4 on a clean
-clone (`bash .ci/run` with an empty HOME and nothing else running, 28.9 minutes and 145 CPU minutes on 8 cores,
-verdict SIGNOFF OPEN; doc/cpu_time.md). Worst is the worst
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 307a661 on a clean
+clone (`bash .ci/run` with an empty HOME on 8 cores, 38.8 minutes and 191 CPU minutes, verdict SIGNOFF OPEN;
+doc/cpu_time.md). That is over the 180 CPU minutes that CI may take alone on 8 cores. The benches that the commit
+did not change took 1.2 to 1.3 times their CPU time of the run of commit aa400b4 (145 CPU minutes), so the machine
+ran slower, but no run on a quiet machine and no run pinned to two cores has been made of this commit. Worst is the worst
 corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every other
 block is simulated from its schematic with estimated wire loads (the DAC decoder, which integrator1 draws, has none
 in its schematic). signoff's status column says "on the schematic" for every row of this configuration. The model
@@ -34,15 +36,15 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 55.851 | dB | tt sample 8 | 55.851 | 56.781 | met on the schematic |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 3.109 | dB | tt | 3.109 | 4.499 | met on the schematic (stretch) |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 57.98 | dB | ff_hot | 57.98 | 58.386 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 57.596 | dB | tt sample 7 | 57.596 | 58.486 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 57.98 | dB | ff_hot | 57.98 | 58.386 | met on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.837 | dB | ff_hot | 2.837 | 3.497 | met on the schematic (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 1.4442 | % | ss_cold | 0.7741 | 1.4442 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1202 | % | ss_cold dcsign=1 | 0 | 0.1202 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1202 | % | tt dcsign=1 sample 1 | 0.012 | 0.1202 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 53.747 | dB | tt | 53.747 | 53.747 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.437 | uW | tt | 37.437 | 37.437 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1082 | % | ss_cold dcsign=1 | 0 | 0.1082 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1683 | % | tt dcsign=-1 sample 1 | 0.012 | 0.1683 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 51.515 | dB | tt | 51.515 | 51.515 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.321 | uW | tt | 37.321 | 37.321 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 70.89 | dB | ss_cold | 70.89 | 74.554 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.049 | deg | ss_cold phase=1 | 70.049 | 77.908 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 92.081 | deg | ss_cold phase=2 | 92.081 | 97.284 | met on the schematic |
@@ -57,23 +59,23 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 46.022 | dB | ss_cold | 46.022 | 56.539 | missed on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 48.904 | dB | ss_cold | 48.904 | 53.27 | missed on the schematic |
 | codes of the -30 dBFS tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | ss_cold level_dbfs=-30 | 0 | 0 | met on the schematic |
-| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -49.651 | dBFS | ss_cold level_dbfs=-30 | -49.651 | -49.651 | missed on the schematic |
-| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 1.3052 | V | ss_cold level_dbfs=-30 | 1.3052 | 1.3052 | missed on the schematic |
-| highest in-band noise and distortion of the combined output, tones of -50 to -6 dBFS in 1 dB steps, 16384-cycle records (model) | at most -56 | -40.875 | dBFS | ss_cold | -58.263 | -40.875 | missed on the schematic |
-| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1612 | % | ss_cold | 0.1145 | 0.1612 | met on the schematic |
-| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.114 | % | ss_cold | 0.0771 | 0.114 | met on the schematic |
-| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0883 | % | ff_hot | 0.0559 | 0.0883 | met on the schematic |
-| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 930.98 | uV | ss_cold | 456.79 | 930.98 | missed on the schematic |
-| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.7797 | % | ff_hot | 0.3899 | 0.7797 | met on the schematic |
-| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 7.0175 | % | ss_cold | 1.1696 | 7.0175 | missed on the schematic |
+| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -48.781 | dBFS | ss_cold level_dbfs=-30 | -48.781 | -48.781 | missed on the schematic |
+| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 0.2501 | V | ss_cold level_dbfs=-30 | 0.2501 | 0.2501 | met on the schematic |
+| highest in-band noise and distortion of the combined output, tones of -50 to -6 dBFS in 1 dB steps, 16384-cycle records (model) | at most -56 | -61.157 | dBFS | ss_cold | -62.664 | -61.157 | met on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.2133 | % | ff_hot | 0.1241 | 0.2133 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0973 | % | ss_cold | 0.0741 | 0.0973 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1895 | % | ff_hot | 0.0802 | 0.1895 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1000.1 | uV | ss_cold | 727.43 | 1000.1 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.5848 | % | ff_hot | 0 | 0.5848 | met on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 0.3899 | % | ff_hot | 0 | 0.3899 | met on the schematic |
 | first-integrator output, model against transistors, 64 full DAC steps up and down in turn at zero input, RMS in % of full scale | at most 1 | 0.6616 | % | ff_hot | 0.4223 | 0.6616 | met on the schematic |
 | charge of the steps of 0.25, 0.5 and 0.75 V of v1 that OTA1 leaves behind, against small steps, worst (transistors) | at least -0.25, at most 0.25 | 0.0014802 | % | ss_cold | 0.00052412 | 0.0014802 | met on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -128.75 | mV | ss_cold | -128.75 | -10.9 | missed on the schematic |
-| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.22512 |  | ss_cold | -0.22512 | -0.094625 | missed on the schematic |
+| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | 1.3 | mV | ss_cold | -0.9 | 1.3 | met on the schematic |
+| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | 0.003875 |  | ff_hot | -0.001875 | 0.003875 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
 | OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.88919 | V | ss_cold | 0.88919 | 0.90693 | met on the schematic |
@@ -83,26 +85,23 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
 Every binding row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. At ss_cold
-the modulator fails for tones near -30 dBFS, where stage 2 runs away: 19.6 dB of SNDR and v2 at 1.31 V on
-transistors (top_tone_low) and 10.3 dB in the model's level sweep, both in the run above. The model's SNDR rows
-leave out the in-band v1 error that the replay measures on the transistors (replay_v1_inband, pending), so at
-ss_cold they read above the transistors' tone (design review N1). Every whole-circuit record of the run holds no code that changes
-between decisions or reads both-high, at every corner and mismatch sample. Eight rows of the project's own are
-missed and listed in `signoff/pending`:
+the modulator still falls short for tones near -30 dBFS: stage 2 stays within its swing (v2 at 0.25 V), but the
+transistors read 18.8 dB of SNDR there, -48.8 dBFS of noise and distortion (top_tone_low), against -61.2 dBFS at
+worst in the model's level sweep, both in the run above. The model's SNDR rows leave out the in-band v1 error
+that the replay measures on the transistors (replay_v1_inband, pending), so they read above the transistors' tone
+(design review N1). Every whole-circuit record of the run holds no code that changes between decisions or reads
+both-high, at every corner and mismatch sample. Three rows of the project's own are missed and listed in
+`signoff/pending`:
 
-- low_tone_noise, low_tone_v2_swing and level_noise, at ss_cold: the stage-1 thresholds there sit near +/-0.37 V
-  of v1, so v1 stays between 0.25 V and the threshold for many cycles and stage 2 receives more than its DAC
-  removes. Quantizers that sample their bottom plates met both threshold budgets on the block benches but left
-  code faults in whole-circuit runs, so the cells are unchanged (design notes, Stage 2 runs away at ss_cold for
-  small tones);
-- the two quantizer threshold rows: the thresholds of both quantizers sit outside their budgets (design notes,
-  Quantizer thresholds lie outside their budgets, and Stage-2 thresholds where the modulator decides);
-- tone_sndr_corners at ss_cold (46.0 dB against 50 dB) and replay_v1_inband at every corner (457 to 931 uV against
-  354 uV): OTA1 completes its transfer at every corner (row ota1_settled_step), and the one-step errors that
-  remain follow the DAC level of the transfer before, the sampling memory of input switches that barely conduct
-  near mid-rail at ss_cold (design review L3; design notes, OTA1 that completes its transfer);
-- replay_stage2_disagreement: in the loop the stage-2 thresholds sit further from the searched ones than the
-  searches resolve.
+- low_tone_noise at ss_cold (-48.8 dBFS against -56 dBFS at -30 dBFS): the noise of the -30 dBFS tone stands 6 dB
+  above that of the -6 dBFS tone at ss_cold and 9 dB at tt. A fit of the transistors' own steps finds an error of
+  v1 that follows the stage-2 code, about 1 mV a step, which the model does not carry (design notes, Stage 2 runs
+  away at ss_cold for small tones);
+- replay_v1_inband at every corner (727 to 1000 uV against 354 uV): the same in-band error of v1, and at ss_cold
+  the sampling memory of input switches that barely conduct near mid-rail (design review L3);
+- tone_sndr_corners at ss_cold (48.9 dB against 50 dB; 51.5 dB at tt and 53.3 dB at ff_hot). The same circuit read
+  51.4 dB at ss_cold in a run whose comb had ten more corners a clock edge, which changes only the simulator's
+  steps, so this figure lies within the spread of one record.
 
 The tone run is one 512-cycle record a corner; records of nearby circuits scatter by 2 dB or more (design notes,
 Decoupling that the extracted integrator1 needs). Each planted fault (the bias start-up device left open, Ch drawn
@@ -169,8 +168,8 @@ at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and `make crossi
 crossings recorded in doc/crossings.md.
 
 Each took this long on 8 cores. `make test` and `make tone` (the tt run of top_tone inside it, beside the other
-jobs) are from the clean-clone run of the results (commit aa400b4, nothing else running), and `make levels` ran on
-the folders of the run of commit 6dc2ca9 (the sum of its three level_cpu_s, one corner after another). `make model`
+jobs) are from the clean-clone run of the results (commit 307a661), and `make levels` ran on the folders of that
+run (the sum of its three level_cpu_s, one corner after another, beside other jobs). `make model`
 and `make spread` are from commit 74fc6ef, and the other rows from commit c3d5f69, where `make dc` and `make
 crossings` ran beside other jobs; `make offsets` then ran top_dc alone, without the eight ota1_dc samples that it
 now runs first.
@@ -178,16 +177,16 @@ now runs first.
 | Command | Wall time | CPU time |
 |---|---|---|
 | `make layout` | 1.4 s | 1.3 s |
-| `make tone` (tt, with the replay) | 12.3 minutes | 12.3 minutes |
+| `make tone` (tt, with the replay) | 16.9 minutes | 16.9 minutes |
 | `make dc` | 3.6 minutes | 7.0 minutes |
-| `make test` | 28.9 minutes | 145 minutes |
+| `make test` | 38.8 minutes | 191 minutes |
 | `make model` | 3.2 minutes | 4.7 minutes |
-| `make levels` | 6.8 minutes | 6.8 minutes |
+| `make levels` | 4.1 minutes | 4.1 minutes |
 | `make spread` | 3.6 s | 5.9 s |
 | `make plots` | 2 s | 2 s |
 | `make offsets` | 5.1 minutes | 7.7 minutes |
 | `make crossings` | 15.0 minutes | 44 minutes |
 
-`make tone` and `make model` end with an error while a row that they print is missed (replay_stage2_disagreement,
-quantizer2_threshold_error, level_noise); their figures are printed all the same. The small tone at ss_cold runs
-with `signoff sim signoff/mash.toml top_tone_low --corner ss_cold --at level_dbfs=-30` (476 CPU s in the run above).
+`make tone` ends with an error while a row that it prints is missed (replay_v1_inband); its figures are printed
+all the same. The small tone at ss_cold runs with `signoff sim signoff/mash.toml top_tone_low --corner ss_cold --at
+level_dbfs=-30` (632 CPU s in the run above).

@@ -20,7 +20,8 @@ limits of signoff/mash.toml.
 Worst figure of each row at each crossing, from `make crossings` on the cells, benches and layout of commit 0ecc1f3 (integrator1 extracted in the
 OTA1 and noise benches, every other block on its schematic). The DAC row was read again with
 `signoff sim crossings/mash_crossings.toml dacdrv_block`, because the first run had no as_printed entry for its
-sub-nA figure and left the row unread.
+sub-nA figure and left the row unread. The four quantizer rows are from `signoff sim crossings/mash_crossings.toml
+quantizer1_block quantizer2_block` on the cells of commit 307a661, whose quantizers sample their bottom plates.
 
 | Row | Limit | ff_lowv_hot | ss_cold_fast_rc | ff_hot_slow_rc | tt_fast_rc | tt_slow_rc | ss_highv_hot |
 |---|---|---|---|---|---|---|---|
@@ -38,14 +39,12 @@ sub-nA figure and left the row unread.
 | dac_ref_short (uA) | at most 1 | 0.00006 | 0.00003 | 0.00007 | 0.00012 | 0.00012 | 0.00005 |
 | quantizer1_code_faults | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | quantizer2_code_faults | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| quantizer1_threshold_error (mV) | -5 to 5 | -31.8 | -106 | -16.9 | +51.2 | -56.2 | -31.8 |
-| quantizer2_threshold_error (q2) | -0.03 to 0.03 | 0.087 | 0.215 | 0.022 | 0.087 | 0.115 | 0.034 |
+| quantizer1_threshold_error (mV) | -5 to 5 | -0.9 | -1.7 | -0.9 | -0.9 | +1.3 | +1.1 |
+| quantizer2_threshold_error (q2) | -0.03 to 0.03 | 0.0018 | 0.0018 | -0.0022 | 0.0018 | 0.0026 | -0.0022 |
 
-Every block keeps working at every crossing, and every row that it meets at the locked corners it meets here too.
-The quantizer thresholds miss their budgets here as they do at the locked corners (design notes, Quantizer
-thresholds lie outside their budgets), and ss_cold_fast_rc is as bad as ss_cold, so the fault follows the slow cold
-transistors and not the passives. Those two rows stay in signoff/pending. No block needed mending for a crossing,
-so no row was added for one.
+Every block keeps working at every crossing, and every row that it meets at the locked corners it meets here too,
+the quantizer thresholds within their budgets as well. No block needed mending for a crossing, so no row was added
+for one.
 
 `make crossings` was run again on commit c3d5f69, with the placed comb of the clocked benches and the shorter step
 limits of the OTA1 benches (15 minutes on 8 cores). Every figure above came back within its last printed digit, with
@@ -53,4 +52,4 @@ no code fault, except OTA1's gain, 0.1 dB lower at five crossings (83.3, 84.6, 9
 ota1_dc has since held its reset through the clocked cycles), and the worst threshold errors, which moved by less
 than the step at which the block benches read them: stage 1 at tt_fast_rc -53.8 mV (the lower threshold, against
 +51.2 mV from the upper one before) and at ff_hot_slow_rc -16.7 mV, stage 2 at ff_hot_slow_rc -0.024 and at
-ss_highv_hot 0.038.
+ss_highv_hot 0.038, on the quantizers of that commit.

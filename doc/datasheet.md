@@ -50,7 +50,7 @@ low R and C).
 
 ## Performance
 
-The table is signoff's own from the sign-off run of commit aa400b4 on a clean clone (`bash .ci/run`). Worst is the
+The table is signoff's own from the sign-off run of commit 307a661 on a clean clone (`bash .ci/run`). Worst is the
 worst of tt, ss_cold and ff_hot where a row runs at every corner, and of the fixed-seed mismatch samples at tt where
 it asks for them (eight for the model, four for the DC rows). Each row's text says whether its figure comes from
 the model, the transistors, the schematic or the extracted layout. integrator1 is simulated from its extracted
@@ -59,15 +59,15 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS tone in band (model) | at least 50 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic |
-| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 55.851 | dB | tt sample 8 | 55.851 | 56.781 | met on the schematic |
-| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 54.912 | dB | ss_cold | 54.912 | 57.603 | met on the schematic (stretch) |
-| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 3.109 | dB | tt | 3.109 | 4.499 | met on the schematic (stretch) |
+| SNDR, -6 dBFS tone in band (model) | at least 50 | 57.98 | dB | ff_hot | 57.98 | 58.386 | met on the schematic |
+| SNDR, -6 dBFS tone, mismatch samples (model) | at least 50 | 57.596 | dB | tt sample 7 | 57.596 | 58.486 | met on the schematic |
+| SNDR, -6 dBFS tone, stretch (model) | at least 54 | 57.98 | dB | ff_hot | 57.98 | 58.386 | met on the schematic (stretch) |
+| SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.837 | dB | ff_hot | 2.837 | 3.497 | met on the schematic (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 1.4442 | % | ss_cold | 0.7741 | 1.4442 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1202 | % | ss_cold dcsign=1 | 0 | 0.1202 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1202 | % | tt dcsign=1 sample 1 | 0.012 | 0.1202 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 53.747 | dB | tt | 53.747 | 53.747 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.437 | uW | tt | 37.437 | 37.437 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1082 | % | ss_cold dcsign=1 | 0 | 0.1082 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1683 | % | tt dcsign=-1 sample 1 | 0.012 | 0.1683 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 51.515 | dB | tt | 51.515 | 51.515 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.321 | uW | tt | 37.321 | 37.321 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 70.89 | dB | ss_cold | 70.89 | 74.554 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.049 | deg | ss_cold phase=1 | 70.049 | 77.908 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 92.081 | deg | ss_cold phase=2 | 92.081 | 97.284 | met on the schematic |
@@ -82,23 +82,23 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 46.022 | dB | ss_cold | 46.022 | 56.539 | missed on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 48.904 | dB | ss_cold | 48.904 | 53.27 | missed on the schematic |
 | codes of the -30 dBFS tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | ss_cold level_dbfs=-30 | 0 | 0 | met on the schematic |
-| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -49.651 | dBFS | ss_cold level_dbfs=-30 | -49.651 | -49.651 | missed on the schematic |
-| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 1.3052 | V | ss_cold level_dbfs=-30 | 1.3052 | 1.3052 | missed on the schematic |
-| highest in-band noise and distortion of the combined output, tones of -50 to -6 dBFS in 1 dB steps, 16384-cycle records (model) | at most -56 | -40.875 | dBFS | ss_cold | -58.263 | -40.875 | missed on the schematic |
-| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1612 | % | ss_cold | 0.1145 | 0.1612 | met on the schematic |
-| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.114 | % | ss_cold | 0.0771 | 0.114 | met on the schematic |
-| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0883 | % | ff_hot | 0.0559 | 0.0883 | met on the schematic |
-| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 930.98 | uV | ss_cold | 456.79 | 930.98 | missed on the schematic |
-| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.7797 | % | ff_hot | 0.3899 | 0.7797 | met on the schematic |
-| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 7.0175 | % | ss_cold | 1.1696 | 7.0175 | missed on the schematic |
+| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -48.781 | dBFS | ss_cold level_dbfs=-30 | -48.781 | -48.781 | missed on the schematic |
+| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 0.2501 | V | ss_cold level_dbfs=-30 | 0.2501 | 0.2501 | met on the schematic |
+| highest in-band noise and distortion of the combined output, tones of -50 to -6 dBFS in 1 dB steps, 16384-cycle records (model) | at most -56 | -61.157 | dBFS | ss_cold | -62.664 | -61.157 | met on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.2133 | % | ff_hot | 0.1241 | 0.2133 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0973 | % | ss_cold | 0.0741 | 0.0973 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1895 | % | ff_hot | 0.0802 | 0.1895 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1000.1 | uV | ss_cold | 727.43 | 1000.1 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.5848 | % | ff_hot | 0 | 0.5848 | met on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 0.3899 | % | ff_hot | 0 | 0.3899 | met on the schematic |
 | first-integrator output, model against transistors, 64 full DAC steps up and down in turn at zero input, RMS in % of full scale | at most 1 | 0.6616 | % | ff_hot | 0.4223 | 0.6616 | met on the schematic |
 | charge of the steps of 0.25, 0.5 and 0.75 V of v1 that OTA1 leaves behind, against small steps, worst (transistors) | at least -0.25, at most 0.25 | 0.0014802 | % | ss_cold | 0.00052412 | 0.0014802 | met on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | stage-2 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | -128.75 | mV | ss_cold | -128.75 | -10.9 | missed on the schematic |
-| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | -0.22512 |  | ss_cold | -0.22512 | -0.094625 | missed on the schematic |
+| worst error of a stage-1 threshold against +/-0.25 V of v1, either sweep direction, the offset sigma of the plan (schematic) | at least -5, at most 5 | 1.3 | mV | ss_cold | -0.9 | 1.3 | met on the schematic |
+| worst error of a stage-2 threshold against +/-0.5 of q2, search at 0.004 of q2 at y1 = -1, 0 and +1 with v1 where each comparator decides, either direction, the threshold sigma of the plan (schematic) | at least -0.03, at most 0.03 | 0.003875 |  | ff_hot | -0.001875 | 0.003875 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt dcsign=-1 | 0 | 0 | met on the schematic |
 | codes of the DC runs that change between decisions or read both-high, mismatch samples (transistors) | at most 0 | 0 |  | tt dcsign=-1 sample 1 | 0 | 0 | met on the schematic |
 | OTA1 output common mode where its gain is measured, after clocked settling (schematic) | at least 0.85, at most 0.95 | 0.88919 | V | ss_cold | 0.88919 | 0.90693 | met on the schematic |
@@ -108,45 +108,43 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
 Every row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. At ss_cold the
-modulator fails for tones near -30 dBFS, where stage 2 runs away: a -30 dBFS tone reads 19.6 dB of SNDR
-(-49.7 dBFS of noise and distortion) with v2 at 1.31 V on transistors, and the model's level sweep reads 10.3 dB
-there, both in the run of commit aa400b4. The model's SNDR rows leave out the in-band v1 error that the replay
-measures on the transistors (row replay_v1_inband), so at ss_cold they read above the transistors' tone. Eight
-rows of the project's own are missed. The small-tone rows follow from the stage-1 thresholds, which sit near
-+/-0.37 V of v1 at ss_cold (design notes, Stage 2 runs away at ss_cold for small tones). The quantizer thresholds
-sit outside their budgets (design notes, Quantizer thresholds lie outside their budgets, and Stage-2 thresholds
-where the modulator decides). OTA1 completes its transfer at every corner (row ota1_settled_step), and the
-transistors' tone reads 53.7 dB at tt, 46.0 dB at ss_cold and 56.5 dB at ff_hot. The one-step errors of v1 that
-the model does not carry follow the DAC level of the transfer before, the sampling memory of input switches that
-barely conduct near mid-rail at ss_cold, and their in-band part misses at every corner (457 to 931 uV against
-354 uV; design review L3). In the loop the stage-2 thresholds sit further from the searched ones than the searches
-resolve, so the model's stage-2 quantizer decides otherwise than the transistors' in 1.2 to 7.0 % of the decisions
-(design notes, The model replayed on the transistors' own cycles).
+modulator still falls short for tones near -30 dBFS: stage 2 stays within its swing (v2 at 0.25 V), but a
+-30 dBFS tone reads 18.8 dB of SNDR (-48.8 dBFS of noise and distortion) on transistors, against -61.2 dBFS at
+worst in the model's level sweep, both in the run of commit 307a661. Three rows of the project's own are missed.
+The noise of the -30 dBFS tone stands 6 dB above that of the -6 dBFS tone at ss_cold and 9 dB at tt, and a fit of
+the transistors' own steps finds an error of v1 that follows the stage-2 code, about 1 mV a step, which the model
+does not carry (design notes, Stage 2 runs away at ss_cold for small tones). The in-band part of the one-step
+errors of v1 misses at every corner (727 to 1000 uV against 354 uV), and so the model's SNDR rows read above the
+transistors' tone. The transistors' tone reads 51.5 dB at tt, 48.9 dB at ss_cold and 53.3 dB at ff_hot; the same
+circuit read 51.4 dB at ss_cold in a run whose comb had ten more corners a clock edge, which changes only the
+simulator's steps. Both quantizers meet their threshold budgets at every corner (1.3 mV and 0.0039 of q2 at
+worst), and the model's stage-2 quantizer decides otherwise than the transistors' in at most 0.39 % of the
+decisions.
 
 The transistors' 512-cycle tone records sit below the mean of the model's own 512-cycle records of the same tone at every
 corner. Over 16 noise seeds of 10 uV, on the parameters that the replay of each tone run used (`make spread` on
-the run of commit aa400b4):
+the run of commit 307a661):
 
 | Corner | Transistors | Model, mean | Model, standard deviation | Model, range |
 |---|---|---|---|---|
-| tt | 53.75 dB | 57.25 dB | 1.83 dB | 53.36 to 59.81 dB |
-| ss_cold | 46.02 dB | 53.47 dB | 1.05 dB | 50.77 to 54.38 dB |
-| ff_hot | 56.54 dB | 56.95 dB | 1.97 dB | 53.60 to 61.21 dB |
+| tt | 51.52 dB | 56.81 dB | 1.24 dB | 55.00 to 59.44 dB |
+| ss_cold | 48.90 dB | 57.73 dB | 1.84 dB | 54.94 to 60.60 dB |
+| ff_hot | 53.27 dB | 57.02 dB | 2.38 dB | 53.76 to 61.23 dB |
 
 ## Plots
 
-The plots are made by doc/plots.py from the run folders of the sign-off run of commit 6dc2ca9 (its
+The plots are made by doc/plots.py from the run folders of the sign-off run of commit 307a661 (its
 build/signoff/mash/spec in the clean clone, named so in the plot titles), after `make levels` on those folders.
 integrator1 is extracted in that run and every other block is a schematic.
 
 The model's output spectrum holds the -6 dBFS tone (amplitude 0.5 of full scale) at 2.10 kHz in 65536 cycles after
-64 settling cycles, with the block parameters of tt. We read the tone at -6.04 dBFS and an SNDR of 56.545 dB, the
+64 settling cycles, with the block parameters of tt. We read the tone at -6.02 dBFS and an SNDR of 58.386 dB, the
 figure of row sndr at tt. The notch of the shaped noise lies near 5.2 kHz.
 
 ![Output spectrum of the model at tt](spectrum_model.png)
 
 The transistor spectrum is the combined output of top_tone at tt, 512 cycles after 64 settling cycles, with no
-device noise in the transient. We read the 2.5 kHz tone at -6.01 dBFS, an SNDR of 54.477 dB and no code fault. The
+device noise in the transient. We read the 2.5 kHz tone at -6.05 dBFS, an SNDR of 51.515 dB and no code fault. The
 short record leaves only 16 bins in the band.
 
 ![Output spectrum of the transistors at tt](spectrum_transistors.png)
@@ -158,22 +156,23 @@ dynamic range is the level range from full scale down to where the SNDR first cr
 
 | Corner | Peak SNDR | At | Dynamic range |
 |---|---|---|---|
-| tt | 62.2 dB | 0 dBFS | 60.6 dB |
-| ss_cold | 56.9 dB | 0 dBFS | 56.3 dB |
-| ff_hot | 63.7 dB | 0 dBFS | 71.1 dB |
+| tt | 63.8 dB | 0 dBFS | 74.3 dB |
+| ss_cold | 64.0 dB | 0 dBFS | 73.9 dB |
+| ff_hot | 63.8 dB | 0 dBFS | 74.0 dB |
 
 Below about -50 dBFS v1 stays under the stage-1 thresholds, so stage 1 holds code 0 and the SNDR falls faster than
-the level. The thresholds, and not the input noise, set the dynamic range. At ss_cold stage 2 runs away near
--30 dBFS with the measured thresholds of that corner, and the SNDR falls to 10.2 dB there in the curve of the run
-of commit 6dc2ca9 (10.3 dB in the sweep below, on 16384 cycles in place of 65536), so the dynamic range
-above spans a dip. The model bench's own sweep from -50 to -6 dBFS in 1 dB steps (records of 16384 cycles, run of
-commit aa400b4, row level_noise) reads:
+the level. The thresholds, and not the input noise, set the dynamic range. Stage 2 stays within its swing at every
+level of the curve. The model bench's own sweep from -50 to -6 dBFS in 1 dB steps (records of 16384 cycles, the
+same run, row level_noise) reads:
 
-| Corner | Highest noise and distortion | At | Least SNDR | At |
-|---|---|---|---|---|
-| tt | -57.8 dBFS | -49 dBFS | 8.7 dB | -49 dBFS |
-| ss_cold | -40.9 dBFS | -30 dBFS | 7.2 dB | -50 dBFS |
-| ff_hot | -58.3 dBFS | -50 dBFS | 7.7 dB | -50 dBFS |
+| Corner | Highest noise and distortion | At | Least SNDR | At | Highest v2 |
+|---|---|---|---|---|---|
+| tt | -62.7 dBFS | -45 dBFS | 16.8 dB | -46 dBFS | 0.25 V |
+| ss_cold | -61.2 dBFS | -47 dBFS | 14.1 dB | -47 dBFS | 0.25 V |
+| ff_hot | -62.4 dBFS | -40 dBFS | 16.9 dB | -50 dBFS | 0.25 V |
+
+The model leaves out the error of v1 that follows y2 on the transistors, which at ss_cold puts the -30 dBFS tone at
+18.8 dB of SNDR (top_tone_low) against 34.7 dB in the sweep above, a 16384-cycle record of another tone.
 
 ![SNDR against input level, model at three corners](sndr_vs_level.png)
 

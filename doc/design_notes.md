@@ -1820,9 +1820,9 @@ standard pair decides 28 ns after the strobe at 0.63 V of common mode and the lo
 Ten corners spread evenly over the gap of the comb removed the fault of attempt 6 in a sign-off run of attempt 7
 (every row met but low_tone_noise and replay_v1_inband, tone 53.2, 51.4 and 51.1 dB), but they cost a fifth more
 CPU time in every clocked bench: top_dc at tt took 1.81 s a cycle with them and 1.48 s without, and
-quantizer1_block 94.7 s against 80.8 s, side by side. With the new quantizers alone the whole-circuit benches
-already take about a quarter more than before, so the comb stays as it was, and attempt 7, which ran without a
-code fault on it, is the committed design.
+quantizer1_block 94.7 s against 80.8 s, side by side. CI is already near its CPU budget (Sign-off run of commit
+307a661), so the comb stays as it was, and attempt 7, which ran without a code fault on it, is the committed
+design.
 
 The low-threshold pair has a larger mismatch: by the kit's 5.46 mV um for these devices the pair's offset sigma is
 about 3.5 mV, against 2.1 mV for standard devices and the plan's 3 mV for stage 2 (5 mV for stage 1). The
@@ -1869,3 +1869,21 @@ the run of commit 6dc2ca9 on the same cells. top_tone.sp now takes its record le
 its amplitude from level_dbfs, which puts 0.249997 V in place of 0.25 V on each side. One 512-cycle record of a
 circuit moved that little scatters by 2 dB or more (design review M3), so the two runs' tone figures differ by draws
 of that spread, not by the circuit.
+
+## Sign-off run of commit 307a661
+
+A clean-clone run of commit 307a661 (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, empty HOME, 8
+cores; `make levels` on another folder ran beside it for its first 3.3 minutes) passed with exit 0 in 38.8 minutes
+and 191 CPU minutes (11378 s user, 94 s system): 279 unit tests, SIGNOFF PASS integrator1, SIGNOFF OPEN mash with
+only the three rows of signoff/pending open, planted faults 3 of 3 and 1 of 1 caught. Its table is the one of a
+sign-off run of the same tree in a copy before the commit, row for row.
+
+The 191 CPU minutes are over the 180 that CI may take alone on 8 cores. The benches that the commit did not touch
+took 1.2 to 1.3 times their CPU time of the run of commit aa400b4 (ota1_dc 148 s against 115 s, ota2_ac 111 s
+against 88 s, ota1_slew 58 s against 46 s, noise 45 s against 34 s), and the whole-circuit benches 1.32 (top_dc,
+3985 s) to 1.38 (top_tone, 3054 s) times, so most of the rise is the machine's; the new quantizers add about a
+tenth to a clocked bench. No run of this commit on a quiet machine, or pinned to two cores, has been made. The
+comb's 16 corners after each strobe, which the slow standard input pair needed, are the first place to cut: with
+the low-threshold pair a latch regenerates faster at the common mode it sees, and ten corners a clock edge cost a
+fifth of a clocked bench.
+
