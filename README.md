@@ -2,9 +2,10 @@
 
 A microwatt sensor ADC front end for a sky130 microcontroller: a discrete-time, fully differential
 switched-capacitor MASH 1-1 delta-sigma modulator. It is clocked at 256 kHz with an OSR of 16 for an 8 kHz band,
-and both stages have 3-level quantizers. A fraction h = 0.0128 of the second integrator's output (Ch/Ci1 = 1/156)
-is fed back into the first, non-delaying integrator (global resonance), which moves the two zeros of the noise
-transfer function from DC to 4.6 kHz while the digital noise-cancellation filter stays free of h.
+and both stages have 3-level quantizers. A fraction h of the second integrator's output is fed back into the
+first, non-delaying integrator (global resonance): h = 0.0128 by the drawn Ch/Ci1 = 1/156 (0.0163 with the
+extracted wiring), which moves the two zeros of the noise transfer function from DC to 5.2 kHz (4.6 kHz for the
+drawn ratio), while the digital noise-cancellation filter stays free of h.
 
 ```
             +--------------------- h (Ch = 1 unit) -------------------+

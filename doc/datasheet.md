@@ -2,9 +2,10 @@
 
 The IP is a discrete-time, fully differential switched-capacitor MASH 1-1 delta-sigma modulator for a sky130
 microcontroller, with its digital noise-cancellation filter. It samples at 256 kHz with an OSR of 16 for an 8 kHz
-band, and both stages have 3-level quantizers. A capacitor of Ch/Ci1 = 1/156 feeds a fraction h = 0.0128 of the
-second integrator's output back into the first integrator (global resonance). This places the two zeros of the noise
-transfer function at 4.6 kHz instead of DC. The filter combines the two stage codes as Y = y1 + (y2[n] - y2[n-1]) / 2
+band, and both stages have 3-level quantizers. A capacitor Ch feeds a fraction h of the second integrator's output
+back into the first integrator (global resonance): h = 0.0128 by the drawn Ch/Ci1 = 1/156 (0.0163 with the
+extracted wiring). This places the two zeros of the noise transfer function at 5.2 kHz (4.6 kHz for the drawn
+ratio) instead of DC. The filter combines the two stage codes as Y = y1 + (y2[n] - y2[n-1]) / 2
 and does not depend on h.
 
 The modulator (mash11) is a transistor-level SPICE cell. The filter (dcf) is SystemVerilog for sky130_fd_sc_hd and
@@ -152,13 +153,15 @@ short record leaves only 16 bins in the band.
 The SNDR against input level is the model's, with h, at tt, ss_cold and ff_hot, from -80 to 0 dBFS in steps of 5 dB
 and at the -6.02 dBFS of the sndr rows, each a record of 65536 cycles, on the parameters of that run's model bench at
 each corner (`make levels`). The model clips each integrator at the output swing of its OTA at the corner. The
-dynamic range is the level range from full scale down to where the SNDR first crosses 0 dB below its peak.
+dynamic range is the level range from full scale down to where the SNDR first crosses 0 dB below its peak. The
+least SNDR from -50 to -6 dBFS is the model bench's own sweep of the same run (1 dB steps, 16384 cycles), so that
+a dip inside the range is read beside it.
 
-| Corner | Peak SNDR | At | Dynamic range |
-|---|---|---|---|
-| tt | 63.8 dB | 0 dBFS | 74.3 dB |
-| ss_cold | 64.0 dB | 0 dBFS | 73.9 dB |
-| ff_hot | 63.8 dB | 0 dBFS | 74.0 dB |
+| Corner | Peak SNDR | At | Dynamic range | Least SNDR, -50 to -6 dBFS | At |
+|---|---|---|---|---|---|
+| tt | 63.8 dB | 0 dBFS | 74.3 dB | 16.8 dB | -46 dBFS |
+| ss_cold | 64.0 dB | 0 dBFS | 73.9 dB | 14.1 dB | -47 dBFS |
+| ff_hot | 63.8 dB | 0 dBFS | 74.0 dB | 16.9 dB | -50 dBFS |
 
 Below about -50 dBFS v1 stays under the stage-1 thresholds, so stage 1 holds code 0 and the SNDR falls faster than
 the level. The thresholds, and not the input noise, set the dynamic range. Stage 2 stays within its swing at every
