@@ -95,14 +95,16 @@ both-high, at every corner and mismatch sample. Three rows of the project's own 
 `signoff/pending`:
 
 - low_tone_noise at ss_cold (-48.8 dBFS against -56 dBFS at -30 dBFS): the noise of the -30 dBFS tone stands 6 dB
-  above that of the -6 dBFS tone at ss_cold and 9 dB at tt. A fit of the transistors' own steps finds an error of
-  v1 that follows the stage-2 code, about 1 mV a step, which the model does not carry (design notes, Stage 2 runs
-  away at ss_cold for small tones);
+  above that of the -6 dBFS tone at ss_cold, and 9 dB at tt in a run of the -30 dBFS tone with the replay on the
+  same cells (one 384-cycle record each). A least-squares fit of the transistors' own steps in that run finds an
+  error of v1 that follows the stage-2 code, about 1 mV a step, which the model does not carry (design notes, Stage
+  2 runs away at ss_cold for small tones, Noise of small tones);
 - replay_v1_inband at every corner (727 to 1000 uV against 354 uV): the same in-band error of v1, and at ss_cold
   the sampling memory of input switches that barely conduct near mid-rail (design review L3);
 - tone_sndr_corners at ss_cold (48.9 dB against 50 dB; 51.5 dB at tt and 53.3 dB at ff_hot). The same circuit read
-  51.4 dB at ss_cold in a run whose comb had ten more corners a clock edge, which changes only the simulator's
-  steps, so this figure lies within the spread of one record.
+  51.4 dB at ss_cold in a sign-off run of a copy of the tree whose comb had ten more corners a clock edge, which
+  changes only the simulator's steps, so this figure lies within the spread of one record (design notes, Stage 2
+  runs away at ss_cold for small tones).
 
 The tone run is one 512-cycle record a corner; records of nearby circuits scatter by 2 dB or more (design notes,
 Decoupling that the extracted integrator1 needs). Each planted fault (the bias start-up device left open, Ch drawn

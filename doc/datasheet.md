@@ -112,13 +112,14 @@ Every row of the specification is met at -6 dBFS and at half-scale DC, the stret
 modulator still falls short for tones near -30 dBFS: stage 2 stays within its swing (v2 at 0.25 V), but a
 -30 dBFS tone reads 18.8 dB of SNDR (-48.8 dBFS of noise and distortion) on transistors, against -61.2 dBFS at
 worst in the model's level sweep, both in the run of commit 307a661. Three rows of the project's own are missed.
-The noise of the -30 dBFS tone stands 6 dB above that of the -6 dBFS tone at ss_cold and 9 dB at tt, and a fit of
-the transistors' own steps finds an error of v1 that follows the stage-2 code, about 1 mV a step, which the model
-does not carry (design notes, Stage 2 runs away at ss_cold for small tones). The in-band part of the one-step
+The noise of the -30 dBFS tone stands 6 dB above that of the -6 dBFS tone at ss_cold, and 9 dB at tt in a run of
+the -30 dBFS tone with the replay on the same cells (one 384-cycle record each); a least-squares fit of the
+transistors' own steps in that run finds an error of v1 that follows the stage-2 code, about 1 mV a step, which
+the model does not carry (design notes, Stage 2 runs away at ss_cold for small tones, Noise of small tones). The in-band part of the one-step
 errors of v1 misses at every corner (727 to 1000 uV against 354 uV), and so the model's SNDR rows read above the
 transistors' tone. The transistors' tone reads 51.5 dB at tt, 48.9 dB at ss_cold and 53.3 dB at ff_hot; the same
-circuit read 51.4 dB at ss_cold in a run whose comb had ten more corners a clock edge, which changes only the
-simulator's steps. Both quantizers meet their threshold budgets at every corner (1.3 mV and 0.0039 of q2 at
+circuit read 51.4 dB at ss_cold in a sign-off run of a copy of the tree whose comb had ten more corners a clock
+edge, which changes only the simulator's steps, so the two lie within the spread of one 512-cycle record. Both quantizers meet their threshold budgets at every corner (1.3 mV and 0.0039 of q2 at
 worst), and the model's stage-2 quantizer decides otherwise than the transistors' in at most 0.39 % of the
 decisions.
 

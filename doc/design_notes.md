@@ -1817,6 +1817,12 @@ standard pair decides 28 ns after the strobe at 0.63 V of common mode and the lo
    51.5, 48.9 and 53.3 dB at tt, ss_cold and ff_hot with no code fault; the -30 dBFS records read -48.8 dBFS at
    ss_cold with v2 at 0.25 V and -48.8 dBFS at tt.
 
+Each tone figure of attempts 6 and 7 is one 512-cycle record, and each -30 dBFS figure one 384-cycle record.
+Records of nearby circuits scatter by 2 dB or more at -6 dBFS (design review M3), and the ideal difference
+equations spread the noise of one 384-cycle record of the -30 dBFS tone over 7 dB across 16 phases (-69.5 to
+-62.3 dBFS), so the attempts' tone figures differ by draws within that spread and choose nothing between them;
+the choice rests on code faults and on the block benches.
+
 Ten corners spread evenly over the gap of the comb removed the fault of attempt 6 in a sign-off run of attempt 7
 (every row met but low_tone_noise and replay_v1_inband, tone 53.2, 51.4 and 51.1 dB), but they cost a fifth more
 CPU time in every clocked bench: top_dc at tt took 1.81 s a cycle with them and 1.48 s without, and
@@ -1848,8 +1854,10 @@ cycle, shows where the two differ:
 | RMS of the fit's residual, a step of v1 | 0.70 mV | 1.30 mV |
 | Mean residual at y2 = -1, 0, +1 | -0.21, -0.18, +0.23 mV | +0.81, +0.06, -1.49 mV |
 
-So each step of v1 takes an error that follows the stage-2 code of the cycle, about 1 mV a code, several times
-that of the older quantizers. At small inputs stage 1 mostly holds code 0, y2 carries stage 1's error in band, and
+The two noise figures are one 384-cycle record each, and one such record of the ideal equations spreads over 7 dB,
+so they alone do not tell the two apart. The fit does: its residual and its means by code average over the 350
+steps of each record. So each step of v1 takes an error that follows the stage-2 code of the cycle, about 1 mV a
+code, several times that of the older quantizers. At small inputs stage 1 mostly holds code 0, y2 carries stage 1's error in band, and
 an error of v1 that follows y2 reaches the output through the signal transfer, unshaped. Where y2 reaches v1 was
 not found: the stage-2 comparators now decide at the start of phase 2, when integrator1 integrates, and the
 decoder of integrator2's y2 DAC, gated by p2, moves its plates once more when the new code arrives. This is the
