@@ -42,6 +42,7 @@ rcomb comb 0 1k
 * where it matters. Device bypass skips devices whose bias has not moved. Keep the step limit of the decks at
 * 20 ns: with 100 ns a step retried inside a phase landed in another state of the whole circuit and flipped a
 * quantizer's latch.
+* The whole-circuit benches tighten reltol in integration.inc, which they include after this file.
 .option xmu=0.4 trtol=20 bypass=1
 .option klu
 

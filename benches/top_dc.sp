@@ -5,6 +5,7 @@ MASH 1-1 modulator, DC input of plus or minus half scale
 .include ../cells/quantizer2.sp
 .include ../cells/mash11.sp
 .include steps.inc
+.include integration.inc
 .csparam comb_probe=1
 
 * CLOCK AND RECORD

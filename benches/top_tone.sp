@@ -5,6 +5,7 @@ MASH 1-1 modulator, coherent tone in band, -6 dBFS unless the header sets level_
 .include ../cells/quantizer2.sp
 .include ../cells/mash11.sp
 .include steps.inc
+.include integration.inc
 .csparam comb_probe=1
 
 * CLOCK AND RECORD

@@ -231,9 +231,9 @@ a run of the project. A finding whose cover is a part that is not built yet says
        own functions).
      - Rows tone_sndr_corners, top_tone_code_faults at every corner, replay_v1_error, replay_v1_read_error,
        replay_v2_error, replay_v1_inband, replay_stage1_disagreement and replay_stage2_disagreement. tone_sndr_corners
-       misses at ss_cold and replay_v1_inband at ss_cold and ff_hot, where OTA1 loses the charge of large steps,
-       which the model does not know (sign-off run of commit 74fc6ef, design notes, The model replayed on the
-       transistors' own cycles).
+       and replay_v1_inband miss at ss_cold alone, where the input switches leave a memory that the model does not
+       know (L3; design notes, The model replayed on the transistors' own cycles, and Integration tolerance of the
+       whole-circuit benches).
    * - M4
      - The model's figures scattered more than their margins. One 8192-cycle record spread sndr_db by 0.3 to 0.7 dB
        and sndr_gain_db by 0.6 to 1.0 dB over noise seeds.
@@ -278,10 +278,10 @@ a run of the project. A finding whose cover is a part that is not built yet says
      - Transmission gates barely conduct at mid-rail at ss_cold (426 kOhm at 0.9 V for w = 1, l = 0.15).
      - serious
      - Switches that conduct over their whole range at every corner (the next work).
-     - Open; the next work is its cover. With OTA1 settling, the tone run's one-step errors at ss_cold followed the
-       DAC level of the transfer before (about -1.6 mV after -1 and +1.6 mV after +1 at level 0), the sampling
-       memory of the input switches (design notes, OTA1 that completes its transfer). replay_v1_inband stays in
-       ``signoff/pending``; tone_sndr_corners is met since the quantizers of C5.
+     - Open; the next work is its cover. At ss_cold each input sample keeps 5.5 % of the one before, and the tone
+       run's third harmonic reads -54 dBc, against -69 dBc at tt (design notes, Integration tolerance of the
+       whole-circuit benches). tone_sndr_corners and replay_v1_inband miss at ss_cold only and stay in
+       ``signoff/pending``.
    * - L4
      - The h branch is not drawn as a matched capacitor, and the model's h is neither the drawn nor the realized
        value.
@@ -310,8 +310,13 @@ a run of the project. A finding whose cover is a part that is not built yet says
    * - N2
      - At ss_cold stage 2 ran away near -30 dBFS: stage-1 thresholds of +/-0.37 V.
      - serious
-     - Quantizers of C5; v2 stays within 0.25 V, small tones keep noise from a v1 error following y2.
-     - low_tone_v2_swing, level_noise met; low_tone_noise pending.
+     - Quantizers of C5; v2 stays within 0.25 V.
+     - low_tone_v2_swing, low_tone_noise and level_noise met.
+   * - N3
+     - At ngspice's default reltol, v1 lost about 1 mV a step following y2.
+     - serious
+     - reltol 1e-4, trtol 200 (integration.inc).
+     - Row tolerance_y2_step, every corner.
 
 The architecture changes since the plan (reset input, NMOS input pairs, gated strobes, the decoders of C3 and the
 integration settings of C1) were reviewed by working concrete cases on copies of the decks at tt, ss_cold and

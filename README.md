@@ -24,11 +24,11 @@ drawn ratio), while the digital noise-cancellation filter stays free of h.
 
 ## Results
 
-The table is signoff's own (`build/signoff/mash/spec/table.md`) from the sign-off run of commit 307a661 on a clean
-clone (`bash .ci/run` with an empty HOME on 8 cores, 38.8 minutes and 191 CPU minutes, verdict SIGNOFF OPEN;
-doc/cpu_time.md). That is over the 180 CPU minutes that CI may take alone on 8 cores. The benches that the commit
-did not change took 1.2 to 1.3 times their CPU time of the run of commit aa400b4 (145 CPU minutes), so the machine
-ran slower, but no run on a quiet machine and no run pinned to two cores has been made of this commit. Worst is the worst
+The table is signoff's own (`build/signoff/mash/spec/table.md`) from a clean-clone sign-off run of the tree of
+this commit, made before it was committed with the same benches, configuration, cells and measurement code (`bash
+.ci/run` with an empty HOME on 8 cores, nothing else running: 38.5 minutes and 227 CPU minutes; doc/cpu_time.md).
+That is over the 180 CPU minutes that CI may take alone on 8 cores (design notes, Integration tolerance of the
+whole-circuit benches, CPU time); no run pinned to two cores has been made. Worst is the worst
 corner or sample. integrator1 is drawn, and every bench that instantiates it simulates its extracted netlist; every other
 block is simulated from its schematic with estimated wire loads (the DAC decoder, which integrator1 draws, has none
 in its schematic). signoff's status column says "on the schematic" for every row of this configuration. The model
@@ -42,10 +42,10 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 | SNDR, -6 dBFS tone, stretch (model) | at least 54 | 57.98 | dB | ff_hot | 57.98 | 58.386 | met on the schematic (stretch) |
 | SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.837 | dB | ff_hot | 2.837 | 3.497 | met on the schematic (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 1.4442 | % | ss_cold | 0.7741 | 1.4442 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1082 | % | ss_cold dcsign=1 | 0 | 0.1082 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1683 | % | tt dcsign=-1 sample 1 | 0.012 | 0.1683 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 51.515 | dB | tt | 51.515 | 51.515 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.321 | uW | tt | 37.321 | 37.321 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0 | % | tt dcsign=-1 | 0 | 0 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.0841 | % | tt dcsign=-1 sample 1 | 0 | 0.0841 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 59.016 | dB | tt | 59.016 | 59.016 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.339 | uW | tt | 37.339 | 37.339 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 70.89 | dB | ss_cold | 70.89 | 74.554 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.049 | deg | ss_cold phase=1 | 70.049 | 77.908 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 92.081 | deg | ss_cold phase=2 | 92.081 | 97.284 | met on the schematic |
@@ -60,17 +60,18 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 48.904 | dB | ss_cold | 48.904 | 53.27 | missed on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 49.453 | dB | ss_cold | 49.453 | 63.922 | missed on the schematic |
 | codes of the -30 dBFS tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | ss_cold level_dbfs=-30 | 0 | 0 | met on the schematic |
-| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -48.781 | dBFS | ss_cold level_dbfs=-30 | -48.781 | -48.781 | missed on the schematic |
-| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 0.2501 | V | ss_cold level_dbfs=-30 | 0.2501 | 0.2501 | met on the schematic |
+| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -64.334 | dBFS | ss_cold level_dbfs=-30 | -64.334 | -64.334 | met on the schematic |
+| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 0.2498 | V | ss_cold level_dbfs=-30 | 0.2498 | 0.2498 | met on the schematic |
+| change of the part of v1's step that follows y2 (fit of v1's steps), -30 dBFS tone, whole-circuit integration settings against reltol ten times tighter (transistors) | at most 0.1 | 0.0421 | mV | tt level_dbfs=-30 | 0.0147 | 0.0421 | met on the schematic |
 | highest in-band noise and distortion of the combined output, tones of -50 to -6 dBFS in 1 dB steps, 16384-cycle records (model) | at most -56 | -61.157 | dBFS | ss_cold | -62.664 | -61.157 | met on the schematic |
-| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.2133 | % | ff_hot | 0.1241 | 0.2133 | met on the schematic |
-| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0973 | % | ss_cold | 0.0741 | 0.0973 | met on the schematic |
-| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1895 | % | ff_hot | 0.0802 | 0.1895 | met on the schematic |
-| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1000.1 | uV | ss_cold | 727.43 | 1000.1 | missed on the schematic |
-| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.5848 | % | ff_hot | 0 | 0.5848 | met on the schematic |
-| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 0.3899 | % | ff_hot | 0 | 0.3899 | met on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1206 | % | ff_hot | 0.1017 | 0.1206 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0794 | % | ss_cold | 0.0452 | 0.0794 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0404 | % | ss_cold | 0.0053 | 0.0404 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 821.16 | uV | ss_cold | 65.618 | 821.16 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.5848 | % | ss_cold | 0.3899 | 0.5848 | met on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 0.5848 | % | ff_hot | 0 | 0.5848 | met on the schematic |
 | first-integrator output, model against transistors, 64 full DAC steps up and down in turn at zero input, RMS in % of full scale | at most 1 | 0.6616 | % | ff_hot | 0.4223 | 0.6616 | met on the schematic |
 | charge of the steps of 0.25, 0.5 and 0.75 V of v1 that OTA1 leaves behind, against small steps, worst (transistors) | at least -0.25, at most 0.25 | 0.0014802 | % | ss_cold | 0.00052412 | 0.0014802 | met on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -85,26 +86,21 @@ the same corner and mismatch sample (doc/design_notes.md, Real-number model and 
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-Every binding row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. At ss_cold
-the modulator still falls short for tones near -30 dBFS: stage 2 stays within its swing (v2 at 0.25 V), but the
-transistors read 18.8 dB of SNDR there, -48.8 dBFS of noise and distortion (top_tone_low), against -61.2 dBFS at
-worst in the model's level sweep, both in the run above. The model's SNDR rows leave out the in-band v1 error
-that the replay measures on the transistors (replay_v1_inband, pending), so they read above the transistors' tone
-(design review N1). Every whole-circuit record of the run holds no code that changes between decisions or reads
-both-high, at every corner and mismatch sample. Three rows of the project's own are missed and listed in
-`signoff/pending`:
+Every binding row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too, and the
+-30 dBFS tone at ss_cold reads -64.3 dBFS of noise and distortion (34.3 dB of SNDR) with v2 within 0.25 V. The
+whole-circuit benches run Newton's iterations at reltol = 1e-4 (benches/integration.inc); at ngspice's default of
+1e-3 each step of v1 took about a millivolt that followed the stage-2 code, and the small tone read 15 dB more
+noise at ss_cold. Row tolerance_y2_step holds that setting against reltol ten times tighter at every corner (at most
+0.042 mV of change against 0.1 mV; design notes, Integration tolerance of the whole-circuit benches). Every
+whole-circuit record of the run holds no code that changes between decisions or reads both-high, at every corner
+and mismatch sample. Two rows of the project's own miss at ss_cold alone and are listed in `signoff/pending`:
 
-- low_tone_noise at ss_cold (-48.8 dBFS against -56 dBFS at -30 dBFS): the noise of the -30 dBFS tone stands 6 dB
-  above that of the -6 dBFS tone at ss_cold, and 9 dB at tt in a run of the -30 dBFS tone with the replay on the
-  same cells (one 384-cycle record each). A least-squares fit of the transistors' own steps in that run finds an
-  error of v1 that follows the stage-2 code, about 1 mV a step, which the model does not carry (design notes, Stage
-  2 runs away at ss_cold for small tones, Noise of small tones);
-- replay_v1_inband at every corner (727 to 1000 uV against 354 uV): the same in-band error of v1, and at ss_cold
-  the sampling memory of input switches that barely conduct near mid-rail (design review L3);
-- tone_sndr_corners at ss_cold (48.9 dB against 50 dB; 51.5 dB at tt and 53.3 dB at ff_hot). The same circuit read
-  51.4 dB at ss_cold in a sign-off run of a copy of the tree whose comb had ten more corners a clock edge, which
-  changes only the simulator's steps, so this figure lies within the spread of one record (design notes, Stage 2
-  runs away at ss_cold for small tones).
+- tone_sndr_corners (49.45 dB against 50 dB; 59.0 dB at tt and 63.9 dB at ff_hot): most of the noise and
+  distortion is the tone's third harmonic, -54 dBc, and a fit of the run's steps of v1 finds each sample keeping
+  5.5 % of the input of the cycle before, at ss_cold only: input switches that barely conduct near mid-rail at
+  ss_cold (design review L3, open);
+- replay_v1_inband (821 uV against 354 uV; 69 uV at tt and 66 uV at ff_hot): the same memory, which the model does
+  not carry.
 
 The tone run is one 512-cycle record a corner; records of nearby circuits scatter by 2 dB or more (design notes,
 Decoupling that the extracted integrator1 needs). Each planted fault (the bias start-up device left open, Ch drawn
@@ -136,8 +132,8 @@ were also run at six crossings of those ranges outside CI (doc/crossings.md).
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota1, ota2, integrator1, integrator2, comparator, quantizer1, quantizer2, dacdrv, tgate, bias, clockgen, vcm, mash11 |
 | layout/ | the Magic Tcl script that draws integrator1, and the script of its picture |
-| benches/ | ngspice decks, one for each bench of the specification and each block bench, the threshold searches that the model bench runs, and the integration settings of the clocked benches (steps.inc) |
-| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds, the replay of the model on the tone run's cycles, and the command benches of the tone run, the model, the agreement and the logic |
+| benches/ | ngspice decks, one for each bench of the specification and each block bench, the threshold searches that the model bench runs, the integration settings of the clocked benches (steps.inc) and the tighter ones of the whole-circuit benches (integration.inc) |
+| meas/ | measurement code: code records, noise-cancellation filter, SNDR, triangular average, quantizer thresholds, the replay of the model on the tone run's cycles, the fit of v1's steps, and the command benches of the tone run, the integration-tolerance run, the model, the agreement and the logic |
 | model/ | the real-number SystemVerilog model of the modulator, its tone testbench, the agreement testbench and the replay testbench |
 | rtl/ | the noise-cancellation filter in SystemVerilog, its self-checking testbench and its reset test |
 | flow/ | the OpenROAD flow configuration of the filter on sky130_fd_sc_hd |
@@ -171,8 +167,8 @@ at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and `make crossi
 crossings recorded in doc/crossings.md.
 
 Each took this long on 8 cores. `make test` and `make tone` (the tt run of top_tone inside it, beside the other
-jobs) are from the clean-clone run of the results (commit 307a661), and `make levels` ran on the folders of that
-run (the sum of its three level_cpu_s, one corner after another, beside other jobs). `make model`
+jobs) are from the clean-clone run of the results (the tree of this commit), and `make levels` ran on the folders
+of that run (the sum of its three level_cpu_s, one corner after another, beside other jobs). `make model`
 and `make spread` are from commit 74fc6ef, and the other rows from commit c3d5f69, where `make dc` and `make
 crossings` ran beside other jobs; `make offsets` then ran top_dc alone, without the eight ota1_dc samples that it
 now runs first.
@@ -180,9 +176,9 @@ now runs first.
 | Command | Wall time | CPU time |
 |---|---|---|
 | `make layout` | 1.4 s | 1.3 s |
-| `make tone` (tt, with the replay) | 16.9 minutes | 16.9 minutes |
+| `make tone` (tt, with the replay) | 16.7 minutes | 16.7 minutes |
 | `make dc` | 3.6 minutes | 7.0 minutes |
-| `make test` | 38.8 minutes | 191 minutes |
+| `make test` | 38.5 minutes | 227 minutes |
 | `make model` | 3.2 minutes | 4.7 minutes |
 | `make levels` | 4.1 minutes | 4.1 minutes |
 | `make spread` | 3.6 s | 5.9 s |
@@ -190,6 +186,7 @@ now runs first.
 | `make offsets` | 5.1 minutes | 7.7 minutes |
 | `make crossings` | 15.0 minutes | 44 minutes |
 
-`make tone` ends with an error while a row that it prints is missed (replay_v1_inband); its figures are printed
-all the same. The small tone at ss_cold runs with `signoff sim signoff/mash.toml top_tone_low --corner ss_cold --at
-level_dbfs=-30` (632 CPU s in the run above).
+The small tone at ss_cold runs with `signoff sim signoff/mash.toml top_tone_low --corner ss_cold --at
+level_dbfs=-30` (636 CPU s in the run above), and the same tone twice, at the whole-circuit benches' settings and
+with reltol ten times tighter, with `signoff sim signoff/mash.toml top_tone_tol --corner tt` (644 CPU s; 1903 CPU s
+at its three corners in that run).

@@ -51,7 +51,8 @@ low R and C).
 
 ## Performance
 
-The table is signoff's own from the sign-off run of commit 307a661 on a clean clone (`bash .ci/run`). Worst is the
+The table is signoff's own from a clean-clone sign-off run (`bash .ci/run`) of the tree of this commit, made before
+it was committed with the same benches, configuration, cells and measurement code. Worst is the
 worst of tt, ss_cold and ff_hot where a row runs at every corner, and of the fixed-seed mismatch samples at tt where
 it asks for them (eight for the model, four for the DC rows). Each row's text says whether its figure comes from
 the model, the transistors, the schematic or the extracted layout. integrator1 is simulated from its extracted
@@ -65,10 +66,10 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | SNDR, -6 dBFS tone, stretch (model) | at least 54 | 57.98 | dB | ff_hot | 57.98 | 58.386 | met on the schematic (stretch) |
 | SNDR gain over the same model with h = 0 (model) | at least 2.5 | 2.837 | dB | ff_hot | 2.837 | 3.497 | met on the schematic (stretch) |
 | first-integrator output, model against transistors, 64 cycles of a fixed DAC pattern, RMS in % of full scale | at most 3 | 1.4442 | % | ss_cold | 0.7741 | 1.4442 | met on the schematic |
-| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0.1082 | % | ss_cold dcsign=1 | 0 | 0.1082 | met on the schematic |
-| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.1683 | % | tt dcsign=-1 sample 1 | 0.012 | 0.1683 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 51.515 | dB | tt | 51.515 | 51.515 | met on the schematic |
-| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.321 | uW | tt | 37.321 | 37.321 | met on the schematic |
+| combined output at +/- half scale DC, 32 settling cycles, 128-tap triangular average, untrimmed (transistors) | at most 0.5 | 0 | % | tt dcsign=-1 | 0 | 0 | met on the schematic |
+| combined output at +/- half scale DC, mismatch samples (transistors) | at most 0.5 | 0.0841 | % | tt dcsign=-1 sample 1 | 0 | 0.0841 | met on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise (transistors) | at least 50 | 59.016 | dB | tt | 59.016 | 59.016 | met on the schematic |
+| modulator analog and clock power, reference and logic excluded (transistors) | at most 50 | 37.339 | uW | tt | 37.339 | 37.339 | met on the schematic |
 | OTA1 DC gain, least over the output swing (extracted) | at least 60 | 70.89 | dB | ss_cold | 70.89 | 74.554 | met on the schematic |
 | OTA1 differential loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 70.049 | deg | ss_cold phase=1 | 70.049 | 77.908 | met on the schematic |
 | OTA1 common-mode loop phase margin, switched-capacitor load of each phase (extracted) | at least 55 | 92.081 | deg | ss_cold phase=2 | 92.081 | 97.284 | met on the schematic |
@@ -83,17 +84,18 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.1672 | ns | tt | 0.1672 | 0.1672 | met |
 | routing and DRC violations of the routed filter | at most 0 | 0 |  | tt | 0 | 0 | met |
 | codes of the tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 48.904 | dB | ss_cold | 48.904 | 53.27 | missed on the schematic |
+| SNDR of the combined output, -6 dBFS tone, short record, no device noise, every corner (transistors) | at least 50 | 49.453 | dB | ss_cold | 49.453 | 63.922 | missed on the schematic |
 | codes of the -30 dBFS tone run that change between decisions or read both-high, after the first cycle (transistors) | at most 0 | 0 |  | ss_cold level_dbfs=-30 | 0 | 0 | met on the schematic |
-| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -48.781 | dBFS | ss_cold level_dbfs=-30 | -48.781 | -48.781 | missed on the schematic |
-| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 0.2501 | V | ss_cold level_dbfs=-30 | 0.2501 | 0.2501 | met on the schematic |
+| in-band noise and distortion of the combined output, -30 dBFS tone, 384-cycle record, no device noise (transistors) | at most -56 | -64.334 | dBFS | ss_cold level_dbfs=-30 | -64.334 | -64.334 | met on the schematic |
+| largest differential v2 where quantizer 2 reads it, -30 dBFS tone, 384-cycle record (transistors) | at most 0.5 | 0.2498 | V | ss_cold level_dbfs=-30 | 0.2498 | 0.2498 | met on the schematic |
+| change of the part of v1's step that follows y2 (fit of v1's steps), -30 dBFS tone, whole-circuit integration settings against reltol ten times tighter (transistors) | at most 0.1 | 0.0421 | mV | tt level_dbfs=-30 | 0.0147 | 0.0421 | met on the schematic |
 | highest in-band noise and distortion of the combined output, tones of -50 to -6 dBFS in 1 dB steps, 16384-cycle records (model) | at most -56 | -61.157 | dBFS | ss_cold | -62.664 | -61.157 | met on the schematic |
-| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.2133 | % | ff_hot | 0.1241 | 0.2133 | met on the schematic |
-| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0973 | % | ss_cold | 0.0741 | 0.0973 | met on the schematic |
-| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1895 | % | ff_hot | 0.0802 | 0.1895 | met on the schematic |
-| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 1000.1 | uV | ss_cold | 727.43 | 1000.1 | missed on the schematic |
-| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.5848 | % | ff_hot | 0 | 0.5848 | met on the schematic |
-| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 0.3899 | % | ff_hot | 0 | 0.3899 | met on the schematic |
+| v1 one cycle on, where quantizer 2 reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.1206 | % | ff_hot | 0.1017 | 0.1206 | met on the schematic |
+| v1 where quantizer 1 next reads it, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0794 | % | ss_cold | 0.0452 | 0.0794 | met on the schematic |
+| v2 one cycle on, model from the transistors' state against the transistors, RMS in % of full scale | at most 0.5 | 0.0404 | % | ss_cold | 0.0053 | 0.0404 | met on the schematic |
+| in-band part of the replay's v1 one-step errors over the SNDR record, referred to the input | at most 354 | 821.16 | uV | ss_cold | 65.618 | 821.16 | missed on the schematic |
+| stage-1 decisions of the tone run that the model's quantizer takes otherwise on the transistors' v1 and last code | at most 1 | 0.5848 | % | ss_cold | 0.3899 | 0.5848 | met on the schematic |
+| stage-2 decisions of the tone run that the model's quantizer takes otherwise on the transistors' q2 and last code | at most 1 | 0.5848 | % | ff_hot | 0 | 0.5848 | met on the schematic |
 | first-integrator output, model against transistors, 64 full DAC steps up and down in turn at zero input, RMS in % of full scale | at most 1 | 0.6616 | % | ff_hot | 0.4223 | 0.6616 | met on the schematic |
 | charge of the steps of 0.25, 0.5 and 0.75 V of v1 that OTA1 leaves behind, against small steps, worst (transistors) | at least -0.25, at most 0.25 | 0.0014802 | % | ss_cold | 0.00052412 | 0.0014802 | met on the schematic |
 | stage-1 codes that change between decisions or read both-high, slow sweep over the full swing (schematic) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -108,35 +110,36 @@ the schematic" throughout. The filter's rows come from Icarus and from the OpenR
 | least gap between the two phase sets of the clock generator, 150 fF on each output | at least 10 | 12.641 | ns | ff_hot | 12.641 | 28.128 | met on the schematic |
 | current out of the positive reference while a DAC decoder holds a code with both inputs high | at most 1 | 0.00011964 | uA | tt | 2.9734e-05 | 0.00011964 | met on the schematic |
 
-Every row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. At ss_cold the
-modulator still falls short for tones near -30 dBFS: stage 2 stays within its swing (v2 at 0.25 V), but a
--30 dBFS tone reads 18.8 dB of SNDR (-48.8 dBFS of noise and distortion) on transistors, against -61.2 dBFS at
-worst in the model's level sweep, both in the run of commit 307a661. Three rows of the project's own are missed.
-The noise of the -30 dBFS tone stands 6 dB above that of the -6 dBFS tone at ss_cold, and 9 dB at tt in a run of
-the -30 dBFS tone with the replay on the same cells (one 384-cycle record each); a least-squares fit of the
-transistors' own steps in that run finds an error of v1 that follows the stage-2 code, about 1 mV a step, which
-the model does not carry (design notes, Stage 2 runs away at ss_cold for small tones, Noise of small tones). The in-band part of the one-step
-errors of v1 misses at every corner (727 to 1000 uV against 354 uV), and so the model's SNDR rows read above the
-transistors' tone. The transistors' tone reads 51.5 dB at tt, 48.9 dB at ss_cold and 53.3 dB at ff_hot; the same
-circuit read 51.4 dB at ss_cold in a sign-off run of a copy of the tree whose comb had ten more corners a clock
-edge, which changes only the simulator's steps, so the two lie within the spread of one 512-cycle record. Both quantizers meet their threshold budgets at every corner (1.3 mV and 0.0039 of q2 at
-worst), and the model's stage-2 quantizer decides otherwise than the transistors' in at most 0.39 % of the
-decisions.
+Every row of the specification is met at -6 dBFS and at half-scale DC, the stretch rows too. A -30 dBFS tone at
+ss_cold reads 34.3 dB of SNDR (-64.3 dBFS of noise and distortion) on transistors, with v2 within 0.25 V, against
+-61.2 dBFS at worst in the model's level sweep. The whole-circuit benches integrate at reltol = 1e-4, ten times
+tighter than ngspice's default, which lost about a millivolt of v1 a step (design notes, Integration tolerance of
+the whole-circuit benches); a row holds that setting against reltol ten times tighter again at every corner. The
+transistors' tone reads 59.0 dB at tt, 49.5 dB at ss_cold and 63.9 dB at ff_hot. Two rows of the project's own miss
+at ss_cold alone: the tone's SNDR, whose noise and distortion is mostly its third harmonic (-54 dBc), and the
+in-band part of the one-step errors of v1 that the model does not carry (821 uV against 354 uV; 69 and 66 uV at tt
+and ff_hot). At ss_cold each input sample keeps 5.5 % of the one before, which the input switches, barely
+conducting near mid-rail, leave behind (design review L3); the model carries no such memory. Both quantizers meet
+their threshold budgets at every corner (1.3 mV and 0.0039 of q2 at worst), and the model's stage-2 quantizer
+decides otherwise than the transistors' in at most 0.58 % of the decisions.
 
-The transistors' 512-cycle tone records sit below the mean of the model's own 512-cycle records of the same tone at every
-corner. Over 16 noise seeds of 10 uV, on the parameters that the replay of each tone run used (`make spread` on
-the run of commit 307a661):
+The transistors' 512-cycle tone records lie above the mean of the model's own 512-cycle records of the same tone at
+tt and ff_hot, and below their range at ss_cold, where the input switches' memory, which the model does not carry,
+sets them. Over 16 noise seeds of 10 uV, on the parameters that the replay of each tone run used (`make spread` on
+the clean-clone run of the tree of this commit):
 
 | Corner | Transistors | Model, mean | Model, standard deviation | Model, range |
 |---|---|---|---|---|
-| tt | 51.52 dB | 56.81 dB | 1.24 dB | 55.00 to 59.44 dB |
-| ss_cold | 48.90 dB | 57.73 dB | 1.84 dB | 54.94 to 60.60 dB |
-| ff_hot | 53.27 dB | 57.02 dB | 2.38 dB | 53.76 to 61.23 dB |
+| tt | 59.02 dB | 56.81 dB | 1.24 dB | 55.00 to 59.44 dB |
+| ss_cold | 49.45 dB | 57.73 dB | 1.84 dB | 54.94 to 60.60 dB |
+| ff_hot | 63.92 dB | 57.02 dB | 2.38 dB | 53.76 to 61.23 dB |
+
+The transistors' records carry no device noise, and the model's 10 uV a sample.
 
 ## Plots
 
-The plots are made by doc/plots.py from the run folders of the sign-off run of commit 307a661 (its
-build/signoff/mash/spec in the clean clone, named so in the plot titles), after `make levels` on those folders.
+The plots are made by doc/plots.py from the run folders of the clean-clone sign-off run of the tree of this commit
+(its build/signoff/mash/spec in the clean clone, named so in the plot titles), after `make levels` on those folders.
 integrator1 is extracted in that run and every other block is a schematic.
 
 The model's output spectrum holds the -6 dBFS tone (amplitude 0.5 of full scale) at 2.10 kHz in 65536 cycles after
@@ -146,7 +149,7 @@ figure of row sndr at tt. The notch of the shaped noise lies near 5.2 kHz.
 ![Output spectrum of the model at tt](spectrum_model.png)
 
 The transistor spectrum is the combined output of top_tone at tt, 512 cycles after 64 settling cycles, with no
-device noise in the transient. We read the 2.5 kHz tone at -6.05 dBFS, an SNDR of 51.515 dB and no code fault. The
+device noise in the transient. We read the 2.5 kHz tone at -6.02 dBFS, an SNDR of 59.016 dB and no code fault. The
 short record leaves only 16 bins in the band.
 
 ![Output spectrum of the transistors at tt](spectrum_transistors.png)
@@ -175,8 +178,8 @@ same run, row level_noise) reads:
 | ss_cold | -61.2 dBFS | -47 dBFS | 14.1 dB | -47 dBFS | 0.25 V |
 | ff_hot | -62.4 dBFS | -40 dBFS | 16.9 dB | -50 dBFS | 0.25 V |
 
-The model leaves out the error of v1 that follows y2 on the transistors, which at ss_cold puts the -30 dBFS tone at
-18.8 dB of SNDR (top_tone_low) against 34.7 dB in the sweep above, a 16384-cycle record of another tone.
+On transistors the -30 dBFS tone at ss_cold reads 34.3 dB of SNDR (top_tone_low, one 384-cycle record of a 2 kHz
+tone) against 34.7 dB in the sweep above, a 16384-cycle record of another tone.
 
 ![SNDR against input level, model at three corners](sndr_vs_level.png)
 

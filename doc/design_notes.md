@@ -1855,13 +1855,10 @@ cycle, shows where the two differ:
 | Mean residual at y2 = -1, 0, +1 | -0.21, -0.18, +0.23 mV | +0.81, +0.06, -1.49 mV |
 
 The two noise figures are one 384-cycle record each, and one such record of the ideal equations spreads over 7 dB,
-so they alone do not tell the two apart. The fit does: its residual and its means by code average over the 350
-steps of each record. So each step of v1 takes an error that follows the stage-2 code of the cycle, about 1 mV a
-code, several times that of the older quantizers. At small inputs stage 1 mostly holds code 0, y2 carries stage 1's error in band, and
-an error of v1 that follows y2 reaches the output through the signal transfer, unshaped. Where y2 reaches v1 was
-not found: the stage-2 comparators now decide at the start of phase 2, when integrator1 integrates, and the
-decoder of integrator2's y2 DAC, gated by p2, moves its plates once more when the new code arrives. This is the
-next step for rows low_tone_noise and replay_v1_inband, which stay in signoff/pending.
+so they alone do not tell the two apart. The fit averages over the 350 steps of each record and found an error of
+each step of v1 that follows the stage-2 code, about 1 mV a code. Both columns ran at ngspice's default reltol of
+1e-3, and the error is the simulator's: with reltol at 1e-4 it falls to under 0.1 mV a code and the -30 dBFS tone
+meets its row (Integration tolerance of the whole-circuit benches).
 
 ## Sign-off run of commit aa400b4
 
@@ -1895,3 +1892,141 @@ comb's 16 corners after each strobe, which the slow standard input pair needed, 
 the low-threshold pair a latch regenerates faster at the common mode it sees, and ten corners a clock edge cost a
 fifth of a clocked bench.
 
+
+## Integration tolerance of the whole-circuit benches
+
+The whole-circuit benches took their option line from benches/steps.inc (xmu = 0.4, trtol = 20, device bypass),
+so reltol stood at ngspice's default of 1e-3. Newton's iterations stop when a node moves by less than reltol
+times its voltage, about 0.9 mV on a 0.9 V node, and the floating nodes of the switched capacitors keep such an
+error as charge. The error followed the stage-2 code, and the design notes read it as a coupling in the circuit
+(Noise of small tones); the settings had been chosen by counting code faults (Integration settings of the
+whole-circuit benches, Integration settings placed on the clock generator's own edges), and no run had checked that
+a figure stays put when the tolerance tightens.
+
+meas.stepfit fits the step of v1 from one stage-1 read to the next against the input, y1 and v2 of the cycle, y2
+of the cycle and a constant. The first integrator's law has no y2 term, so the fit's y2 term, in mV a code, is an
+error the law leaves out; it and the input coefficient average over every step of the record. The runs below are
+top_tone_low at -30 dBFS (`signoff sim signoff/mash.toml top_tone_low --corner C --at level_dbfs=-30`, 32 settling
+cycles and a 384-cycle record) on copies of the tree of commit eed904c, with only the option line of steps.inc
+changed, beside up to seven other jobs on 8 cores. The fit takes the 385 steps after the settling cycles. CPU is
+ngspice's analysis time.
+
+| Option line (xmu = 0.4, bypass = 1 in each) | Corner | Noise and distortion | SNDR | Tone | y2 term | Input coefficient | Fit residual RMS | CPU |
+|---|---|---|---|---|---|---|---|---|
+| trtol = 20 (as committed) | tt | -48.77 dBFS | 17.9 dB | -30.89 dBFS | -1.42 mV | 0.458 | 1.06 mV | 563 s |
+| trtol = 20, reltol = 3e-4 | tt | -60.58 dBFS | 30.5 dB | -30.10 dBFS | -0.15 mV | 0.495 | 0.32 mV | 717 s |
+| trtol = 20, reltol = 2e-4 | tt | -64.55 dBFS | 34.5 dB | -30.04 dBFS | -0.08 mV | 0.498 | 0.24 mV | 752 s |
+| trtol = 20, reltol = 1e-4 | tt | -60.71 dBFS | 30.7 dB | -30.04 dBFS | -0.04 mV | 0.501 | 0.17 mV | 889 s |
+| trtol = 100, reltol = 1e-4 | tt | -62.66 dBFS | 32.7 dB | -30.00 dBFS | -0.08 mV | 0.500 | 0.18 mV | 667 s |
+| trtol = 200, reltol = 1e-4 | tt | -64.89 dBFS | 34.8 dB | -30.07 dBFS | -0.07 mV | 0.501 | 0.18 mV | 588 s |
+| trtol = 100, reltol = 1e-5 | tt | -57.57 dBFS | 27.6 dB | -29.99 dBFS | +0.00 mV | 0.501 | 0.15 mV | 1087 s |
+| trtol = 100, reltol = 1e-4 | ss_cold | -66.48 dBFS | 36.4 dB | -30.06 dBFS | -0.12 mV | 0.495 | 0.30 mV | 641 s |
+| trtol = 100, reltol = 1e-5 | ss_cold | -61.88 dBFS | 31.7 dB | -30.19 dBFS | -0.20 mV | 0.493 | 0.39 mV | 1104 s |
+| trtol = 100, reltol = 1e-4 | ff_hot | -68.48 dBFS | 38.5 dB | -29.99 dBFS | +0.03 mV | 0.499 | 0.21 mV | 646 s |
+| trtol = 100, reltol = 1e-5 | ff_hot | -61.55 dBFS | 31.6 dB | -29.94 dBFS | +0.03 mV | 0.501 | 0.18 mV | 1035 s |
+
+So reltol sets the error. At 1e-3 the input enters v1 with 0.458 in place of Cs1/Ci1 = 0.5 and the tone comes out
+0.9 dB low, while the half-scale DC rows read 0.1 %: the loss is the simulator's, and it scales with the tolerance.
+From 1e-4 on the y2 term stays within 0.2 mV and the input coefficient within 1 % of 0.5 at every corner.
+
+trtol does not set the error, but it sets the cost. ngspice bounds a step's truncation error by trtol times
+reltol of the value, so reltol = 1e-4 with trtol = 20 bounds it five times tighter than the committed line and
+takes more and shorter steps (889 s). With trtol = 200 the product stays that of the committed line, the steps
+stay as long, and only Newton's tolerance tightens: 588 s against 563 s. benches/integration.inc carries that line,
+and top_tone and top_dc include it after steps.inc. The block benches of the quantizers and the model's threshold
+searches keep the line of steps.inc.
+
+The records at reltol = 1e-5 read 4 to 7 dB more noise and distortion than those at 1e-4, although the fits of both
+stages are as clean or cleaner there (the v2 step fit's residual is 0.05 mV against 0.09 mV at tt). Their codes part
+from those of the 1e-4 runs within the first cycles (287 of 417 cycles differ at tt), so each record is another draw
+of a chaotic loop; one 384-cycle record of the ideal equations spreads over 7 dB across 16 phases (Stage 2 runs
+away at ss_cold for small tones). Each figure of one such record is a draw, and no row reads a convergence from it.
+
+### The row that holds it
+
+top_tone_tol runs the same -30 dBFS tone (bin 1 of a 128-cycle record, 2 kHz, 32 settling cycles) twice through
+meas.tolerance: once as the deck stands (folder bench) and once with `.option reltol` ten times tighter added after
+its includes (folder tight), and prints the fit of each and how far it moves. Row tolerance_y2_step holds the change
+of the y2 term at 0.1 mV at every corner. The y2 term of 1.42 mV at reltol = 1e-3 raised the noise and distortion
+of the -30 dBFS tone from about -63.5 dBFS, the ideal equations' median, to -48.8 dBFS; the noise of such a term
+goes with its square, so 0.1 mV would stand about 23 dB lower, well under the -56 dBFS of low_tone_noise. The y2
+term of the first 128 steps of each run of the table above lies within 0.08 mV of that of all 385 steps (0.08 mV
+at ss_cold with reltol = 1e-5, 0.05 mV or less elsewhere), so the row's record resolves a change of a tenth of a
+millivolt only just, while the 1.4 mV of the default reltol stands far outside that spread.
+
+First runs on the tree of this commit (`signoff sim signoff/mash.toml top_tone_tol --corner C`, beside up to four
+other jobs):
+
+| Corner | y2 term, bench | y2 term, tight | Change | Input coefficient, bench and tight | CPU, bench and tight |
+|---|---|---|---|---|---|
+| tt | -0.041 mV | +0.001 mV | 0.042 mV | 0.5007, 0.5013 | 251 s, 348 s |
+| ss_cold | -0.170 mV | -0.206 mV | 0.036 mV | 0.4954, 0.4958 | 231 s, 337 s |
+| ff_hot | +0.002 mV | +0.017 mV | 0.015 mV | 0.4991, 0.5013 | 223 s, 327 s |
+
+The input coefficient moves by 0.43 % at ff_hot, 0.11 % at tt and 0.09 % at ss_cold. meas.tolerance prints its
+change (fit_input_shift_pct) and no row holds it: at -30 dBFS a gain change of 0.5 % moves the tone by 0.04 dB and
+the noise not at all, and the half-scale DC rows hold the gain where it counts.
+
+### A 40 ns step limit
+
+The new line keeps CI's CPU time above its budget (CPU time, below), and the steps between the events are the step
+limit's,
+so the tree with the limit of top_tone.sp and top_dc.sp at 40 ns instead of 20 ns went through a clean-clone sign-off
+run (`bash .ci/run`, empty HOME, nothing else running; that tree was not kept). On a 34-cycle copy of the tone deck
+the limit of 40 ns had taken 12 % of the Newton iterations off, 60 and 100 ns 15 and 18 %. The run took 35.7 minutes
+and 215 CPU minutes (12820 s user, 98 s system), 11 CPU minutes less than the sign-off run of this commit (below). Every whole-circuit record of
+it held no code fault, and the tones read 58.8, 53.7 and 59.6 dB at tt, ss_cold and ff_hot, but row tolerance_y2_step read
+0.122 mV at tt: the y2 term of the bench run was -0.101 mV against -0.041 mV with 20 ns, and the tight run's
++0.021 mV against +0.001 mV. That is a change of the kind the row exists to catch, if near the spread of its record,
+so the limit stays at 20 ns.
+
+### What ss_cold still misses
+
+tone_sndr_corners reads 49.45 dB at ss_cold, and most of its noise and distortion is the tone's third harmonic: bin
+15 of the record and its two side bins read -54, -60 and -55 dBc, where tt reads -69, -67 and -65 dBc. The fit of
+meas.stepfit on the run's own tone records (cycles 64 on) leaves a residual of 0.38, 0.77 and 0.45 mV a step at tt,
+ss_cold and ff_hot. A term for y1 of the cycle before takes it to 0.10 mV at tt and ff_hot (-1.2 and -1.5 mV a
+code, the DAC's memory, whose in-band part stays small because y1 is shaped), but only to 0.75 mV at ss_cold. A term
+for the input of the cycle before then takes 0.028 V a volt at ss_cold (0.004 and 0.003 at tt and ff_hot), the input
+coefficient falls from 0.500 to 0.473, and the residual to 0.48 mV. So at ss_cold each sample keeps 5.5 % of the
+one before, and what the linear terms leave is the distortion: the input switches barely conduct near mid-rail at
+ss_cold (design review L3). The replay's model carries no such memory, and replay_v1_inband misses at ss_cold
+alone (821 uV). Both rows stay in signoff/pending; the switches are the next work, and no circuit was changed here.
+
+### CPU time
+
+The run took 13563 s by doc/cpu_table.py (doc/cpu_time.md), against 11505 s in the run of commit 307a661:
+top_tone_tol 1903 s (ngspice's analysis time of the bench runs 241 to 247 s a corner, of the tight runs 346 to
+380 s), top_dc 4403 s against 3985 s
+(1.10 times), top_tone 3033 s against 3054 s, and the model 1611 s against 1803 s, whose benches did not change, so
+the machine's speed moved by about a tenth between the two runs. The 227 CPU minutes are over the 180 that CI may
+take alone on 8 cores, and they come to about 113 minutes on each core of a run pinned to two cores, over the 90
+that it may take there; no pinned run was made. The 40 ns step limit above took 680 s off and failed its row.
+What is left to cut is coverage: the runs of top_tone_tol at ss_cold and ff_hot (about 1260 s), the tone runs at
+those corners (about 2030 s) or top_tone_low (636 s); each holds a row.
+
+## Sign-off run of this commit
+
+A clean-clone run of the tree of this commit, made before it was committed with the same benches, configuration,
+cells and measurement code (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, empty HOME, nothing else
+running, 8 cores) ended in 38.5 minutes and 227 CPU minutes (13499 s user, 100 s system): 290 unit tests, SIGNOFF PASS
+integrator1, planted faults 3 of 3 and 1 of 1 caught, and SIGNOFF FAIL mash only because signoff/pending still
+listed low_tone_noise, which the run met. Its table is in the README and the datasheet, with signoff/pending as it
+now stands.
+
+| Row | Before (commit 307a661) | This run |
+|---|---|---|
+| tone_sndr (tt) | 51.5 dB | 59.0 dB |
+| tone_sndr_corners (ss_cold, ff_hot) | 48.9, 53.3 dB | 49.5, 63.9 dB |
+| low_tone_noise (ss_cold, -30 dBFS) | -48.8 dBFS | -64.3 dBFS |
+| low_tone_v2_swing | 0.250 V | 0.250 V |
+| replay_v1_inband (tt, ss_cold, ff_hot) | 727 to 1000 uV | 69, 821, 66 uV |
+| replay_v1_error, worst | 0.21 % | 0.12 % |
+| replay_v2_error, worst | 0.19 % | 0.04 % |
+| dc_error, worst | 0.108 % | 0.000 % |
+| dc_error_mismatch, worst | 0.168 % | 0.084 % |
+| power (tt) | 37.32 uW | 37.34 uW |
+| tolerance_y2_step (tt, ss_cold, ff_hot) | | 0.042, 0.036, 0.015 mV |
+
+The model's rows and the block benches are those of the run of commit 307a661, figure for figure: neither includes
+integration.inc.
