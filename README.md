@@ -25,7 +25,7 @@ drawn ratio), while the digital noise-cancellation filter stays free of h.
 ## Results
 
 The table is signoff's own (`build/signoff/mash/spec/table.md`) from a clean-clone sign-off run of the tree of
-this commit, made before it was committed with the same benches, configuration, cells and measurement code (`bash
+commit d8e1cea, made before it was committed with the same benches, configuration, cells and measurement code (`bash
 .ci/run` with an empty HOME on 8 cores, nothing else running: 38.5 minutes and 227 CPU minutes; doc/cpu_time.md).
 That is over the 180 CPU minutes that CI may take alone on 8 cores (design notes, Integration tolerance of the
 whole-circuit benches, CPU time); no run pinned to two cores has been made. Worst is the worst
@@ -167,7 +167,7 @@ at tt with 3-sigma offsets on OTA1 and the stage-2 comparators, and `make crossi
 crossings recorded in doc/crossings.md.
 
 Each took this long on 8 cores. `make test` and `make tone` (the tt run of top_tone inside it, beside the other
-jobs) are from the clean-clone run of the results (the tree of this commit), and `make levels` ran on the folders
+jobs) are from the clean-clone run of the results (the tree of commit d8e1cea), and `make levels` ran on the folders
 of that run (the sum of its three level_cpu_s, one corner after another, beside other jobs). `make model`
 and `make spread` are from commit 74fc6ef, and the other rows from commit c3d5f69, where `make dc` and `make
 crossings` ran beside other jobs; `make offsets` then ran top_dc alone, without the eight ota1_dc samples that it

@@ -1,9 +1,9 @@
-# CPU time of the sign-off run of this commit's tree
+# CPU time of the sign-off run of the tree of commit d8e1cea
 
 The rest of this file is the output of `python3 doc/cpu_table.py build/signoff/mash build/signoff/integrator1` in the
 clean clone of that run, after `bash .ci/run` with an empty HOME on 8 cores and nothing else running (38.5 minutes,
-13499 s of user and 100 s of system time, 227 CPU minutes). The run checked out the tree of this commit before it was
-committed, with the same benches, configuration, cells and measurement code. The benches that this commit did not
+13499 s of user and 100 s of system time, 227 CPU minutes). The run checked out the tree of commit d8e1cea before it
+was committed, with the same benches, configuration, cells and measurement code. The benches that commit d8e1cea did not
 change took 0.85 to 1.01 times their CPU time in the run of commit 307a661 (ota1_dc 141 s against 148 s, model 1611 s
 against 1803 s); top_tone_tol is new (1903 s), and top_dc, whose Newton tolerance is ten times tighter, took 1.10
 times its time there.

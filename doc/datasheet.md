@@ -51,7 +51,7 @@ low R and C).
 
 ## Performance
 
-The table is signoff's own from a clean-clone sign-off run (`bash .ci/run`) of the tree of this commit, made before
+The table is signoff's own from a clean-clone sign-off run (`bash .ci/run`) of the tree of commit d8e1cea, made before
 it was committed with the same benches, configuration, cells and measurement code. Worst is the
 worst of tt, ss_cold and ff_hot where a row runs at every corner, and of the fixed-seed mismatch samples at tt where
 it asks for them (eight for the model, four for the DC rows). Each row's text says whether its figure comes from
@@ -126,7 +126,7 @@ decides otherwise than the transistors' in at most 0.58 % of the decisions.
 The transistors' 512-cycle tone records lie above the mean of the model's own 512-cycle records of the same tone at
 tt and ff_hot, and below their range at ss_cold, where the input switches' memory, which the model does not carry,
 sets them. Over 16 noise seeds of 10 uV, on the parameters that the replay of each tone run used (`make spread` on
-the clean-clone run of the tree of this commit):
+the clean-clone run of the tree of commit d8e1cea):
 
 | Corner | Transistors | Model, mean | Model, standard deviation | Model, range |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ The transistors' records carry no device noise, and the model's 10 uV a sample.
 
 ## Plots
 
-The plots are made by doc/plots.py from the run folders of the clean-clone sign-off run of the tree of this commit
+The plots are made by doc/plots.py from the run folders of the clean-clone sign-off run of the tree of commit d8e1cea
 (its build/signoff/mash/spec in the clean clone, named so in the plot titles), after `make levels` on those folders.
 integrator1 is extracted in that run and every other block is a schematic.
 

@@ -1954,7 +1954,7 @@ term of the first 128 steps of each run of the table above lies within 0.08 mV o
 at ss_cold with reltol = 1e-5, 0.05 mV or less elsewhere), so the row's record resolves a change of a tenth of a
 millivolt only just, while the 1.4 mV of the default reltol stands far outside that spread.
 
-First runs on the tree of this commit (`signoff sim signoff/mash.toml top_tone_tol --corner C`, beside up to four
+First runs on the tree of commit d8e1cea (`signoff sim signoff/mash.toml top_tone_tol --corner C`, beside up to four
 other jobs):
 
 | Corner | y2 term, bench | y2 term, tight | Change | Input coefficient, bench and tight | CPU, bench and tight |
@@ -1974,7 +1974,7 @@ limit's,
 so the tree with the limit of top_tone.sp and top_dc.sp at 40 ns instead of 20 ns went through a clean-clone sign-off
 run (`bash .ci/run`, empty HOME, nothing else running; that tree was not kept). On a 34-cycle copy of the tone deck
 the limit of 40 ns had taken 12 % of the Newton iterations off, 60 and 100 ns 15 and 18 %. The run took 35.7 minutes
-and 215 CPU minutes (12820 s user, 98 s system), 11 CPU minutes less than the sign-off run of this commit (below). Every whole-circuit record of
+and 215 CPU minutes (12820 s user, 98 s system), 11 CPU minutes less than the sign-off run of commit d8e1cea (below). Every whole-circuit record of
 it held no code fault, and the tones read 58.8, 53.7 and 59.6 dB at tt, ss_cold and ff_hot, but row tolerance_y2_step read
 0.122 mV at tt: the y2 term of the bench run was -0.101 mV against -0.041 mV with 20 ns, and the tight run's
 +0.021 mV against +0.001 mV. That is a change of the kind the row exists to catch, if near the spread of its record,
@@ -2005,9 +2005,9 @@ that it may take there; no pinned run was made. The 40 ns step limit above took 
 What is left to cut is coverage: the runs of top_tone_tol at ss_cold and ff_hot (about 1260 s), the tone runs at
 those corners (about 2030 s) or top_tone_low (636 s); each holds a row.
 
-## Sign-off run of this commit
+## Sign-off run of commit d8e1cea
 
-A clean-clone run of the tree of this commit, made before it was committed with the same benches, configuration,
+A clean-clone run of the tree of commit d8e1cea, made before it was committed with the same benches, configuration,
 cells and measurement code (`CI=true /usr/bin/time -v bash .ci/run` in a fresh clone, empty HOME, nothing else
 running, 8 cores) ended in 38.5 minutes and 227 CPU minutes (13499 s user, 100 s system): 290 unit tests, SIGNOFF PASS
 integrator1, planted faults 3 of 3 and 1 of 1 caught, and SIGNOFF FAIL mash only because signoff/pending still
