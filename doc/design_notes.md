@@ -1967,6 +1967,11 @@ The input coefficient moves by 0.43 % at ff_hot, 0.11 % at tt and 0.09 % at ss_c
 change (fit_input_shift_pct) and no row holds it: at -30 dBFS a gain change of 0.5 % moves the tone by 0.04 dB and
 the noise not at all, and the half-scale DC rows hold the gain where it counts.
 
+On the option line of steps.inc alone (a copy of the tree of commit d8e1cea whose top_tone.sp leaves out
+integration.inc, `signoff sim signoff/mash.toml top_tone_tol --corner tt`, beside a sign-off run) the row reads
+1.413 mV at tt and fails: the y2 term moves from -1.472 mV at reltol = 1e-3 to -0.060 mV at 1e-4, and the input
+coefficient from 0.4614 to 0.5011 (7.9 %). Its runs took 285 and 487 CPU s.
+
 ### A 40 ns step limit
 
 The new line keeps CI's CPU time above its budget (CPU time, below), and the steps between the events are the step
@@ -2030,3 +2035,8 @@ now stands.
 
 The model's rows and the block benches are those of the run of commit 307a661, figure for figure: neither includes
 integration.inc.
+
+The CI run of commit 35a67be, which adds only these names to the documents (`bash .ci/run` in a fresh clone, empty
+HOME, 8 cores, beside the single-core top_tone_tol run of the row's check above), passed with exit 0 in 44.7 minutes
+and 257 CPU minutes (15331 s user, 110 s system), SIGNOFF OPEN mash with the two rows of signoff/pending, and the same
+table row for row. Its CPU time is not the budget's measure: the run of the tree alone above took 227 minutes.
