@@ -2036,7 +2036,10 @@ now stands.
 The model's rows and the block benches are those of the run of commit 307a661, figure for figure: neither includes
 integration.inc.
 
-The CI run of commit 35a67be, which adds only these names to the documents (`bash .ci/run` in a fresh clone, empty
-HOME, 8 cores, beside the single-core top_tone_tol run of the row's check above), passed with exit 0 in 44.7 minutes
-and 257 CPU minutes (15331 s user, 110 s system), SIGNOFF OPEN mash with the two rows of signoff/pending, and the same
-table row for row. Its CPU time is not the budget's measure: the run of the tree alone above took 227 minutes.
+The CI runs of commits 35a67be and 6ca4636, which change only the documents (`bash .ci/run` in a fresh clone, empty
+HOME, 8 cores; the first beside the single-core top_tone_tol run of the row's check above, the second alone), passed
+with exit 0 in 44.7 and 44.3 minutes and 257 and 256 CPU minutes (15331 and 15230 s user, 110 and 108 s system),
+SIGNOFF OPEN mash with the two rows of signoff/pending, and the same table row for row. In the second, alone, the
+whole-circuit benches took 1.12 (top_dc, 4925 s) to 1.23 (top_tone_tol, 2347 s) times their CPU time of the run of
+the tree above and the model 0.99 times, so the same tree reads 227 to 256 CPU minutes alone on this machine, over
+the 180 of the budget either way.
