@@ -102,6 +102,10 @@ and mismatch sample. Two rows of the project's own miss at ss_cold alone and are
 - replay_v1_inband (821 uV against 354 uV; 69 uV at tt and 66 uV at ff_hot): the same memory, which the model does
   not carry.
 
+The model leaves that memory out, so its SNDR rows (the headline sndr, 58.3 dB at ss_cold) read above the
+transistors' 49.45 dB at ss_cold by more than the spread of the model's own records there (54.9 to 60.6 dB over 16
+seeds); at ss_cold they do not stand for the circuit until the replay's in-band error is met.
+
 The tone run is one 512-cycle record a corner; records of nearby circuits scatter by 2 dB or more (design notes,
 Decoupling that the extracted integrator1 needs). Each planted fault (the bias start-up device left open, Ch drawn
 as ten units, the filter taking y2 a cycle late) turns its row from passing to failing in the same run.

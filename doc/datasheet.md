@@ -119,7 +119,9 @@ transistors' tone reads 59.0 dB at tt, 49.5 dB at ss_cold and 63.9 dB at ff_hot.
 at ss_cold alone: the tone's SNDR, whose noise and distortion is mostly its third harmonic (-54 dBc), and the
 in-band part of the one-step errors of v1 that the model does not carry (821 uV against 354 uV; 69 and 66 uV at tt
 and ff_hot). At ss_cold each input sample keeps 5.5 % of the one before, which the input switches, barely
-conducting near mid-rail, leave behind (design review L3); the model carries no such memory. Both quantizers meet
+conducting near mid-rail, leave behind (design review L3); the model carries no such memory, so its SNDR rows
+(58.3 dB at ss_cold) read above the transistors' 49.45 dB there and do not stand for the circuit at ss_cold until
+that error is met. Both quantizers meet
 their threshold budgets at every corner (1.3 mV and 0.0039 of q2 at worst), and the model's stage-2 quantizer
 decides otherwise than the transistors' in at most 0.58 % of the decisions.
 

@@ -2034,7 +2034,9 @@ now stands.
 | tolerance_y2_step (tt, ss_cold, ff_hot) | | 0.042, 0.036, 0.015 mV |
 
 The model's rows and the block benches are those of the run of commit 307a661, figure for figure: neither includes
-integration.inc.
+integration.inc. The tone figures of the two runs are one 512-cycle record each, and such records of nearby circuits
+scatter by 2 dB or more (design review M3); the 7.5 dB at tt and 10.6 dB at ff_hot lie well outside that spread, the
+0.5 dB at ss_cold does not.
 
 The CI runs of commits 35a67be and 6ca4636, which change only the documents (`bash .ci/run` in a fresh clone, empty
 HOME, 8 cores; the first beside the single-core top_tone_tol run of the row's check above, the second alone), passed
