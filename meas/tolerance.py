@@ -4,9 +4,9 @@ v1's steps (meas.stepfit) moves between the two:
 python3 -m meas.tolerance --deck D --first-edge T0 --settle N --length L --bin J [--factor 10]
 
 The runs go into the subfolders bench and tight of the run folder. A figure that the simulator's tolerance sets moves
-between them; one that the circuit sets stays. The mean residual at each stage-2 code and the input coefficient
-average over every step of the record, so they move little when a single code differs between the two runs, where the
-in-band noise of one short record can move by several dB. The record is too short for a spectrum and gives none.
+between them; one that the circuit sets stays. The fit's y2 term and input coefficient average over every step of the
+record, so they move little when a single code differs between the two runs, where the in-band noise of one short
+record can move by several dB. The record is too short for a spectrum and gives none.
 """
 
 import os
@@ -18,7 +18,8 @@ DEFAULT_RELTOL = 1e-3  # ngspice's own, where no option line of the deck sets it
 
 
 def options(parser):
-    parser.add_argument("--deck", required=True, help="the tone deck, run in the run folder on signoff's header and netlist")
+    parser.add_argument("--deck", required=True,
+                        help="the tone deck, run in the run folder on signoff's header and netlist")
     parser.add_argument("--length", type=int, required=True, help="cycles of the fit after the settling cycles")
     parser.add_argument("--bin", type=int, required=True, help="periods of the tone in --length cycles")
     parser.add_argument("--factor", type=float, default=10, help="the tight run's reltol is the deck's divided by this")
